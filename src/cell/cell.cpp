@@ -1,0 +1,140 @@
+#include "cell/cell.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+
+#include <toml++/toml.hpp>
+
+namespace ovs {
+
+namespace {
+
+std::vector<std::string> string_list(const toml::table &table, const char *key, const std::string &origin) {
+    std::vector<std::string> values;
+    auto node = table[key];
+    if (!node) return values;
+    auto *array = node.as_array();
+    if (!array) throw NetlistError(origin + ": " + key + " must be a list of names");
+    for (auto &element : *array) {
+        auto text = element.value<std::string>();
+        if (!text) throw NetlistError(origin + ": " + key + " must be a list of names");
+        values.push_back(*text);
+    }
+    return values;
+}
+
+Item item_of(const Device &device, const std::string &origin) {
+    Item item;
+    item.name = device.name;
+    if (device.model == "sg13_hv_nmos") {
+        item.band = BandKind::nmos;
+    } else if (device.model == "sg13_hv_pmos") {
+        item.band = BandKind::pmos;
+        item.p_type = true;
+    } else {
+        throw NetlistError(origin + ": " + device.name + " is a " + device.model + ", which no band of the row takes yet");
+    }
+    item.fingers = device.fingers;
+    if (device.width % device.fingers != 0)
+        throw NetlistError(origin + ": " + device.name + " width does not split into whole nm fingers");
+    item.finger_width = device.width / device.fingers;
+    item.length = device.length;
+    item.drain = device.drain;
+    item.gate = device.gate;
+    item.source = device.source;
+    return item;
+}
+
+}  // namespace
+
+CellSpec read_cell(const std::string &description_path) {
+    toml::table table;
+    try {
+        table = toml::parse_file(description_path);
+    } catch (const toml::parse_error &error) {
+        throw NetlistError(description_path + ": " + std::string(error.description()));
+    }
+    CellSpec cell;
+    auto name = table["name"].value<std::string>();
+    if (!name) throw NetlistError(description_path + ": no name");
+    cell.name = *name;
+    cell.directory = std::filesystem::path(description_path).parent_path().string();
+    std::string schematic = table["schematic"].value_or(cell.name + ".spice");
+    auto subcircuit = read_subcircuit((std::filesystem::path(cell.directory) / schematic).string(), cell.name);
+    cell.ports = subcircuit.ports;
+    cell.inputs = string_list(table, "inputs", description_path);
+    cell.outputs = string_list(table, "outputs", description_path);
+    cell.max_sites = static_cast<int>(table["max_sites"].value_or(40));
+
+    for (auto &port : cell.ports) {
+        bool known = port == cell.power || port == cell.ground ||
+                     std::count(cell.inputs.begin(), cell.inputs.end(), port) ||
+                     std::count(cell.outputs.begin(), cell.outputs.end(), port);
+        if (!known) throw NetlistError(description_path + ": port " + port + " is neither a supply, an input nor an output");
+    }
+    for (auto &pin : cell.inputs)
+        if (!std::count(cell.ports.begin(), cell.ports.end(), pin))
+            throw NetlistError(description_path + ": input " + pin + " is not a port of the schematic");
+    for (auto &pin : cell.outputs)
+        if (!std::count(cell.ports.begin(), cell.ports.end(), pin))
+            throw NetlistError(description_path + ": output " + pin + " is not a port of the schematic");
+
+    for (auto &device : subcircuit.devices) {
+        std::string bulk = device.model == "sg13_hv_pmos" ? cell.power : cell.ground;
+        if (device.bulk != bulk)
+            throw NetlistError(description_path + ": " + device.name + " bulk must be " + bulk + " in the hv bands");
+        cell.items.push_back(item_of(device, description_path));
+    }
+
+    // TIES
+    if (auto *ties = table["tie"].as_array()) {
+        for (auto &element : *ties) {
+            auto *tie = element.as_table();
+            if (!tie) throw NetlistError(description_path + ": tie must be a table");
+            Item item;
+            item.kind = ItemKind::tie;
+            std::string kind = (*tie)["kind"].value_or(std::string());
+            if (kind == "ntap") {
+                item.band = BandKind::pmos;
+                item.tie_net = cell.power;
+            } else if (kind == "ptap") {
+                item.band = BandKind::nmos;
+                item.p_type = true;
+                item.tie_net = cell.ground;
+            } else {
+                throw NetlistError(description_path + ": tie kind must be ntap or ptap");
+            }
+            double length = (*tie)["length"].value_or(0.0);
+            if (!(length > 0)) throw NetlistError(description_path + ": tie length must be positive (um)");
+            item.finger_width = static_cast<Coord>(std::llround(length * 1000));
+            item.name = kind + std::to_string(cell.items.size());
+            cell.items.push_back(item);
+        }
+    }
+    if (auto *reserved = table["reserved_tracks"].as_array())
+        for (auto &element : *reserved) {
+            auto track = element.value<int64_t>();
+            if (!track) throw NetlistError(description_path + ": reserved_tracks must be whole numbers");
+            cell.reserved_tracks.push_back(static_cast<int>(*track));
+        }
+    if (cell.items.empty()) throw NetlistError(description_path + ": cell has nothing to place");
+    return cell;
+}
+
+std::vector<std::string> cell_nets(const CellSpec &cell) {
+    std::vector<std::string> nets = {cell.ground, cell.power};
+    auto add = [&](const std::string &net) {
+        if (!net.empty() && std::find(nets.begin(), nets.end(), net) == nets.end()) nets.push_back(net);
+    };
+    for (auto &port : cell.ports) add(port);
+    for (auto &item : cell.items) {
+        add(item.drain);
+        add(item.gate);
+        add(item.source);
+        add(item.tie_net);
+    }
+    return nets;
+}
+
+}  // namespace ovs

@@ -1,0 +1,46 @@
+// Cell description: cells/NAME/NAME.toml with its schematic.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "netlist/netlist.h"
+
+namespace ovs {
+
+enum class BandKind { nmos, pmos, island };
+enum class ItemKind { mos, tie };
+
+// One thing the placer puts in a band: a transistor with all its fingers,
+// or a well or substrate tie.
+struct Item {
+    std::string name;
+    ItemKind kind = ItemKind::mos;
+    BandKind band = BandKind::nmos;
+    bool p_type = false;         // P+ Activ
+    int fingers = 1;
+    Coord finger_width = 0;      // Activ height
+    Coord length = 0;            // gate length
+    std::string drain, gate, source;
+    std::string tie_net;
+
+    int span_units() const { return kind == ItemKind::tie ? 0 : 4 * fingers; }
+};
+
+struct CellSpec {
+    std::string name;
+    std::string directory;
+    std::vector<std::string> ports;      // schematic order
+    std::vector<std::string> inputs, outputs;
+    std::string power = "VDDH", ground = "VSS";
+    std::vector<Item> items;
+    std::vector<int> reserved_tracks;    // tracks kept free of routing
+    int max_sites = 40;
+};
+
+CellSpec read_cell(const std::string &description_path);
+
+// Nets in a stable order: ground, power, then first use.
+std::vector<std::string> cell_nets(const CellSpec &cell);
+
+}  // namespace ovs

@@ -1,0 +1,134 @@
+#include "emit/layout.h"
+
+#include <algorithm>
+
+namespace ovs {
+
+namespace {
+
+void add(CellLayout &layout, Layer layer, Rect rect, const std::string &net = "") {
+    layout.shapes.push_back({layer, rect, net});
+}
+
+}  // namespace
+
+CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry, const Routing &routing) {
+    CellLayout layout;
+    layout.name = cell.name;
+    layout.width = geometry.width_units * row.unit;
+    layout.height = row.height;
+    const Coord width = layout.width, height = layout.height;
+    const auto &nets = routing.nets;
+
+    // OUTLINE, WELLS, OXIDE
+    add(layout, layers::boundary, {0, 0, width, height});
+    add(layout, layers::thick_gate_ox, Rect{0, 0, width, height}.grown(row.tgo_margin));
+    add(layout, layers::nwell, {-row.nwell_side, row.nwell_low, width + row.nwell_side, row.nwell_top});
+    Coord island_left = width, island_right = 0;
+    bool has_pmos = false;
+    for (auto &activ : geometry.activ) {
+        if (activ.band == BandKind::island) {
+            island_left = std::min(island_left, activ.rect.x0);
+            island_right = std::max(island_right, activ.rect.x1);
+        }
+        if (activ.band == BandKind::pmos && activ.p_type) has_pmos = true;
+    }
+    if (island_left < island_right) {
+        Coord enclosure = row.island.low - row.island_low;
+        add(layout, layers::nwell, {island_left - enclosure, row.island_low, island_right + enclosure, row.island_high});
+    }
+
+    // ACTIV AND IMPLANT
+    if (has_pmos) add(layout, layers::psd, {0, row.psd_low, width, row.psd_high});
+    for (auto &activ : geometry.activ) {
+        add(layout, layers::activ, activ.rect);
+        if (activ.p_type && activ.band == BandKind::nmos)
+            add(layout, layers::psd, activ.rect.grown(row.psd_tie_enclosure));
+        if (activ.p_type && activ.band == BandKind::island)
+            add(layout, layers::psd, {activ.rect.x0 - (row.pmos.low - row.psd_low), activ.rect.y0 - (row.pmos.low - row.psd_low),
+                                      activ.rect.x1 + (row.pmos.low - row.psd_low), activ.rect.y1 + (row.pmos.low - row.psd_low)});
+    }
+
+    // GATES AND POLY
+    for (auto &gate : geometry.gates) add(layout, layers::gatpoly, gate.poly);
+    for (auto &[column, poly] : routing.poly) {
+        Coord half = 0;
+        for (auto &gate : geometry.gates)
+            if (gate.column == column) half = std::max(half, (gate.poly.x1 - gate.poly.x0) / 2);
+        Coord x = row.column_x(column);
+        for (size_t j = 0; j < poly.size(); ++j) {
+            if (poly[j] < 0) continue;
+            Coord y = row.track_y(static_cast<int>(j));
+            add(layout, layers::gatpoly, {x - half, y - row.poly_pad_half, x + half, y + row.poly_pad_half});
+            if (j + 1 < poly.size() && poly[j + 1] == poly[j])
+                add(layout, layers::gatpoly, {x - half, y, x + half, row.track_y(static_cast<int>(j + 1))});
+            if (routing.poly_contact.at(column)[j])
+                add(layout, layers::cont, {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2});
+        }
+    }
+    // DIFFUSION CONTACTS
+    for (auto &column : geometry.contacts)
+        for (int track : column.tracks) {
+            Coord x = row.column_x(column.column), y = row.track_y(track);
+            add(layout, layers::cont, {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2});
+        }
+
+    // METAL1
+    const int ground = 0, power = 1;
+    add(layout, layers::metal1, {0, -row.rail_half, width, row.rail_half}, nets[ground]);
+    add(layout, layers::metal1, {0, height - row.rail_half, width, height + row.rail_half}, nets[power]);
+    const auto &metal = routing.metal;
+    for (size_t c = 1; c < metal.size(); ++c)
+        for (size_t j = 0; j < metal[c].size(); ++j) {
+            int net = metal[c][j];
+            if (net < 0) continue;
+            Coord x = row.column_x(static_cast<int>(c)), y = row.track_y(static_cast<int>(j));
+            bool rail_node = j == 0 || j + 1 == metal[c].size();
+            if (!rail_node) add(layout, layers::metal1, {x - row.pad_half, y - row.pad_half, x + row.pad_half, y + row.pad_half}, nets[net]);
+            bool next_rail = j + 2 == metal[c].size();
+            if (j + 1 < metal[c].size() && metal[c][j + 1] == net && !(rail_node && next_rail))
+                add(layout, layers::metal1, {x - row.pad_half, y, x + row.pad_half, row.track_y(static_cast<int>(j + 1))}, nets[net]);
+            if (!rail_node && c + 1 < metal.size() && metal[c + 1][j] == net)
+                add(layout, layers::metal1, {x, y - row.pad_half, row.column_x(static_cast<int>(c + 1)), y + row.pad_half}, nets[net]);
+        }
+
+    // PINS AND LABELS
+    auto pin_of = [&](const std::string &name, const std::string &direction, const std::string &use) {
+        layout.pins.push_back({name, direction, use});
+    };
+    for (auto &port : cell.ports) {
+        if (port == cell.ground) pin_of(port, "INOUT", "GROUND");
+        else if (port == cell.power) pin_of(port, "INOUT", "POWER");
+        else if (std::count(cell.inputs.begin(), cell.inputs.end(), port)) pin_of(port, "INPUT", "SIGNAL");
+        else pin_of(port, "OUTPUT", "SIGNAL");
+    }
+    std::vector<Shape> pins;
+    for (auto &shape : layout.shapes)
+        if (shape.layer.number == layers::metal1.number && shape.layer.datatype == layers::metal1.datatype &&
+            std::count(cell.ports.begin(), cell.ports.end(), shape.net))
+            pins.push_back({layers::metal1_pin, shape.rect, shape.net});
+    layout.shapes.insert(layout.shapes.end(), pins.begin(), pins.end());
+
+    for (auto &port : cell.ports) {
+        if (port == cell.ground) {
+            layout.labels.push_back({layers::metal1_text, width / 2, 0, port});
+            continue;
+        }
+        if (port == cell.power) {
+            layout.labels.push_back({layers::metal1_text, width / 2, height, port});
+            continue;
+        }
+        int net = static_cast<int>(std::find(nets.begin(), nets.end(), port) - nets.begin());
+        bool placed = false;
+        for (size_t c = 2; c < metal.size() && !placed; c += 2)
+            for (size_t j = 1; j + 1 < metal[c].size() && !placed; ++j)
+                if (metal[c][j] == net) {
+                    layout.labels.push_back({layers::metal1_text, row.column_x(static_cast<int>(c)), row.track_y(static_cast<int>(j)), port});
+                    placed = true;
+                }
+        if (!placed) throw SolveError(cell.name + ": pin " + port + " has no Metal1 on the Metal2 track grid");
+    }
+    return layout;
+}
+
+}  // namespace ovs

@@ -1,0 +1,67 @@
+#include <cstdlib>
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "ovgen/generate.h"
+
+namespace {
+
+void usage() {
+    std::cerr << "usage: ovgen --cell NAME.toml --gds OUT.gds --lef OUT.lef [--kit ihp-sg13g2] [--rlimit N] [--seed N] [--trace]\n"
+                 "       ovgen --site-lef OUT.lef [--kit ihp-sg13g2]\n";
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    std::string kit = "ihp-sg13g2", cell_path, gds_path, lef_path, site_path;
+    ovs::GenerateLimits limits;
+    std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        for (size_t i = 0; i < args.size(); ++i) {
+            auto next = [&]() -> std::string {
+                if (i + 1 >= args.size()) throw std::invalid_argument(args[i] + " needs a value");
+                return args[++i];
+            };
+            if (args[i] == "--kit") kit = next();
+            else if (args[i] == "--cell") cell_path = next();
+            else if (args[i] == "--gds") gds_path = next();
+            else if (args[i] == "--lef") lef_path = next();
+            else if (args[i] == "--site-lef") site_path = next();
+            else if (args[i] == "--rlimit") limits.solver.rlimit = static_cast<unsigned>(std::stoul(next()));
+            else if (args[i] == "--trace") limits.trace = true;
+            else if (args[i] == "--seed") limits.solver.seed = static_cast<unsigned>(std::stoul(next()));
+            else throw std::invalid_argument("unknown option " + args[i]);
+        }
+        if (site_path.empty() && (cell_path.empty() || gds_path.empty() || lef_path.empty()))
+            throw std::invalid_argument("--cell, --gds and --lef go together");
+
+        const char *pdk_root = std::getenv("PDK_ROOT");
+        std::string root = pdk_root ? pdk_root : "";
+        auto rules = ovs::Rules::load(root, kit);
+        auto pitches = ovs::read_tech_lef(ovs::tech_lef_path(root, kit));
+        auto row = ovs::make_template(rules, pitches.metal2, pitches.metal1);
+
+        if (!site_path.empty()) ovs::write_site_lef(row, "ovs_hv", site_path);
+        if (cell_path.empty()) return 0;
+
+        auto cell = ovs::read_cell(cell_path);
+        auto result = ovs::generate_cell(row, cell, limits);
+        ovs::write_gds(result.layout, gds_path);
+        ovs::write_lef(result.layout, "ovs_hv", lef_path);
+        double width = result.layout.width / 1000.0, height = result.layout.height / 1000.0;
+        std::printf("%s: %d sites, %.2f x %.2f um, %.2f um2, %d placement solves, %.0f rlimit units\n", cell.name.c_str(),
+                    result.sites, width, height, width * height, result.solves, result.rlimit_used);
+        return 0;
+    } catch (const std::invalid_argument &error) {
+        std::cerr << "ovgen: " << error.what() << "\n";
+        usage();
+        return 2;
+    } catch (const std::exception &error) {
+        std::cerr << "ovgen: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,129 @@
+#include "route/geometry.h"
+
+#include <algorithm>
+#include <map>
+
+namespace ovs {
+
+bool closer_than(const Rect &a, const Rect &b, Coord space) {
+    Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
+    Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
+    if (a.overlaps(b)) return true;
+    if (dx == 0 && dy == 0) return true;
+    return dx * dx + dy * dy < space * space;
+}
+
+namespace {
+
+const Band &band_of(const RowTemplate &row, BandKind band) {
+    switch (band) {
+    case BandKind::nmos: return row.nmos;
+    case BandKind::pmos: return row.pmos;
+    default: return row.island;
+    }
+}
+
+std::vector<int> tracks_inside(const RowTemplate &row, Coord low, Coord high) {
+    std::vector<int> tracks;
+    for (int track = 0; track <= row.tracks; ++track) {
+        Coord y = row.track_y(track);
+        if (y - row.contact_reach >= low && y + row.contact_reach <= high) tracks.push_back(track);
+    }
+    return tracks;
+}
+
+}  // namespace
+
+std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item) {
+    const Band &band = band_of(row, item.band);
+    Coord height = item.finger_width;
+    if (height < 2 * row.contact_reach)
+        throw SolveError(item.name + " is narrower than a contacted Activ");
+    Coord low, high;
+    if (band.channel_above) {
+        high = band.high;
+        low = high - height;
+        if (tracks_inside(row, low, high).empty()) {
+            int track = static_cast<int>((band.high - row.contact_reach) / row.track_pitch);
+            high = row.track_y(track) + row.contact_reach;
+            low = high - height;
+        }
+    } else {
+        low = band.low;
+        high = low + height;
+        if (tracks_inside(row, low, high).empty()) {
+            int track = static_cast<int>(ceil_div(band.low + row.contact_reach, row.track_pitch));
+            low = row.track_y(track) - row.contact_reach;
+            high = low + height;
+        }
+    }
+    if (low < band.low || high > band.high)
+        throw SolveError(item.name + " finger of " + std::to_string(height) + " nm does not fit the " + band.name +
+                         " band; give it more fingers");
+    return {low, high};
+}
+
+std::vector<int> contact_tracks(const RowTemplate &row, const Item &item) {
+    auto [low, high] = activ_span(row, item);
+    return tracks_inside(row, low, high);
+}
+
+std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell) {
+    std::vector<int> tracks;
+    for (int track = 1; track < row.tracks; ++track) {
+        Coord y = row.track_y(track);
+        Rect pad{0, y - row.pad_half, row.unit, y + row.pad_half};
+        Rect ground{0, -row.rail_half, row.unit, row.rail_half};
+        Rect power{0, row.height - row.rail_half, row.unit, row.height + row.rail_half};
+        if (closer_than(pad, ground, row.metal_space) || closer_than(pad, power, row.metal_space)) continue;
+        if (std::count(cell.reserved_tracks.begin(), cell.reserved_tracks.end(), track)) continue;
+        tracks.push_back(track);
+    }
+    return tracks;
+}
+
+Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &placement) {
+    Geometry geometry;
+    geometry.width_units = placement.width_units;
+    std::map<int, size_t> column_owner;  // shared Activ columns appear once
+    for (size_t i = 0; i < cell.items.size(); ++i) {
+        auto &item = cell.items[i];
+        auto [low, high] = activ_span(row, item);
+        auto columns = item_columns(item, placement.items[i]);
+        int first = columns.front().x, last = columns.back().x;
+        ActivShape activ;
+        activ.rect = {row.column_x(first) - row.contact_reach, low, row.column_x(last) + row.contact_reach, high};
+        activ.item = static_cast<int>(i);
+        activ.p_type = item.p_type;
+        activ.tie = item.kind == ItemKind::tie;
+        activ.band = item.band;
+        geometry.activ.push_back(activ);
+
+        auto tracks = tracks_inside(row, low, high);
+        for (auto &column : columns) {
+            if (column.gate) {
+                Coord x = row.column_x(column.x);
+                Gate gate;
+                gate.column = column.x;
+                gate.net = column.net;
+                gate.channel = {x - item.length / 2, low, x + item.length / 2, high};
+                gate.poly = {x - item.length / 2, low - row.endcap, x + item.length / 2, high + row.endcap};
+                gate.item = static_cast<int>(i);
+                geometry.gates.push_back(gate);
+                continue;
+            }
+            int key = column.x * 4 + static_cast<int>(item.band);
+            auto found = column_owner.find(key);
+            if (found != column_owner.end()) {
+                auto &shared = geometry.contacts[found->second];
+                if (shared.net != column.net) throw SolveError("shared Activ column of " + item.name + " joins two nets");
+                continue;
+            }
+            column_owner[key] = geometry.contacts.size();
+            geometry.contacts.push_back({column.x, column.net, tracks, static_cast<int>(i)});
+        }
+    }
+    return geometry;
+}
+
+}  // namespace ovs

@@ -1,0 +1,62 @@
+// Placed geometry of a cell: Activ, contacts and gates in row coordinates.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cell/cell.h"
+#include "place/place.h"
+#include "template/row_template.h"
+
+namespace ovs {
+
+struct Rect {
+    Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;
+    bool overlaps(const Rect &other) const {
+        return x0 < other.x1 && other.x0 < x1 && y0 < other.y1 && other.y0 < y1;
+    }
+    Rect grown(Coord by) const { return {x0 - by, y0 - by, x1 + by, y1 + by}; }
+};
+
+// True where two rectangles are closer than space (Euclidean, as the deck
+// measures corners); touching or overlapping counts as closer.
+bool closer_than(const Rect &a, const Rect &b, Coord space);
+
+struct ActivShape {
+    Rect rect;
+    int item = 0;
+    bool p_type = false;
+    bool tie = false;
+    BandKind band = BandKind::nmos;
+};
+
+struct ContactColumn {
+    int column = 0;
+    std::string net;
+    std::vector<int> tracks;
+    int item = 0;
+};
+
+struct Gate {
+    int column = 0;
+    std::string net;
+    Rect poly;      // gate poly with its end caps
+    Rect channel;   // GatPoly over Activ
+    int item = 0;
+};
+
+struct Geometry {
+    int width_units = 0;
+    std::vector<ActivShape> activ;
+    std::vector<ContactColumn> contacts;
+    std::vector<Gate> gates;
+};
+
+std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item);
+std::vector<int> contact_tracks(const RowTemplate &row, const Item &item);
+// Tracks that a signal may use: off the rails' spacing and not reserved.
+std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell);
+
+Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &placement);
+
+}  // namespace ovs

@@ -1,0 +1,42 @@
+// Rule table of the kit's KLayout DRC deck, read by rule name.
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+namespace ovs {
+
+using Coord = std::int64_t;  // nm
+
+struct RuleError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Rules {
+public:
+    // Reads the deck of KIT under PDK_ROOT.
+    static Rules load(const std::string &pdk_root, const std::string &kit);
+    static Rules load_file(const std::string &path);
+
+    // Length rules in nm, snapped to the manufacturing grid.
+    Coord nm(const std::string &name) const;
+    double value(const std::string &name) const;
+    bool has(const std::string &name) const { return values_.count(name) != 0; }
+    Coord grid() const { return nm("grid"); }
+    const std::string &source() const { return source_; }
+
+private:
+    std::map<std::string, double> values_;
+    std::string source_;
+};
+
+std::string deck_table_path(const std::string &pdk_root, const std::string &kit);
+
+// Rounds up or down to a multiple of step.
+inline Coord ceil_to(Coord value, Coord step) { return ((value + step - 1) / step) * step; }
+inline Coord floor_to(Coord value, Coord step) { return (value / step) * step; }
+inline Coord ceil_div(Coord value, Coord step) { return (value + step - 1) / step; }
+
+}  // namespace ovs

@@ -1,0 +1,111 @@
+#include "template/row_template.h"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace ovs {
+
+RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitch) {
+    RowTemplate row;
+    Coord grid = rules.grid();
+    if (site_width <= 0 || track_pitch <= 0 || site_width % (2 * grid) != 0)
+        throw RuleError("site width and track pitch must be positive and the site an even count of grid steps");
+
+    // SITE AND TRACKS
+    row.site_width = site_width;
+    row.unit = site_width / 2;
+    row.track_pitch = track_pitch;
+    row.height = row.tracks * track_pitch;
+
+    // METAL1
+    row.metal_space = rules.nm("M1_b");
+    row.metal_area = static_cast<Coord>(std::llround(rules.value("M1_d") * 1e6));
+    row.contact = rules.nm("Cnt_a");
+    row.pad_half = std::max(rules.nm("M1_a") / 2, row.contact / 2 + rules.nm("M1_c1"));
+    row.pad_half = ceil_to(row.pad_half, grid);
+    // The rails stay just under the width at which M1.e widens the spacing.
+    row.rail_half = rules.nm("M1_e_w") / 2 - grid;
+
+    // CONTACTS AND ACTIV
+    row.contact_space = rules.nm("Cnt_b");
+    row.activ_enclosure = rules.nm("Cnt_c");
+    row.contact_reach = row.contact / 2 + row.activ_enclosure;
+    row.activ_space = rules.nm("Act_b");
+    row.edge_units = static_cast<int>(ceil_div(row.activ_space / 2 + row.contact_reach, row.unit));
+    row.activ_units = static_cast<int>(ceil_div(row.activ_space + 2 * row.contact_reach, row.unit));
+
+    // POLY
+    row.endcap = rules.nm("Gat_c");
+    row.poly_space = rules.nm("Gat_b");
+    row.hv_poly_space = rules.nm("Gat_b1");
+    row.poly_activ_space = rules.nm("Gat_d");
+    row.poly_contact_activ = rules.nm("Cnt_e");
+    row.contact_poly_space = rules.nm("Cnt_f");
+    row.poly_contact_enclosure = rules.nm("Cnt_d");
+    row.poly_pad_half = row.contact / 2 + row.poly_contact_enclosure;
+
+    // WELLS
+    // The NWell edge leaves room below it for a VDDL island that holds the
+    // narrowest contacted Activ with NW.c1 on both sides, NW.b1 from the
+    // island of the mirrored row and NW.b1 from the VDDH NWell.
+    Coord island_height = 2 * rules.nm("NW_c1") + 2 * row.contact_reach;
+    row.island_low = rules.nm("NW_b1") / 2;
+    row.island_high = row.island_low + island_height;
+    row.island_side = rules.nm("NW_b1") / 2;
+    row.nwell_low = row.island_high + rules.nm("NW_b1");
+
+    // BANDS
+    row.nmos = {"hv_nmos", rules.nm("Gat_b") / 2 + row.endcap, row.nwell_low - rules.nm("NW_d1"), true};
+    Coord pmos_low = row.nwell_low + rules.nm("NW_c1");
+    // pSD stops half of pSD.b short of the VDDH edge, because a mirrored row
+    // may meet it with a cell that has no pSD there and the two bands would
+    // touch corner to corner. It must enclose the thick-oxide pFET gate by pSD.i1.
+    row.psd_high = row.height - ceil_to(rules.nm("pSD_b") / 2, grid);
+    Coord pmos_high = std::min(row.height - rules.nm("Gat_b") / 2 - row.endcap, row.psd_high - rules.nm("pSD_i1"));
+    row.pmos = {"hv_pmos", pmos_low, pmos_high, false};
+    row.island = {"vddl_island", row.island_low + rules.nm("NW_c1"), row.island_high - rules.nm("NW_c1"), false};
+    row.psd_low = pmos_low - rules.nm("pSD_i1");
+    row.psd_tie_enclosure = rules.nm("pSD_c1");
+
+    row.nwell_top = pmos_high + rules.nm("NW_c1");
+    Coord edge_margin = row.edge_units * row.unit - row.contact_reach;
+    row.nwell_side = std::max<Coord>(0, rules.nm("NW_c1") - edge_margin);
+    row.tgo_margin = ceil_to(rules.nm("TGO_e") / 2, grid);
+
+    if (row.nmos.high - row.nmos.low < 2 * row.contact_reach || row.pmos.high - row.pmos.low < 2 * row.contact_reach)
+        throw RuleError("row template leaves no room for a contacted Activ in a band");
+    if (row.psd_low < row.nmos.high + rules.nm("pSD_j1"))
+        throw RuleError("row template puts the pSD band within pSD.j1 of the nMOS band");
+    return row;
+}
+
+std::string tech_lef_path(const std::string &pdk_root, const std::string &kit) {
+    if (kit != "ihp-sg13g2") throw RuleError("unknown kit '" + kit + "': no technology LEF known");
+    return pdk_root + "/" + kit + "/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
+}
+
+TrackPitches read_tech_lef(const std::string &path) {
+    std::ifstream in(path);
+    if (!in) throw RuleError("cannot read technology LEF " + path);
+    TrackPitches pitches;
+    std::string line, layer;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string keyword;
+        words >> keyword;
+        if (keyword == "LAYER") words >> layer;
+        else if (keyword == "END") layer.clear();
+        else if (keyword == "PITCH" && (layer == "Metal1" || layer == "Metal2")) {
+            double um = 0;
+            if (!(words >> um) || um <= 0) throw RuleError("garbled PITCH of " + layer + " in " + path);
+            Coord value = static_cast<Coord>(std::llround(um * 1000.0));
+            (layer == "Metal1" ? pitches.metal1 : pitches.metal2) = value;
+        }
+    }
+    if (pitches.metal1 == 0 || pitches.metal2 == 0)
+        throw RuleError("technology LEF " + path + " gives no Metal1 or Metal2 pitch");
+    return pitches;
+}
+
+}  // namespace ovs

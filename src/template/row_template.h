@@ -1,0 +1,79 @@
+// Row template of the ovs_hv site, derived from the kit's rule table.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "rules/rules.h"
+
+namespace ovs {
+
+struct Band {
+    std::string name;
+    Coord low = 0;   // lowest Activ edge allowed
+    Coord high = 0;  // highest Activ edge allowed
+    bool channel_above = false;  // devices are aligned to the side facing the channel
+};
+
+struct RowTemplate {
+    // SITE AND TRACKS
+    Coord site_width = 0;    // Metal2 pitch
+    Coord unit = 0;          // placement and Metal1 column step, half a site
+    Coord track_pitch = 0;   // Metal1 pitch
+    int tracks = 18;         // Metal1 tracks in one row height
+    Coord height = 0;
+
+    // METAL1
+    Coord pad_half = 0;      // half side of a Metal1 node, covering a contact with its endcap
+    Coord rail_half = 0;     // half width of the rails on the row edges
+    Coord metal_space = 0;   // M1.b
+    Coord metal_area = 0;    // M1.d, nm2
+
+    // CONTACTS AND ACTIV
+    Coord contact = 0;       // Cnt.a
+    Coord contact_space = 0; // Cnt.b
+    Coord activ_enclosure = 0;   // Cnt.c
+    Coord contact_reach = 0;     // contact half plus Cnt.c: Activ beyond a contact centre
+    Coord poly_pad_half = 0;     // half height of a poly contact pad
+    Coord activ_space = 0;       // Act.b
+    int edge_units = 0;          // least column of a contacted Activ column from a cell side
+    int activ_units = 0;         // least distance of two unshared Activ columns
+
+    // POLY
+    Coord endcap = 0;            // Gat.c
+    Coord poly_space = 0;        // Gat.b
+    Coord hv_poly_space = 0;     // Gat.b1
+    Coord poly_activ_space = 0;  // Gat.d
+    Coord poly_contact_activ = 0; // Cnt.e
+    Coord contact_poly_space = 0; // Cnt.f
+    Coord poly_contact_enclosure = 0; // Cnt.d
+
+    // WELLS AND IMPLANTS
+    Coord nwell_low = 0;     // NWell edge above the VSS edge
+    Coord nwell_top = 0;     // NWell top, above the VDDH edge
+    Coord nwell_side = 0;    // NWell reach past each side edge
+    Coord tgo_margin = 0;    // ThickGateOx reach past every edge
+    Coord psd_low = 0;       // pSD band of pMOS cells
+    Coord psd_high = 0;
+    Coord psd_tie_enclosure = 0; // pSD.c1
+    Coord island_low = 0;    // VDDL NWell island
+    Coord island_high = 0;
+    Coord island_side = 0;   // island NWell from a cell side
+
+    Band nmos, pmos, island;
+
+    Coord track_y(int track) const { return track * track_pitch; }
+    Coord column_x(int column) const { return column * unit; }
+};
+
+RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitch);
+
+// Metal1 and Metal2 pitches of the kit's technology LEF.
+struct TrackPitches {
+    Coord metal1 = 0;
+    Coord metal2 = 0;
+};
+TrackPitches read_tech_lef(const std::string &path);
+std::string tech_lef_path(const std::string &pdk_root, const std::string &kit);
+
+}  // namespace ovs
