@@ -1,0 +1,55 @@
+# Ovshift: thick-oxide level converter cells for IHP SG13G2
+
+CELLS := ovs_inv_1 ovs_tap ovs_tie
+KIT := ihp-sg13g2
+BUILD := build
+OVGEN := $(BUILD)/cmake/ovgen
+JOBS ?= $(shell nproc)
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ovs_hv.lef
+
+.PHONY: all tools cells views lef check test signoff clean
+
+all: views
+
+# TOOLS
+# ovgen needs z3, toml++ and nlohmann-json from Debian's packages.
+tools: $(OVGEN)
+
+$(OVGEN): CMakeLists.txt $(shell find src tests -name '*.cpp' -o -name '*.h' -o -name CMakeLists.txt)
+	@./scripts/install-packages
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+	@touch $@
+
+# CELLS
+cells: $(GDS)
+views: $(GDS) $(LEF)
+
+define cell_rule
+$(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).toml cells/$(1)/$(1).spice $(OVGEN)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	$(OVGEN) --kit $(KIT) --cell cells/$(1)/$(1).toml --gds $(BUILD)/gds/$(1).gds --lef $(BUILD)/lef/$(1).lef
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+$(BUILD)/lef/ovs_hv.lef: $(OVGEN)
+	@mkdir -p $(BUILD)/lef
+	$(OVGEN) --kit $(KIT) --site-lef $@
+
+# Copies the rebuilt LEF over the committed views; commit the result.
+lef: $(LEF)
+	cp $(LEF) lef/
+
+# CHECKS
+test: $(OVGEN) views
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+signoff: views
+	signoff run signoff/ovshift.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

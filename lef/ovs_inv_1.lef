@@ -1,0 +1,116 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ovs_inv_1
+    CLASS CORE ;
+    ORIGIN 0 0 ;
+    FOREIGN ovs_inv_1 0 0 ;
+    SIZE 1.920 BY 7.560 ;
+    SYMMETRY X Y ;
+    SITE ovs_hv ;
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+        LAYER Metal1 ;
+            RECT 0.830 0.710 1.090 0.970 ;
+            RECT 0.830 0.840 1.090 1.260 ;
+            RECT 0.830 1.130 1.090 1.390 ;
+            RECT 0.830 1.260 1.090 1.680 ;
+            RECT 0.830 1.550 1.090 1.810 ;
+            RECT 0.830 1.680 1.090 2.100 ;
+            RECT 0.830 1.970 1.090 2.230 ;
+            RECT 0.830 2.100 1.090 2.520 ;
+            RECT 0.830 2.390 1.090 2.650 ;
+            RECT 0.830 2.520 1.090 2.940 ;
+            RECT 0.830 2.810 1.090 3.070 ;
+            RECT 0.830 2.940 1.090 3.360 ;
+            RECT 0.830 3.230 1.090 3.490 ;
+            RECT 0.830 3.360 1.090 3.780 ;
+            RECT 0.830 3.650 1.090 3.910 ;
+            RECT 0.830 3.780 1.090 4.200 ;
+            RECT 0.830 4.070 1.090 4.330 ;
+        END
+    END A
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+        LAYER Metal1 ;
+            RECT 0.110 3.230 0.370 3.490 ;
+            RECT 0.110 3.360 0.370 3.780 ;
+            RECT 0.240 3.230 0.480 3.490 ;
+            RECT 0.110 3.650 0.370 3.910 ;
+            RECT 0.110 3.780 0.370 4.200 ;
+            RECT 0.110 4.070 0.370 4.330 ;
+            RECT 0.110 4.200 0.370 4.620 ;
+            RECT 0.110 4.490 0.370 4.750 ;
+            RECT 0.240 4.490 0.480 4.750 ;
+            RECT 0.350 2.810 0.610 3.070 ;
+            RECT 0.350 2.940 0.610 3.360 ;
+            RECT 0.350 3.230 0.610 3.490 ;
+            RECT 0.350 4.490 0.610 4.750 ;
+            RECT 0.350 4.620 0.610 5.040 ;
+            RECT 0.350 4.910 0.610 5.170 ;
+            RECT 0.350 5.040 0.610 5.460 ;
+            RECT 0.350 5.330 0.610 5.590 ;
+            RECT 0.350 5.460 0.610 5.880 ;
+            RECT 0.350 5.750 0.610 6.010 ;
+            RECT 0.350 5.880 0.610 6.300 ;
+            RECT 0.350 6.170 0.610 6.430 ;
+        END
+    END Y
+    PIN VDDH
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+        LAYER Metal1 ;
+            RECT 0.000 7.415 1.920 7.705 ;
+            RECT 1.070 6.170 1.330 6.430 ;
+            RECT 1.070 6.300 1.330 6.720 ;
+            RECT 1.200 6.170 1.440 6.430 ;
+            RECT 1.070 6.590 1.330 6.850 ;
+            RECT 1.070 6.720 1.330 7.140 ;
+            RECT 1.070 7.010 1.330 7.270 ;
+            RECT 1.070 7.140 1.330 7.560 ;
+            RECT 1.310 4.910 1.570 5.170 ;
+            RECT 1.310 5.040 1.570 5.460 ;
+            RECT 1.310 5.330 1.570 5.590 ;
+            RECT 1.310 5.460 1.570 5.880 ;
+            RECT 1.310 5.750 1.570 6.010 ;
+            RECT 1.310 5.880 1.570 6.300 ;
+            RECT 1.310 6.170 1.570 6.430 ;
+        END
+    END VDDH
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+        LAYER Metal1 ;
+            RECT 0.000 -0.145 1.920 0.145 ;
+            RECT 1.310 2.810 1.570 3.070 ;
+            RECT 1.310 2.940 1.570 3.360 ;
+            RECT 1.440 2.810 1.680 3.070 ;
+            RECT 1.310 3.230 1.570 3.490 ;
+            RECT 1.550 0.000 1.810 0.420 ;
+            RECT 1.550 0.290 1.810 0.550 ;
+            RECT 1.550 0.420 1.810 0.840 ;
+            RECT 1.550 0.710 1.810 0.970 ;
+            RECT 1.550 0.840 1.810 1.260 ;
+            RECT 1.550 1.130 1.810 1.390 ;
+            RECT 1.550 1.260 1.810 1.680 ;
+            RECT 1.550 1.550 1.810 1.810 ;
+            RECT 1.550 1.680 1.810 2.100 ;
+            RECT 1.550 1.970 1.810 2.230 ;
+            RECT 1.550 2.100 1.810 2.520 ;
+            RECT 1.550 2.390 1.810 2.650 ;
+            RECT 1.550 2.520 1.810 2.940 ;
+            RECT 1.550 2.810 1.810 3.070 ;
+        END
+    END VSS
+END ovs_inv_1
+
+END LIBRARY
