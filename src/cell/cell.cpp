@@ -68,7 +68,7 @@ CellSpec read_cell(const std::string &description_path) {
     cell.max_sites = static_cast<int>(table["max_sites"].value_or(40));
 
     for (auto &port : cell.ports) {
-        bool known = port == cell.power || port == cell.ground ||
+        bool known = port == cell.power || port == cell.ground || port == cell.island_power ||
                      std::count(cell.inputs.begin(), cell.inputs.end(), port) ||
                      std::count(cell.outputs.begin(), cell.outputs.end(), port);
         if (!known) throw NetlistError(description_path + ": port " + port + " is neither a supply, an input nor an output");
@@ -80,11 +80,16 @@ CellSpec read_cell(const std::string &description_path) {
         if (!std::count(cell.ports.begin(), cell.ports.end(), pin))
             throw NetlistError(description_path + ": output " + pin + " is not a port of the schematic");
 
+    // A pMOS on the island supply sits in a VDDL island.
     for (auto &device : subcircuit.devices) {
-        std::string bulk = device.model == "sg13_hv_pmos" ? cell.power : cell.ground;
-        if (device.bulk != bulk)
-            throw NetlistError(description_path + ": " + device.name + " bulk must be " + bulk + " in the hv bands");
-        cell.items.push_back(item_of(device, description_path));
+        Item item = item_of(device, description_path);
+        bool island = item.p_type && device.bulk == cell.island_power;
+        std::string bulk = item.p_type ? cell.power : cell.ground;
+        if (!island && device.bulk != bulk)
+            throw NetlistError(description_path + ": " + device.name + " bulk must be " + bulk +
+                               (item.p_type ? " or " + cell.island_power : std::string()));
+        if (island) item.band = BandKind::island;
+        cell.items.push_back(item);
     }
 
     // TIES
@@ -95,15 +100,20 @@ CellSpec read_cell(const std::string &description_path) {
             Item item;
             item.kind = ItemKind::tie;
             std::string kind = (*tie)["kind"].value_or(std::string());
-            if (kind == "ntap") {
+            std::string net = (*tie)["net"].value_or(kind == "ptap" ? cell.ground : cell.power);
+            if (kind == "ntap" && net == cell.island_power) {
+                item.band = BandKind::island;
+                item.tie_net = net;
+            } else if (kind == "ntap" && net == cell.power) {
                 item.band = BandKind::pmos;
                 item.tie_net = cell.power;
-            } else if (kind == "ptap") {
+            } else if (kind == "ptap" && net == cell.ground) {
                 item.band = BandKind::nmos;
                 item.p_type = true;
                 item.tie_net = cell.ground;
             } else {
-                throw NetlistError(description_path + ": tie kind must be ntap or ptap");
+                throw NetlistError(description_path + ": a tie is an ntap on " + cell.power + " or " + cell.island_power +
+                                   ", or a ptap on " + cell.ground);
             }
             double length = (*tie)["length"].value_or(0.0);
             if (!(length > 0)) throw NetlistError(description_path + ": tie length must be positive (um)");

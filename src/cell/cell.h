@@ -33,6 +33,7 @@ struct CellSpec {
     std::vector<std::string> ports;      // schematic order
     std::vector<std::string> inputs, outputs;
     std::string power = "VDDH", ground = "VSS";
+    std::string island_power = "VDDL";   // NWell of the VDDL islands
     std::vector<Item> items;
     std::vector<int> reserved_tracks;    // tracks kept free of routing
     int max_sites = 40;

@@ -106,4 +106,16 @@ void write_gds(const CellLayout &layout, const std::string &path) {
     if (!out) throw SolveError("write to " + path + " failed");
 }
 
+void write_shapes(const CellLayout &layout, const std::string &path) {
+    std::ofstream out(path);
+    if (!out) throw SolveError("cannot write " + path);
+    for (auto &shape : layout.shapes)
+        out << "shape " << shape.layer.number << " " << shape.layer.datatype << " " << shape.rect.x0 << " "
+            << shape.rect.y0 << " " << shape.rect.x1 << " " << shape.rect.y1 << "\n";
+    for (auto &label : layout.labels)
+        out << "label " << label.text << " " << label.layer.number << " " << label.layer.datatype << " " << label.x
+            << " " << label.y << "\n";
+    if (!out) throw SolveError("cannot write " + path);
+}
+
 }  // namespace ovs

@@ -57,6 +57,9 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
 
 void write_gds(const CellLayout &layout, const std::string &path);
 void write_lef(const CellLayout &layout, const std::string &site, const std::string &path);
+// One line for each shape (layer datatype x0 y0 x1 y1, in nm) and label
+// (text layer datatype x y), as the GDS writer receives them.
+void write_shapes(const CellLayout &layout, const std::string &path);
 void write_site_lef(const RowTemplate &row, const std::string &site, const std::string &path);
 
 }  // namespace ovs

@@ -30,11 +30,12 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &cell, const
             for (size_t i = 0; i < cell.items.size(); ++i)
                 std::cerr << " " << cell.items[i].name << "@" << placed.placement.items[i].start
                           << (placed.placement.items[i].flipped ? "f" : "");
-            std::cerr << "\n";
+            std::cerr << " (" << placed.rlimit_used << " rlimit units)\n";
         }
         auto geometry = realise(row, cell, placed.placement);
         auto routed = route_cell(row, cell, geometry, limits.solver);
         result.rlimit_used += routed.rlimit_used;
+        if (limits.trace) std::cerr << cell.name << ": routing took " << routed.rlimit_used << " rlimit units\n";
         if (routed.status == RouteStatus::routed) {
             result.layout = build_layout(row, cell, geometry, routed.routing);
             result.sites = sites;

@@ -11,13 +11,14 @@ namespace {
 
 void usage() {
     std::cerr << "usage: ovgen --cell NAME.toml --gds OUT.gds --lef OUT.lef [--kit ihp-sg13g2] [--rlimit N] [--seed N] [--trace]\n"
+                 "             [--shapes OUT.txt]\n"
                  "       ovgen --site-lef OUT.lef [--kit ihp-sg13g2]\n";
 }
 
 }  // namespace
 
 int main(int argc, char **argv) {
-    std::string kit = "ihp-sg13g2", cell_path, gds_path, lef_path, site_path;
+    std::string kit = "ihp-sg13g2", cell_path, gds_path, lef_path, site_path, shapes_path;
     ovs::GenerateLimits limits;
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
@@ -31,6 +32,7 @@ int main(int argc, char **argv) {
             else if (args[i] == "--gds") gds_path = next();
             else if (args[i] == "--lef") lef_path = next();
             else if (args[i] == "--site-lef") site_path = next();
+            else if (args[i] == "--shapes") shapes_path = next();
             else if (args[i] == "--rlimit") limits.solver.rlimit = static_cast<unsigned>(std::stoul(next()));
             else if (args[i] == "--trace") limits.trace = true;
             else if (args[i] == "--seed") limits.solver.seed = static_cast<unsigned>(std::stoul(next()));
@@ -52,9 +54,10 @@ int main(int argc, char **argv) {
         auto result = ovs::generate_cell(row, cell, limits);
         ovs::write_gds(result.layout, gds_path);
         ovs::write_lef(result.layout, "ovs_hv", lef_path);
+        if (!shapes_path.empty()) ovs::write_shapes(result.layout, shapes_path);
         double width = result.layout.width / 1000.0, height = result.layout.height / 1000.0;
-        std::printf("%s: %d sites, %.2f x %.2f um, %.2f um2, %d placement solves, %.0f rlimit units\n", cell.name.c_str(),
-                    result.sites, width, height, width * height, result.solves, result.rlimit_used);
+        std::printf("%s: %d site%s, %.2f x %.2f um, %.2f um2, %d placement solves, %.0f rlimit units\n",
+                    cell.name.c_str(), result.sites, result.sites == 1 ? "" : "s", width, height, width * height, result.solves, result.rlimit_used);
         return 0;
     } catch (const std::invalid_argument &error) {
         std::cerr << "ovgen: " << error.what() << "\n";

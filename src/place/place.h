@@ -19,6 +19,7 @@ struct SolveError : std::runtime_error {
 struct SolverLimits {
     unsigned rlimit = 200000000;  // z3 resource units for one check
     unsigned seed = 1;
+    int cut_rounds = 4000;        // connectivity rounds of one routing
 };
 
 struct ItemPlace {

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <set>
+#include <tuple>
 
 #include <z3++.h>
 
@@ -25,10 +26,9 @@ struct Model {
     int ground = 0, power = 1;
 
     std::vector<std::vector<Node>> metal;           // [column][track]
-    std::vector<std::vector<z3::expr>> metal_depth;
     std::vector<int> gate_columns;
     std::map<int, std::vector<Node>> poly;
-    std::map<int, std::vector<z3::expr>> poly_depth, contact;
+    std::map<int, std::vector<z3::expr>> contact;
     std::map<int, Coord> poly_half;
     std::vector<std::pair<z3::expr, int>> constraints;  // with the item that causes it, or -1
 
@@ -55,11 +55,6 @@ struct Model {
         Coord x = row.column_x(column), y = row.track_y(track);
         return {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2};
     }
-    unsigned depth_bits = 8;
-    z3::expr depth(int column, int track) {
-        return rail(track) ? context.bv_val(0, depth_bits) : metal_depth[column][track];
-    }
-    z3::expr depth_const(const std::string &name) { return context.bv_const(name.c_str(), depth_bits); }
     z3::expr used(const Node &node) {
         z3::expr any = context.bool_val(false);
         for (auto &literal : node.net) any = any || literal;
@@ -76,6 +71,161 @@ struct Model {
             if (k != keep) node.net[k] = context.bool_val(false);
     }
 };
+
+
+// CONNECTIVITY GRAPH
+struct Vertex {
+    int column = 0;
+    int track = 0;
+    bool poly = false;
+    int gate = -1;   // a gate of a device, else a node
+};
+
+struct Terminal {
+    int vertex = 0;
+    int item = -1;   // -1 for a rail
+};
+
+struct Graph {
+    std::vector<Vertex> vertices;
+    std::vector<std::vector<std::pair<int, z3::expr>>> edges;   // neighbour and the literal that joins them
+    std::vector<std::vector<Terminal>> terminals;              // for each net
+};
+
+z3::expr vertex_literal(Model &m, const Geometry &geometry, const Vertex &vertex, int net) {
+    if (vertex.gate >= 0) return m.context.bool_val(m.index(geometry.gates[vertex.gate].net) == net);
+    if (vertex.poly) return m.poly.at(vertex.column)[vertex.track].net[net];
+    return m.metal[vertex.column][vertex.track].net[net];
+}
+
+Graph build_graph(Model &m, const Geometry &geometry) {
+    Graph graph;
+    std::map<std::tuple<bool, int, int>, int> index;
+    auto add_vertex = [&](Vertex vertex) {
+        graph.vertices.push_back(vertex);
+        graph.edges.emplace_back();
+        return static_cast<int>(graph.vertices.size()) - 1;
+    };
+    auto join = [&](int a, int b, const z3::expr &condition) {
+        graph.edges[a].emplace_back(b, condition);
+        graph.edges[b].emplace_back(a, condition);
+    };
+    const int tracks = m.row.tracks;
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j) index[{false, c, j}] = add_vertex({c, j, false, -1});
+    for (int g : m.gate_columns)
+        for (int j = 0; j <= tracks; ++j) index[{true, g, j}] = add_vertex({g, j, true, -1});
+
+    z3::expr always = m.context.bool_val(true);
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j) {
+            if (c + 1 < m.columns) join(index[{false, c, j}], index[{false, c + 1, j}], always);
+            if (j < tracks) join(index[{false, c, j}], index[{false, c, j + 1}], always);
+        }
+    for (int g : m.gate_columns)
+        for (int j = 0; j <= tracks; ++j) {
+            if (j < tracks) join(index[{true, g, j}], index[{true, g, j + 1}], always);
+            join(index[{true, g, j}], index[{false, g, j}], m.contact[g][j]);
+        }
+
+    graph.terminals.resize(m.net_count);
+    for (size_t i = 0; i < geometry.gates.size(); ++i) {
+        auto &gate = geometry.gates[i];
+        int vertex = add_vertex({gate.column, 0, true, static_cast<int>(i)});
+        for (int j = 0; j <= tracks; ++j)
+            if (m.poly_pad(gate.column, j).overlaps(gate.poly)) join(vertex, index[{true, gate.column, j}], always);
+        graph.terminals[m.index(gate.net)].push_back({vertex, gate.item});
+    }
+    for (auto &column : geometry.contacts)
+        for (int j : column.tracks)
+            graph.terminals[m.index(column.net)].push_back({index[{false, column.column, j}], column.item});
+    graph.terminals[m.ground].push_back({index[{false, 1, 0}], -1});
+    graph.terminals[m.power].push_back({index[{false, 1, tracks}], -1});
+    return graph;
+}
+
+// Cuts for every piece of a net that holds a terminal but not all of them:
+// a wiring that joins the piece to the rest must use a node beside it.
+std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, const Graph &graph,
+                                        const z3::model &solution, const std::vector<z3::expr> &placed) {
+    std::vector<z3::expr> cuts;
+    const int count = static_cast<int>(graph.vertices.size());
+    for (int net = 0; net < m.net_count; ++net) {
+        auto &terminals = graph.terminals[net];
+        if (terminals.size() < 2) continue;
+        std::vector<bool> member(count), holds(count);
+        for (int v = 0; v < count; ++v) {
+            z3::expr literal = vertex_literal(m, geometry, graph.vertices[v], net);
+            member[v] = !literal.is_false() && solution.eval(literal, true).is_true();
+        }
+        std::vector<int> piece(count, -1);
+        int pieces = 0;
+        for (auto &terminal : terminals) {
+            if (piece[terminal.vertex] >= 0) continue;
+            std::vector<int> stack{terminal.vertex};
+            piece[terminal.vertex] = pieces;
+            while (!stack.empty()) {
+                int v = stack.back();
+                stack.pop_back();
+                for (auto &[next, condition] : graph.edges[v])
+                    if (member[next] && piece[next] < 0 && solution.eval(condition, true).is_true()) {
+                        piece[next] = pieces;
+                        stack.push_back(next);
+                    }
+            }
+            ++pieces;
+        }
+        if (pieces < 2) continue;
+        for (int p = 0; p < pieces; ++p) {
+            const Terminal *inside = nullptr, *outside = nullptr;
+            for (auto &terminal : terminals) {
+                if (piece[terminal.vertex] == p && !inside) inside = &terminal;
+                if (piece[terminal.vertex] != p && !outside) outside = &terminal;
+            }
+            z3::expr border = m.context.bool_val(false);
+            for (int v = 0; v < count; ++v) {
+                if (piece[v] != p) continue;
+                for (auto &[next, condition] : graph.edges[v]) {
+                    if (piece[next] == p) continue;
+                    z3::expr literal = vertex_literal(m, geometry, graph.vertices[next], net);
+                    if (!literal.is_false()) border = border || (literal && condition);
+                }
+            }
+            z3::expr guard = m.context.bool_val(true);
+            if (inside->item >= 0) guard = guard && placed[inside->item];
+            if (outside->item >= 0) guard = guard && placed[outside->item];
+
+            // Every path from the piece to the other terminal crosses each
+            // ring of equal distance around the piece.
+            std::vector<int> distance(count, -1);
+            std::vector<int> frontier;
+            for (int v = 0; v < count; ++v)
+                if (piece[v] == p) {
+                    distance[v] = 0;
+                    frontier.push_back(v);
+                }
+            for (int ring = 1; !frontier.empty() && distance[outside->vertex] < 0; ++ring) {
+                std::vector<int> next_frontier;
+                z3::expr crossing = m.context.bool_val(false);
+                for (int v : frontier)
+                    for (auto &edge : graph.edges[v]) {
+                        int next = edge.first;
+                        if (distance[next] >= 0) continue;
+                        z3::expr literal = vertex_literal(m, geometry, graph.vertices[next], net);
+                        if (literal.is_false()) continue;
+                        distance[next] = ring;
+                        next_frontier.push_back(next);
+                        crossing = crossing || literal;
+                    }
+                if (distance[outside->vertex] < 0) cuts.push_back(z3::implies(guard, crossing));
+                frontier = next_frontier;
+            }
+            if (distance[outside->vertex] < 0) border = m.context.bool_val(false);
+            cuts.push_back(z3::implies(guard, border));
+        }
+    }
+    return cuts;
+}
 
 }  // namespace
 
@@ -100,7 +250,6 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
 
     // NODES
     m.metal.resize(m.columns);
-    m.metal_depth.resize(m.columns);
     for (int c = 1; c < m.columns; ++c)
         for (int j = 0; j <= tracks; ++j) {
             Node node = fresh("m", c, j);
@@ -110,7 +259,6 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                 node.net[rail_net] = context.bool_val(true);
             }
             m.metal[c].push_back(node);
-            m.metal_depth[c].push_back(m.depth_const("dm_" + std::to_string(c) + "_" + std::to_string(j)));
         }
     for (auto &gate : geometry.gates) {
         if (!std::count(m.gate_columns.begin(), m.gate_columns.end(), gate.column)) m.gate_columns.push_back(gate.column);
@@ -121,7 +269,6 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             Node node = fresh("p", g, j);
             if (m.rail(j)) m.forbid(node);
             m.poly[g].push_back(node);
-            m.poly_depth[g].push_back(m.depth_const("dp_" + std::to_string(g) + "_" + std::to_string(j)));
             m.contact[g].push_back(m.rail(j) ? context.bool_val(false)
                                              : context.bool_const(("pc_" + std::to_string(g) + "_" + std::to_string(j)).c_str()));
         }
@@ -266,87 +413,35 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                 }
         }
 
-    // CONNECTIVITY
-    // A used node reaches its net's root through nodes of the same net with
-    // a smaller depth; the rails are the roots of the supplies.
-    std::vector<z3::expr> gate_depth;
-    for (size_t i = 0; i < geometry.gates.size(); ++i)
-        gate_depth.push_back(m.depth_const("dg_" + std::to_string(i)));
-    auto zero = context.bv_val(0, m.depth_bits);
-    for (int c = 1; c < m.columns; ++c)
-        for (int j = 1; j < tracks; ++j) m.add(z3::ugt(m.metal_depth[c][j], zero));
-    for (int g : m.gate_columns)
-        for (int j = 1; j < tracks; ++j) m.add(z3::ugt(m.poly_depth[g][j], zero));
+    // CONNECTIVITY GRAPH
+    // Connectivity is added lazily: a model whose net falls apart gets a
+    // cut that asks for one more node of that net around the piece.
+    Graph graph = build_graph(m, geometry);
 
-    std::vector<bool> rooted(m.net_count, false);
-    rooted[m.ground] = rooted[m.power] = true;
-    std::set<std::pair<int, int>> roots;
-    std::vector<bool> root_gate(geometry.gates.size(), false);
-    for (auto &column : geometry.contacts) {
-        int net = m.index(column.net);
-        if (rooted[net]) continue;
-        for (int j : column.tracks)
-            if (!m.rail(j)) {
-                roots.insert({column.column, j});
-                rooted[net] = true;
-                break;
+    // NO STUBS
+    // A node that is no terminal carries its net on at least two sides,
+    // unless it may hold a pin or widens a terminal; this keeps the lazy
+    // rounds from growing dead ends one node at a time.
+    for (int net = 0; net < m.net_count; ++net) {
+        std::set<int> ends;
+        for (auto &terminal : graph.terminals[net]) ends.insert(terminal.vertex);
+        for (size_t v = 0; v < graph.vertices.size(); ++v) {
+            auto &vertex = graph.vertices[v];
+            if (vertex.gate >= 0 || vertex.track == 0 || vertex.track == tracks || ends.count(static_cast<int>(v))) continue;
+            if (!vertex.poly && vertex.column % 2 == 0) continue;
+            z3::expr literal = vertex_literal(m, geometry, vertex, net);
+            if (literal.is_false()) continue;
+            bool beside_end = false;
+            z3::expr_vector sides(context);
+            for (auto &[next, condition] : graph.edges[v]) {
+                z3::expr other = vertex_literal(m, geometry, graph.vertices[next], net);
+                if (other.is_false()) continue;
+                if (ends.count(next)) beside_end = true;
+                sides.push_back(other && condition);
             }
-    }
-    for (size_t i = 0; i < geometry.gates.size(); ++i) {
-        int net = m.index(geometry.gates[i].net);
-        if (rooted[net]) continue;
-        rooted[net] = true;
-        root_gate[i] = true;
-    }
-    const int steps[4][2] = {{1, 0}, {-1, 0}, {0, 1}, {0, -1}};
-    for (int c = 1; c < m.columns; ++c)
-        for (int j = 1; j < tracks; ++j) {
-            if (roots.count({c, j})) continue;
-            z3::expr d = m.metal_depth[c][j];
-            for (int k = 0; k < m.net_count; ++k) {
-                z3::expr literal = m.metal[c][j].net[k];
-                if (literal.is_false()) continue;
-                z3::expr reach = context.bool_val(false);
-                for (auto &step : steps) {
-                    int c2 = c + step[0], j2 = j + step[1];
-                    if (!m.on_grid(c2, j2) || m.metal[c2][j2].net[k].is_false()) continue;
-                    reach = reach || (m.metal[c2][j2].net[k] && z3::ult(m.depth(c2, j2), d));
-                }
-                if (m.poly.count(c)) reach = reach || (m.contact[c][j] && z3::ult(m.poly_depth[c][j], d));
-                m.add(!literal || reach);
-            }
+            if (!beside_end) m.add(!literal || z3::atleast(sides, 2));
         }
-    for (int g : m.gate_columns)
-        for (int j = 1; j < tracks; ++j) {
-            z3::expr d = m.poly_depth[g][j];
-            for (int k = 0; k < m.net_count; ++k) {
-                z3::expr literal = m.poly[g][j].net[k];
-                if (literal.is_false()) continue;
-                z3::expr reach = m.contact[g][j] && z3::ult(m.metal_depth[g][j], d);
-                if (j > 1) reach = reach || (m.poly[g][j - 1].net[k] && z3::ult(m.poly_depth[g][j - 1], d));
-                if (j + 1 < tracks) reach = reach || (m.poly[g][j + 1].net[k] && z3::ult(m.poly_depth[g][j + 1], d));
-                for (size_t i = 0; i < geometry.gates.size(); ++i) {
-                    auto &gate = geometry.gates[i];
-                    if (gate.column == g && m.index(gate.net) == k && m.poly_pad(g, j).overlaps(gate.poly))
-                        reach = reach || z3::ult(gate_depth[i], d);
-                }
-                m.add(!literal || reach);
-            }
-        }
-    for (size_t i = 0; i < geometry.gates.size(); ++i) {
-        auto &gate = geometry.gates[i];
-        int net = m.index(gate.net);
-        if (root_gate[i]) {
-            m.add(gate_depth[i] == zero);
-            continue;
-        }
-        z3::expr reach = context.bool_val(false);
-        for (int j = 1; j < tracks; ++j)
-            if (m.poly_pad(gate.column, j).overlaps(gate.poly))
-                reach = reach || (m.poly[gate.column][j].net[net] && z3::ult(m.poly_depth[gate.column][j], gate_depth[i]));
-        m.add(reach, gate.item);
     }
-
     // PINS: a signal pin covers a Metal1 node on the Metal2 track grid
     std::vector<std::string> signals = cell.inputs;
     signals.insert(signals.end(), cell.outputs.begin(), cell.outputs.end());
@@ -359,39 +454,59 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     }
 
     // FEASIBILITY WITH CAUSES
-    std::vector<z3::expr> literals;
-    for (int i = 0; i < items; ++i) literals.push_back(context.bool_const(("placed_" + cell.items[i].name).c_str()));
+    std::vector<z3::expr> placed;
+    for (int i = 0; i < items; ++i) placed.push_back(context.bool_const(("placed_" + cell.items[i].name).c_str()));
     z3::params params(context);
     params.set("rlimit", limits.rlimit);
-    z3::solver solver(context, "QF_BV");
+    z3::solver solver(context, "QF_FD");
     solver.set(params);
     for (auto &[constraint, item] : m.constraints)
-        solver.add(item < 0 ? constraint : z3::implies(literals[item], constraint));
+        solver.add(item < 0 ? constraint : z3::implies(placed[item], constraint));
     z3::expr_vector assumptions(context);
-    for (auto &literal : literals) assumptions.push_back(literal);
+    for (auto &literal : placed) assumptions.push_back(literal);
+
+    // Solves until a model is connected, adding cuts to every solver.
+    std::vector<z3::expr> learned;
+    int rounds = 0;
+    auto solve_connected = [&](z3::solver &target, const z3::expr_vector &assumed) {
+        for (;;) {
+            if (++rounds > limits.cut_rounds)
+                throw SolveError("routing of " + cell.name + " needed more than " + std::to_string(limits.cut_rounds) +
+                                 " connectivity rounds");
+            auto verdict = target.check(assumed);
+            if (verdict == z3::unknown)
+                throw SolveError("routing of " + cell.name + " ended on the resource limit of " +
+                                 std::to_string(limits.rlimit) + " rlimit units (" + target.reason_unknown() + ")");
+            if (verdict == z3::unsat) return verdict;
+            auto cuts = connectivity_cuts(m, geometry, graph, target.get_model(), placed);
+            if (cuts.empty()) return verdict;
+            for (auto &cut : cuts) {
+                learned.push_back(cut);
+                target.add(cut);
+            }
+        }
+    };
 
     RouteResult result;
-    auto verdict = solver.check(assumptions);
-    result.rlimit_used = rlimit_count(solver.statistics());
-    if (verdict == z3::unknown)
-        throw SolveError("routing of " + cell.name + " ended on the resource limit of " + std::to_string(limits.rlimit) +
-                         " rlimit units (" + solver.reason_unknown() + ")");
-    if (verdict == z3::unsat) {
+    if (solve_connected(solver, assumptions) == z3::unsat) {
+        result.rlimit_used = rlimit_count(solver.statistics());
         auto core = solver.unsat_core();
         for (unsigned k = 0; k < core.size(); ++k)
             for (int i = 0; i < items; ++i)
-                if (z3::eq(core[k], literals[i])) result.cause.push_back(i);
+                if (z3::eq(core[k], placed[i])) result.cause.push_back(i);
         return result;
     }
 
     // LEAST WIRING
-    // Start from the feasible wiring and drop one node or poly contact at a
-    // time while a routing remains; each check is bounded by the count of
-    // literals the first model holds, not by an optimiser.
+    // Start from the connected wiring and drop one node or poly contact at a
+    // time while a routing remains, a count of checks bounded by the nodes
+    // of the first model rather than an optimiser.
     auto first = solver.get_model();
-    z3::solver cleaner(context, "QF_BV");
+    z3::solver cleaner(context, "QF_FD");
     cleaner.set(params);
     for (auto &[constraint, item] : m.constraints) cleaner.add(constraint);
+    for (auto &literal : placed) cleaner.add(literal);
+    for (auto &cut : learned) cleaner.add(cut);
     std::vector<z3::expr> removable;
     auto consider = [&](const z3::expr &literal) {
         if (literal.is_false()) return;
@@ -408,19 +523,15 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             for (auto &literal : m.poly[g][j].net) consider(literal);
             consider(m.contact[g][j]);
         }
-    auto verdict_clean = cleaner.check();
+    z3::expr_vector none(context);
     for (auto &literal : removable) {
         z3::expr_vector without(context);
         without.push_back(!literal);
-        verdict_clean = cleaner.check(without);
-        if (verdict_clean == z3::sat) cleaner.add(!literal);
-        else if (verdict_clean == z3::unknown) break;
+        if (solve_connected(cleaner, without) == z3::sat) cleaner.add(!literal);
     }
-    if (verdict_clean != z3::unknown) verdict_clean = cleaner.check();
-    result.rlimit_used = rlimit_count(cleaner.statistics()) + result.rlimit_used;
-    if (verdict_clean != z3::sat)
-        throw SolveError("wiring clean-up of " + cell.name + " ended without a result within " +
-                         std::to_string(limits.rlimit) + " rlimit units");
+    if (solve_connected(cleaner, none) != z3::sat)
+        throw SolveError("wiring clean-up of " + cell.name + " lost the routing it started from");
+    result.rlimit_used = rlimit_count(solver.statistics()) + rlimit_count(cleaner.statistics());
     auto solution = cleaner.get_model();
     auto net_of = [&](const Node &node) {
         for (int k = 0; k < m.net_count; ++k)

@@ -50,7 +50,11 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     // narrowest contacted Activ with NW.c1 on both sides, NW.b1 from the
     // island of the mirrored row and NW.b1 from the VDDH NWell.
     Coord island_height = 2 * rules.nm("NW_c1") + 2 * row.contact_reach;
+    // The island's Activ is centred on a Metal1 track so that its contacts
+    // fall on the routing grid.
     row.island_low = rules.nm("NW_b1") / 2;
+    Coord island_centre = row.island_low + rules.nm("NW_c1") + row.contact_reach;
+    row.island_low += ceil_to(island_centre, row.track_pitch) - island_centre;
     row.island_high = row.island_low + island_height;
     row.island_side = rules.nm("NW_b1") / 2;
     row.nwell_low = row.island_high + rules.nm("NW_b1");
