@@ -118,6 +118,9 @@ CellSpec read_cell(const std::string &description_path) {
             double length = (*tie)["length"].value_or(0.0);
             if (!(length > 0)) throw NetlistError(description_path + ": tie length must be positive (um)");
             item.finger_width = static_cast<Coord>(std::llround(length * 1000));
+            auto columns = (*tie)["columns"].value_or<int64_t>(1);
+            if (columns < 1) throw NetlistError(description_path + ": tie columns must be at least 1");
+            item.fingers = static_cast<int>(columns);
             item.name = kind + std::to_string(cell.items.size());
             cell.items.push_back(item);
         }
@@ -129,6 +132,15 @@ CellSpec read_cell(const std::string &description_path) {
             cell.reserved_tracks.push_back(static_cast<int>(*track));
         }
     if (cell.items.empty()) throw NetlistError(description_path + ": cell has nothing to place");
+
+    // The pSD band of a pMOS cell spans its width, so a VDDH ntap has no room.
+    bool band_pmos = false, band_ntap = false;
+    for (auto &item : cell.items) {
+        if (item.band != BandKind::pmos) continue;
+        (item.kind == ItemKind::tie ? band_ntap : band_pmos) = true;
+    }
+    if (band_pmos && band_ntap)
+        throw NetlistError(description_path + ": an ntap on " + cell.power + " shares no cell with hv pMOS; use ovs_tap");
     return cell;
 }
 

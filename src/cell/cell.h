@@ -18,13 +18,13 @@ struct Item {
     ItemKind kind = ItemKind::mos;
     BandKind band = BandKind::nmos;
     bool p_type = false;         // P+ Activ
-    int fingers = 1;
+    int fingers = 1;             // gate fingers, or contact columns of a tie
     Coord finger_width = 0;      // Activ height
     Coord length = 0;            // gate length
     std::string drain, gate, source;
     std::string tie_net;
 
-    int span_units() const { return kind == ItemKind::tie ? 0 : 4 * fingers; }
+    int span_units() const { return kind == ItemKind::tie ? 2 * (fingers - 1) : 4 * fingers; }
 };
 
 struct CellSpec {

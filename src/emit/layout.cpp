@@ -42,11 +42,8 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
     if (has_pmos) add(layout, layers::psd, {0, row.psd_low, width, row.psd_high});
     for (auto &activ : geometry.activ) {
         add(layout, layers::activ, activ.rect);
-        if (activ.p_type && activ.band == BandKind::nmos)
-            add(layout, layers::psd, activ.rect.grown(row.psd_tie_enclosure));
-        if (activ.p_type && activ.band == BandKind::island)
-            add(layout, layers::psd, {activ.rect.x0 - (row.pmos.low - row.psd_low), activ.rect.y0 - (row.pmos.low - row.psd_low),
-                                      activ.rect.x1 + (row.pmos.low - row.psd_low), activ.rect.y1 + (row.pmos.low - row.psd_low)});
+        if (activ.p_type && activ.band != BandKind::pmos)
+            add(layout, layers::psd, activ.rect.grown(psd_grow(row, activ.band, activ.tie)));
     }
 
     // GATES AND POLY

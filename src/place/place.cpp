@@ -24,7 +24,7 @@ struct Terminal {
 std::vector<Column> item_columns(const Item &item, const ItemPlace &place) {
     std::vector<Column> columns;
     if (item.kind == ItemKind::tie) {
-        columns.push_back({place.start, item.tie_net, false, 0});
+        for (int k = 0; k < item.fingers; ++k) columns.push_back({place.start + 2 * k, item.tie_net, false, k});
         return columns;
     }
     for (int finger = 0; finger <= item.fingers; ++finger) {
@@ -110,6 +110,14 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
 
             // Activ spacing (Act.b), or NW.c1 with NW.d1 between island and nMOS.
             int gap = row.activ_units;
+            if (same_band && item_a.p_type != item_b.p_type) {
+                // P+ against N+ keeps the pSD drawn round the P+ Activ, and
+                // pSD.d or pSD.d1 from there to the N+ Activ.
+                auto &p_item = item_a.p_type ? item_a : item_b;
+                Coord implant = 2 * row.contact_reach + psd_grow(row, p_item.band, p_item.kind == ItemKind::tie) +
+                                psd_space_n(row, p_item.band);
+                gap = std::max(gap, static_cast<int>(ceil_div(implant, row.unit)));
+            }
             if (!same_band) {
                 Coord island_enclosure = row.island.low - row.island_low;
                 Coord nwell_space = row.nmos.high < row.nwell_low ? row.nwell_low - row.nmos.high : 0;

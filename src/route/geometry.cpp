@@ -34,6 +34,15 @@ std::vector<int> tracks_inside(const RowTemplate &row, Coord low, Coord high) {
 
 }  // namespace
 
+Coord psd_grow(const RowTemplate &row, BandKind band, bool tie) {
+    if (band == BandKind::nmos || tie) return row.psd_tie_enclosure;
+    return row.pmos.low - row.psd_low;
+}
+
+Coord psd_space_n(const RowTemplate &row, BandKind band) {
+    return band == BandKind::nmos ? row.psd_space_pwell : row.psd_space_nwell;
+}
+
 std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item) {
     const Band &band = band_of(row, item.band);
     Coord height = item.finger_width;
@@ -97,6 +106,10 @@ Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &
         activ.p_type = item.p_type;
         activ.tie = item.kind == ItemKind::tie;
         activ.band = item.band;
+        Coord area = (activ.rect.x1 - activ.rect.x0) * (activ.rect.y1 - activ.rect.y0);
+        if (area < row.activ_area)
+            throw SolveError(item.name + " Activ is under the Act.d area; give it more " +
+                             (activ.tie ? std::string("columns") : std::string("width")));
         geometry.activ.push_back(activ);
 
         auto tracks = tracks_inside(row, low, high);

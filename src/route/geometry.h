@@ -52,6 +52,10 @@ struct Geometry {
     std::vector<Gate> gates;
 };
 
+// pSD drawn round a P+ Activ, and its space to N+ Activ in that band.
+Coord psd_grow(const RowTemplate &row, BandKind band, bool tie);
+Coord psd_space_n(const RowTemplate &row, BandKind band);
+
 std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item);
 std::vector<int> contact_tracks(const RowTemplate &row, const Item &item);
 // Tracks that a signal may use: off the rails' spacing and not reserved.

@@ -33,6 +33,7 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     row.contact_reach = row.contact / 2 + row.activ_enclosure;
     row.activ_space = rules.nm("Act_b");
     row.edge_units = static_cast<int>(ceil_div(row.activ_space / 2 + row.contact_reach, row.unit));
+    row.activ_area = static_cast<Coord>(std::llround(rules.value("Act_d") * 1e6));
     row.activ_units = static_cast<int>(ceil_div(row.activ_space + 2 * row.contact_reach, row.unit));
 
     // POLY
@@ -71,6 +72,8 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     row.island = {"vddl_island", row.island_low + rules.nm("NW_c1"), row.island_high - rules.nm("NW_c1"), false};
     row.psd_low = pmos_low - rules.nm("pSD_i1");
     row.psd_tie_enclosure = rules.nm("pSD_c1");
+    row.psd_space_pwell = rules.nm("pSD_d");
+    row.psd_space_nwell = rules.nm("pSD_d1");
 
     row.nwell_top = pmos_high + rules.nm("NW_c1");
     Coord edge_margin = row.edge_units * row.unit - row.contact_reach;

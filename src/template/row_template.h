@@ -38,6 +38,7 @@ struct RowTemplate {
     Coord activ_space = 0;       // Act.b
     int edge_units = 0;          // least column of a contacted Activ column from a cell side
     int activ_units = 0;         // least distance of two unshared Activ columns
+    Coord activ_area = 0;        // Act.d, nm2
 
     // POLY
     Coord endcap = 0;            // Gat.c
@@ -56,6 +57,8 @@ struct RowTemplate {
     Coord psd_low = 0;       // pSD band of pMOS cells
     Coord psd_high = 0;
     Coord psd_tie_enclosure = 0; // pSD.c1
+    Coord psd_space_pwell = 0;   // pSD.d, to N+ Activ in PWell
+    Coord psd_space_nwell = 0;   // pSD.d1, to N+ Activ in NWell
     Coord island_low = 0;    // VDDL NWell island
     Coord island_high = 0;
     Coord island_side = 0;   // island NWell from a cell side
