@@ -14,12 +14,14 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.830 0.710 1.090 0.970 ;
-            RECT 0.830 0.840 1.090 1.260 ;
+            RECT 0.590 1.130 0.850 1.390 ;
+            RECT 0.590 1.260 0.850 1.680 ;
+            RECT 0.720 1.130 0.960 1.390 ;
+            RECT 0.590 1.550 0.850 1.810 ;
+            RECT 0.590 1.680 0.850 2.100 ;
+            RECT 0.590 1.970 0.850 2.230 ;
+            RECT 0.720 1.970 0.960 2.230 ;
             RECT 0.830 1.130 1.090 1.390 ;
-            RECT 0.830 1.260 1.090 1.680 ;
-            RECT 0.830 1.550 1.090 1.810 ;
-            RECT 0.830 1.680 1.090 2.100 ;
             RECT 0.830 1.970 1.090 2.230 ;
             RECT 0.830 2.100 1.090 2.520 ;
             RECT 0.830 2.390 1.090 2.650 ;
@@ -38,18 +40,14 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.110 3.230 0.370 3.490 ;
-            RECT 0.110 3.360 0.370 3.780 ;
-            RECT 0.240 3.230 0.480 3.490 ;
-            RECT 0.110 3.650 0.370 3.910 ;
-            RECT 0.110 3.780 0.370 4.200 ;
-            RECT 0.110 4.070 0.370 4.330 ;
-            RECT 0.110 4.200 0.370 4.620 ;
-            RECT 0.110 4.490 0.370 4.750 ;
-            RECT 0.240 4.490 0.480 4.750 ;
             RECT 0.350 2.810 0.610 3.070 ;
             RECT 0.350 2.940 0.610 3.360 ;
             RECT 0.350 3.230 0.610 3.490 ;
+            RECT 0.350 3.360 0.610 3.780 ;
+            RECT 0.350 3.650 0.610 3.910 ;
+            RECT 0.350 3.780 0.610 4.200 ;
+            RECT 0.350 4.070 0.610 4.330 ;
+            RECT 0.350 4.200 0.610 4.620 ;
             RECT 0.350 4.490 0.610 4.750 ;
             RECT 0.350 4.620 0.610 5.040 ;
             RECT 0.350 4.910 0.610 5.170 ;
@@ -59,6 +57,8 @@ MACRO ovs_inv_1
             RECT 0.350 5.750 0.610 6.010 ;
             RECT 0.350 5.880 0.610 6.300 ;
             RECT 0.350 6.170 0.610 6.430 ;
+            RECT 0.350 6.300 0.610 6.720 ;
+            RECT 0.350 6.590 0.610 6.850 ;
         END
     END Y
     PIN VDDH
@@ -68,13 +68,6 @@ MACRO ovs_inv_1
         PORT
         LAYER Metal1 ;
             RECT 0.000 7.415 1.920 7.705 ;
-            RECT 1.070 6.170 1.330 6.430 ;
-            RECT 1.070 6.300 1.330 6.720 ;
-            RECT 1.200 6.170 1.440 6.430 ;
-            RECT 1.070 6.590 1.330 6.850 ;
-            RECT 1.070 6.720 1.330 7.140 ;
-            RECT 1.070 7.010 1.330 7.270 ;
-            RECT 1.070 7.140 1.330 7.560 ;
             RECT 1.310 4.910 1.570 5.170 ;
             RECT 1.310 5.040 1.570 5.460 ;
             RECT 1.310 5.330 1.570 5.590 ;
@@ -82,6 +75,13 @@ MACRO ovs_inv_1
             RECT 1.310 5.750 1.570 6.010 ;
             RECT 1.310 5.880 1.570 6.300 ;
             RECT 1.310 6.170 1.570 6.430 ;
+            RECT 1.310 6.300 1.570 6.720 ;
+            RECT 1.310 6.590 1.570 6.850 ;
+            RECT 1.440 6.590 1.680 6.850 ;
+            RECT 1.550 6.590 1.810 6.850 ;
+            RECT 1.550 6.720 1.810 7.140 ;
+            RECT 1.550 7.010 1.810 7.270 ;
+            RECT 1.550 7.140 1.810 7.560 ;
         END
     END VDDH
     PIN VSS
