@@ -1,10 +1,9 @@
-# Ovshift: thick-oxide level converter cells for IHP SG13G2
-
 CELLS := ovs_inv_1 ovs_tap ovs_tie
 KIT := ihp-sg13g2
 BUILD := build
 OVGEN := $(BUILD)/cmake/ovgen
 JOBS ?= $(shell nproc)
+CMAKE_FLAGS ?= -DCMAKE_BUILD_TYPE=Release
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ovs_hv.lef
@@ -19,7 +18,7 @@ tools: $(OVGEN)
 
 $(OVGEN): CMakeLists.txt $(shell find src tests -name '*.cpp' -o -name '*.h' -o -name CMakeLists.txt)
 	@./scripts/install-packages
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B $(BUILD)/cmake $(CMAKE_FLAGS)
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 	@touch $@
 
