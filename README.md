@@ -1,0 +1,42 @@
+# Ovshift
+
+Ovshift is a small thick-oxide cell kit for IHP SG13G2 that moves fast logic from the 1.2 V core supply (VDDL) to 3.3 V circuits built from sg13_hv devices (VDDH) and back. Its centre will be the LC2 limited-contention level converter, re-sized for SG13G2, beside a plain DCVS baseline. Every cell is laid out by our own generator `ovgen`, which places and routes the devices with a z3 model whose constraints are rule values read from the kit's DRC deck.
+
+## Cells
+
+| cell | function | supplies | state |
+|---|---|---|---|
+| ovs_inv_1 | hv inverter, drive 1 | VDDH, VSS | drawn, drawn checks pass |
+| ovs_tap | NWell tie to VDDH, substrate tie to VSS | VDDH, VSS | drawn, drawn checks pass |
+| ovs_tie | hv tie-high (HI) and tie-low (LO) outputs | VDDH, VSS | drawn, drawn checks pass |
+
+Widths and areas are in doc/cells.md. The other cells of the plan, the Liberty views and the routed block are not built yet. Each has a row in signoff/pending.
+
+## Set-up and use
+
+Two commands do everything on a fresh Debian machine with the EDA tools and the ihp-sg13g2 kit in $PDK_ROOT:
+
+```sh
+make          # installs missing Debian packages, builds ovgen, generates every cell's GDS and LEF
+make check    # unit tests (ctest), then signoff run signoff/ovshift.toml
+```
+
+`make` installs cmake, g++, libz3-dev, nlohmann-json3-dev and libtomlplusplus-dev with apt-get where they are missing (scripts/install-packages). The generated GDS goes to build/gds/ and the LEF to build/lef/. After a change that moves a layout, `make lef` copies the rebuilt LEF over lef/, which must then be committed, because signoff holds the committed LEF to the rebuilt one.
+
+## Sign-off
+
+The project needs the `signoff` tool on PATH. `make check` ends with `signoff run signoff/ovshift.toml`, which judges the cells in the kit's DRC and LVS, after extraction, in abutment and against their views. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing check is listed in signoff/pending with its reason, and that file also lists each cell, figure and fault of the plan that is not built yet.
+
+CI runs .ci/run, which installs what it uses, builds, runs `make check` and prints signoff/pending.
+
+## Layout
+
+| path | contents |
+|---|---|
+| src/ | ovgen: rules, netlist, template, place, route, emit |
+| cells/NAME/ | schematic (NAME.spice), cell description (NAME.toml), Verilog model (NAME.v) |
+| lef/ | committed LEF of each cell and of the site ovs_hv |
+| benches/ | SPICE benches |
+| signoff/ | ovshift.toml and pending |
+| doc/ | row template, cells, design review |
+| tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted patches) |

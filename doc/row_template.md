@@ -1,0 +1,68 @@
+# Row template
+
+Every Ovshift cell sits in one thick-oxide row on the site `ovs_hv`. The row is computed at run time by `ovgen` (src/template/row_template.cpp) from the rule table that the kit's KLayout DRC deck reads ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json) and from the track pitches of the kit's technology LEF. No rule number is written in the source. The values below were read from the table of the ihp-sg13g2 kit installed here and are the ones the generator prints into the layouts. If the kit changes a rule, the row changes with it and this note must be brought in line.
+
+Rule names are the deck's (Act.b is the table key `Act_b`). All lengths are in um, and every result is snapped up to the 0.005 um grid.
+
+## Site and tracks
+
+| item | value | derivation |
+|---|---|---|
+| site width | 0.48 | Metal2 pitch of the technology LEF (vertical, offset 0) |
+| row height | 7.56 | 18 Metal1 pitches of 0.42 (horizontal, offset 0) |
+| column step | 0.24 | half a site; devices, contacts and Metal1 nodes sit on these columns |
+| cell width | n x 0.48 | whole sites |
+
+Metal1 nodes are squares of 0.26, because a pad must cover a contact (Cnt.a 0.16) with M1.c1 (0.05) on every side and be at least M1.a (0.16) wide. Nodes on neighbouring tracks are 0.16 apart, which is under M1.b (0.18), so two different nets keep one free track between them. The same number bounds the placer's track capacity at each column.
+
+## Rails
+
+VSS runs along the bottom edge and VDDH along the top edge, in Metal1, centred on the edge. Each cell draws 0.145 of it, half of M1.e_w (0.30) less one grid step, so the rail that two mirrored rows share is 0.29 wide and stays under the width at which M1.e widens the spacing. A node on track 1 or 17 would be 0.145 from a rail, under M1.b, so only the rail's own net may use them. Signals use tracks 2 to 16.
+
+## Activ, contacts and poly
+
+| item | value | derivation |
+|---|---|---|
+| contact reach | 0.15 | Cnt.a / 2 + Cnt.c (0.07), Activ beyond a contact column |
+| first contact column from a side | 2 columns (0.48) | Activ at least Act.b / 2 (0.105) from the side, so abutting cells keep Act.b |
+| unshared Activ columns apart | 3 columns | Act.b (0.21) between the two Activ edges |
+| P+ beside N+ in one band | from pSD.d (0.18) or pSD.d1 (0.03) | P+ Activ, the pSD drawn round it, and the space to N+ |
+| least Activ | 0.122 um2 | Act.d; a smaller Activ is refused |
+| hv gate length | at least 0.45 nMOS, 0.40 pMOS | Gat.a3, Gat.a4, taken from the schematic |
+| hv gates apart | Gat.b1 (0.25) | unrelated thick-oxide gates |
+| poly end cap | Gat.c (0.18) | past Activ |
+
+Poly contacts keep Cnt.e (0.14) from Activ and Cnt.f (0.11) from diffusion contacts, and poly keeps Gat.d (0.07) from unrelated Activ. The router holds each of these with the Euclidean distance that the deck measures at corners.
+
+## Wells and implants
+
+The NWell edge height comes from the VDDL island that the down-converter needs (review item R2). The island must hold an hv pMOS of 0.30 with NW.c1 (0.62) on both sides, or its NWell tie with NW.e1 (0.62), so it is 0.62 + 0.30 + 0.62 = 1.54 tall. It keeps half of NW.b1 (0.90) from the VSS edge, so that two mirrored rows keep NW.b1 between their islands. Its Activ is centred on a Metal1 track, which moves it up from 0.90 to 0.91. The VDDH NWell then starts NW.b1 (1.80) above the island.
+
+| item | from | to | derivation |
+|---|---|---|---|
+| VDDL island NWell | 0.91 | 2.45 | NW.b1 / 2, snapped to put the island's Activ centre on track 4 (1.68) |
+| island Activ band | 1.53 | 1.83 | NW.c1 inside the island |
+| nMOS band | 0.27 | 3.63 | Gat.b / 2 + Gat.c above the edge, NW.d1 (0.62) below the NWell; devices are aligned to the top |
+| VDDH NWell | 4.25 | 7.625 | island top + NW.b1 (at least 4.24, R2), to NW.c1 above the pMOS band |
+| pMOS band | 4.87 | 7.005 | NW.c1 inside the NWell, pSD.i1 (0.40) under the pSD top; devices are aligned to the bottom |
+| pSD band | 4.47 | 7.405 | pSD.i1 round the thick-oxide pFET gates, and pSD.b / 2 (0.155) short of the VDDH edge |
+
+The pSD band spans the width of every cell that has a pMOS in the pMOS band. It stops half of pSD.b short of the VDDH edge, because a mirrored row can meet it with a cell that has no pSD there, and two bands that touch only at a corner break pSD.a and pSD.b. Between the pSD band and the nMOS band there is more than pSD.j1 (0.40). A VDDH ntap has no room beside a pMOS in the same cell, so the generator refuses that combination.
+
+The NWell reaches 0.29 past both side edges, which is what NW.c1 needs beyond the outermost pMOS Activ (0.33 from the side). Neighbouring NWells therefore merge. The island NWell encloses its Activ by NW.c1 and keeps half of NW.b1 from each side edge.
+
+ThickGateOx covers the whole cell and reaches 0.43 past every edge, half of TGO.e (0.86), so that abutting cells merge. The thin region (a ThickGateOx hole in the lower half for thin-oxide devices, R3) is not drawn by the generator yet. Its hole will be at least TGO.e wide, with thin Activ TGO.b (0.27) and thin gates TGO.d (0.34) inside its edge, and thin N+ Activ NW.d (0.31) from the island.
+
+## Pins
+
+A signal pin is a Metal1 node on an even column (x on the 0.48 Metal2 grid) and on a Metal1 track, so that the router of a block can reach it from either layer. Every port is labelled on Metal1 (8/25) in the top cell, and signal pins carry the pin purpose (8/2).
+
+The VDDL pin of a converter will be a Metal2 pin on its own vertical track, kept half of Mn.b (0.105) clear of the top and bottom edges and spanning the row's mid-height, so that a Metal3 VDDL strap at mid-height crosses it in both orientations (R4). The generator draws Metal1 only so far, so this pin is not built yet.
+
+## Taps
+
+Cells are tapless. `ovs_tap` holds an NWell tie to VDDH and a substrate tie to VSS. LU.a asks for every P+ Activ in NWell to lie within 20 of an NWell tie, and LU.b for every N+ Activ in the substrate to lie within 20 of a substrate tie. A block must therefore place an `ovs_tap` in every row so that no device is more than 20 from the nearest one, which means a tap pitch of at most 40 less the widest cell between two taps. VDDL islands tie their own NWell to VDDL inside the cell.
+
+## Site LEF
+
+`ovgen --site-lef` writes lef/ovs_hv.lef from the same template: class CORE, symmetry Y (rows are mirrored about the horizontal axis), 0.48 by 7.56.
