@@ -14,14 +14,6 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.590 1.130 0.850 1.390 ;
-            RECT 0.590 1.260 0.850 1.680 ;
-            RECT 0.720 1.130 0.960 1.390 ;
-            RECT 0.590 1.550 0.850 1.810 ;
-            RECT 0.590 1.680 0.850 2.100 ;
-            RECT 0.590 1.970 0.850 2.230 ;
-            RECT 0.720 1.970 0.960 2.230 ;
-            RECT 0.830 1.130 1.090 1.390 ;
             RECT 0.830 1.970 1.090 2.230 ;
             RECT 0.830 2.100 1.090 2.520 ;
             RECT 0.830 2.390 1.090 2.650 ;
@@ -33,6 +25,8 @@ MACRO ovs_inv_1
             RECT 0.830 3.650 1.090 3.910 ;
             RECT 0.830 3.780 1.090 4.200 ;
             RECT 0.830 4.070 1.090 4.330 ;
+            RECT 0.830 4.200 1.090 4.620 ;
+            RECT 0.830 4.490 1.090 4.750 ;
         END
     END A
     PIN Y
@@ -77,11 +71,9 @@ MACRO ovs_inv_1
             RECT 1.310 6.170 1.570 6.430 ;
             RECT 1.310 6.300 1.570 6.720 ;
             RECT 1.310 6.590 1.570 6.850 ;
-            RECT 1.440 6.590 1.680 6.850 ;
-            RECT 1.550 6.590 1.810 6.850 ;
-            RECT 1.550 6.720 1.810 7.140 ;
-            RECT 1.550 7.010 1.810 7.270 ;
-            RECT 1.550 7.140 1.810 7.560 ;
+            RECT 1.310 6.720 1.570 7.140 ;
+            RECT 1.310 7.010 1.570 7.270 ;
+            RECT 1.310 7.140 1.570 7.560 ;
         END
     END VDDH
     PIN VSS
@@ -91,24 +83,22 @@ MACRO ovs_inv_1
         PORT
         LAYER Metal1 ;
             RECT 0.000 -0.145 1.920 0.145 ;
+            RECT 1.310 0.000 1.570 0.420 ;
+            RECT 1.310 0.290 1.570 0.550 ;
+            RECT 1.310 0.420 1.570 0.840 ;
+            RECT 1.310 0.710 1.570 0.970 ;
+            RECT 1.310 0.840 1.570 1.260 ;
+            RECT 1.310 1.130 1.570 1.390 ;
+            RECT 1.310 1.260 1.570 1.680 ;
+            RECT 1.310 1.550 1.570 1.810 ;
+            RECT 1.310 1.680 1.570 2.100 ;
+            RECT 1.310 1.970 1.570 2.230 ;
+            RECT 1.310 2.100 1.570 2.520 ;
+            RECT 1.310 2.390 1.570 2.650 ;
+            RECT 1.310 2.520 1.570 2.940 ;
             RECT 1.310 2.810 1.570 3.070 ;
             RECT 1.310 2.940 1.570 3.360 ;
-            RECT 1.440 2.810 1.680 3.070 ;
             RECT 1.310 3.230 1.570 3.490 ;
-            RECT 1.550 0.000 1.810 0.420 ;
-            RECT 1.550 0.290 1.810 0.550 ;
-            RECT 1.550 0.420 1.810 0.840 ;
-            RECT 1.550 0.710 1.810 0.970 ;
-            RECT 1.550 0.840 1.810 1.260 ;
-            RECT 1.550 1.130 1.810 1.390 ;
-            RECT 1.550 1.260 1.810 1.680 ;
-            RECT 1.550 1.550 1.810 1.810 ;
-            RECT 1.550 1.680 1.810 2.100 ;
-            RECT 1.550 1.970 1.810 2.230 ;
-            RECT 1.550 2.100 1.810 2.520 ;
-            RECT 1.550 2.390 1.810 2.650 ;
-            RECT 1.550 2.520 1.810 2.940 ;
-            RECT 1.550 2.810 1.810 3.070 ;
         END
     END VSS
 END ovs_inv_1

@@ -19,7 +19,9 @@ struct SolveError : std::runtime_error {
 struct SolverLimits {
     unsigned rlimit = 200000000;  // z3 resource units for one check
     unsigned seed = 1;
-    int cut_rounds = 4000;        // connectivity rounds of one routing
+    int cut_rounds = 4000;        // connectivity rounds to decide one routing
+    int wiring_rounds = 2000;     // further rounds to shorten its wiring
+    unsigned wiring_rlimit = 20000000;  // z3 resource units for shortening the wiring
 };
 
 struct ItemPlace {

@@ -10,6 +10,12 @@ namespace ovs {
 
 namespace {
 
+// WIRING WEIGHTS
+constexpr int metal_weight = 2;
+constexpr int poly_weight = 5;
+constexpr int contact_weight = 1;
+constexpr int wiring_passes = 2;
+
 // One Boolean for each node and net that may occupy it; a net that may not
 // is the constant false, so the model holds only what can happen.
 struct Node {
@@ -465,30 +471,28 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     z3::expr_vector assumptions(context);
     for (auto &literal : placed) assumptions.push_back(literal);
 
-    // Solves until a model is connected, adding cuts to every solver.
-    std::vector<z3::expr> learned;
+    // Solves until a model is connected, adding the cuts to the solver; unknown
+    // where the solver or the count of rounds runs out.
     int rounds = 0;
-    auto solve_connected = [&](z3::solver &target, const z3::expr_vector &assumed) {
+    auto solve_connected = [&](const z3::expr_vector &assumed, int round_limit) {
         for (;;) {
-            if (++rounds > limits.cut_rounds)
-                throw SolveError("routing of " + cell.name + " needed more than " + std::to_string(limits.cut_rounds) +
-                                 " connectivity rounds");
-            auto verdict = target.check(assumed);
-            if (verdict == z3::unknown)
-                throw SolveError("routing of " + cell.name + " ended on the resource limit of " +
-                                 std::to_string(limits.rlimit) + " rlimit units (" + target.reason_unknown() + ")");
-            if (verdict == z3::unsat) return verdict;
-            auto cuts = connectivity_cuts(m, geometry, graph, target.get_model(), placed);
+            if (rounds >= round_limit) return z3::unknown;
+            ++rounds;
+            auto verdict = solver.check(assumed);
+            if (verdict != z3::sat) return verdict;
+            auto cuts = connectivity_cuts(m, geometry, graph, solver.get_model(), placed);
             if (cuts.empty()) return verdict;
-            for (auto &cut : cuts) {
-                learned.push_back(cut);
-                target.add(cut);
-            }
+            for (auto &cut : cuts) solver.add(cut);
         }
     };
 
     RouteResult result;
-    if (solve_connected(solver, assumptions) == z3::unsat) {
+    auto verdict = solve_connected(assumptions, limits.cut_rounds);
+    if (verdict == z3::unknown)
+        throw SolveError("routing of " + cell.name + " ended without a verdict within " + std::to_string(limits.rlimit) +
+                         " rlimit units and " + std::to_string(limits.cut_rounds) + " connectivity rounds (" +
+                         solver.reason_unknown() + ")");
+    if (verdict == z3::unsat) {
         result.rlimit_used = rlimit_count(solver.statistics());
         auto core = solver.unsat_core();
         for (unsigned k = 0; k < core.size(); ++k)
@@ -498,41 +502,70 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     }
 
     // LEAST WIRING
-    // Start from the connected wiring and drop one node or poly contact at a
-    // time while a routing remains, a count of checks bounded by the nodes
-    // of the first model rather than an optimiser.
-    auto first = solver.get_model();
-    z3::solver cleaner(context, "QF_FD");
-    cleaner.set(params);
-    for (auto &[constraint, item] : m.constraints) cleaner.add(constraint);
-    for (auto &literal : placed) cleaner.add(literal);
-    for (auto &cut : learned) cleaner.add(cut);
-    std::vector<z3::expr> removable;
-    auto consider = [&](const z3::expr &literal) {
-        if (literal.is_false()) return;
-        if (first.eval(literal, true).is_true()) removable.push_back(literal);
-        else cleaner.add(!literal);
+    // Rip up one net at a time with every other net held where it is, and
+    // descend on the weighted count of its nodes, poly dearer than Metal1 for
+    // its sheet resistance. A descent ends where no cheaper wiring of the net
+    // exists or its budget of rounds or rlimit units is spent, and keeps the
+    // cheapest connected routing found, which is legal either way.
+    struct Charged {
+        z3::expr literal;
+        int weight;
+        int net;   // -1 for a poly contact, charged to every net
     };
+    std::vector<Charged> charged;
     for (int c = 1; c < m.columns; ++c)
-        for (int j = 1; j < tracks; ++j) {
-            if (contact_nodes.count({c, j})) continue;
-            for (auto &literal : m.metal[c][j].net) consider(literal);
-        }
+        for (int j = 1; j < tracks; ++j)
+            if (!contact_nodes.count({c, j}))
+                for (int k = 0; k < m.net_count; ++k)
+                    if (!m.metal[c][j].net[k].is_false()) charged.push_back({m.metal[c][j].net[k], metal_weight, k});
     for (int g : m.gate_columns)
         for (int j = 1; j < tracks; ++j) {
-            for (auto &literal : m.poly[g][j].net) consider(literal);
-            consider(m.contact[g][j]);
+            for (int k = 0; k < m.net_count; ++k)
+                if (!m.poly[g][j].net[k].is_false()) charged.push_back({m.poly[g][j].net[k], poly_weight, k});
+            if (!m.contact[g][j].is_false()) charged.push_back({m.contact[g][j], contact_weight, -1});
         }
-    z3::expr_vector none(context);
-    for (auto &literal : removable) {
-        z3::expr_vector without(context);
-        without.push_back(!literal);
-        if (solve_connected(cleaner, without) == z3::sat) cleaner.add(!literal);
-    }
-    if (solve_connected(cleaner, none) != z3::sat)
-        throw SolveError("wiring clean-up of " + cell.name + " lost the routing it started from");
-    result.rlimit_used = rlimit_count(solver.statistics()) + rlimit_count(cleaner.statistics());
-    auto solution = cleaner.get_model();
+
+    auto solution = solver.get_model();
+    int round_limit = rounds + limits.wiring_rounds;
+    double start = rlimit_count(solver.statistics());
+    int step = 0;
+    for (int pass = 0; pass < wiring_passes; ++pass)
+        for (int net = 0; net < m.net_count; ++net) {
+            // expr_vector copies share their storage, so the held set is
+            // built element by element.
+            z3::expr_vector terms(context), held(context);
+            for (auto literal : assumptions) held.push_back(literal);
+            std::vector<int> weights;
+            int cost = 0;
+            for (auto &entry : charged) {
+                bool on = solution.eval(entry.literal, true).is_true();
+                if (entry.net == net || entry.net < 0) {
+                    terms.push_back(entry.literal);
+                    weights.push_back(entry.weight);
+                    if (on) cost += entry.weight;
+                } else {
+                    held.push_back(on ? entry.literal : !entry.literal);
+                }
+            }
+            while (cost > 0) {
+                double left = limits.wiring_rlimit - (rlimit_count(solver.statistics()) - start);
+                if (left < 1) break;
+                z3::params budget(context);
+                budget.set("rlimit", static_cast<unsigned>(left));
+                solver.set(budget);
+                z3::expr cheaper = context.bool_const(("cheaper_" + std::to_string(step++)).c_str());
+                solver.add(z3::implies(cheaper, z3::pble(terms, weights.data(), cost - 1)));
+                z3::expr_vector assumed(context);
+                for (auto literal : held) assumed.push_back(literal);
+                assumed.push_back(cheaper);
+                if (solve_connected(assumed, round_limit) != z3::sat) break;
+                solution = solver.get_model();
+                cost = 0;
+                for (unsigned k = 0; k < terms.size(); ++k)
+                    if (solution.eval(terms[k], true).is_true()) cost += weights[k];
+            }
+        }
+    result.rlimit_used = rlimit_count(solver.statistics());
     auto net_of = [&](const Node &node) {
         for (int k = 0; k < m.net_count; ++k)
             if (solution.eval(node.net[k], true).is_true()) return k;
