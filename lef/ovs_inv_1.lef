@@ -14,16 +14,6 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.830 1.970 1.090 2.230 ;
-            RECT 0.830 2.100 1.090 2.520 ;
-            RECT 0.830 2.390 1.090 2.650 ;
-            RECT 0.830 2.520 1.090 2.940 ;
-            RECT 0.830 2.810 1.090 3.070 ;
-            RECT 0.830 2.940 1.090 3.360 ;
-            RECT 0.830 3.230 1.090 3.490 ;
-            RECT 0.830 3.360 1.090 3.780 ;
-            RECT 0.830 3.650 1.090 3.910 ;
-            RECT 0.830 3.780 1.090 4.200 ;
             RECT 0.830 4.070 1.090 4.330 ;
             RECT 0.830 4.200 1.090 4.620 ;
             RECT 0.830 4.490 1.090 4.750 ;

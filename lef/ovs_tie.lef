@@ -77,38 +77,22 @@ MACRO ovs_tie
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 0.350 4.490 0.610 4.750 ;
-        RECT 0.350 4.620 0.610 5.040 ;
-        RECT 0.480 4.490 0.720 4.750 ;
         RECT 0.350 4.910 0.610 5.170 ;
-        RECT 0.590 4.490 0.850 4.750 ;
-        RECT 0.720 4.490 0.960 4.750 ;
-        RECT 0.830 2.390 1.090 2.650 ;
-        RECT 0.830 2.520 1.090 2.940 ;
-        RECT 0.830 2.810 1.090 3.070 ;
-        RECT 0.830 2.940 1.090 3.360 ;
-        RECT 0.830 3.230 1.090 3.490 ;
-        RECT 0.830 3.360 1.090 3.780 ;
-        RECT 0.830 3.650 1.090 3.910 ;
-        RECT 0.830 3.780 1.090 4.200 ;
-        RECT 0.830 4.070 1.090 4.330 ;
-        RECT 0.830 4.200 1.090 4.620 ;
+        RECT 0.480 4.910 0.720 5.170 ;
+        RECT 0.590 4.910 0.850 5.170 ;
+        RECT 0.720 4.910 0.960 5.170 ;
         RECT 0.830 4.490 1.090 4.750 ;
-        RECT 1.790 2.390 2.050 2.650 ;
-        RECT 1.790 2.520 2.050 2.940 ;
-        RECT 1.790 2.810 2.050 3.070 ;
-        RECT 1.790 2.940 2.050 3.360 ;
-        RECT 1.790 3.230 2.050 3.490 ;
-        RECT 1.790 3.360 2.050 3.780 ;
-        RECT 1.920 3.230 2.160 3.490 ;
-        RECT 1.790 3.650 2.050 3.910 ;
-        RECT 1.790 3.780 2.050 4.200 ;
+        RECT 0.830 4.620 1.090 5.040 ;
+        RECT 0.830 4.910 1.090 5.170 ;
         RECT 1.790 4.070 2.050 4.330 ;
-        RECT 1.790 4.200 2.050 4.620 ;
-        RECT 1.790 4.490 2.050 4.750 ;
-        RECT 2.030 3.230 2.290 3.490 ;
-        RECT 2.160 3.230 2.400 3.490 ;
+        RECT 1.920 4.070 2.160 4.330 ;
+        RECT 2.030 3.650 2.290 3.910 ;
+        RECT 2.030 3.780 2.290 4.200 ;
+        RECT 2.160 3.650 2.400 3.910 ;
+        RECT 2.030 4.070 2.290 4.330 ;
         RECT 2.270 3.230 2.530 3.490 ;
+        RECT 2.270 3.360 2.530 3.780 ;
+        RECT 2.270 3.650 2.530 3.910 ;
     END
 END ovs_tie
 

@@ -27,6 +27,7 @@ struct Model {
     const RowTemplate &row;
     const Geometry &geometry;
     std::vector<std::string> nets;
+    std::vector<std::string> pins;   // signal ports, each on a Metal1 node
     int net_count = 0;
     int columns = 0;
     int ground = 0, power = 1;
@@ -96,6 +97,8 @@ struct Graph {
     std::vector<Vertex> vertices;
     std::vector<std::vector<std::pair<int, z3::expr>>> edges;   // neighbour and the literal that joins them
     std::vector<std::vector<Terminal>> terminals;              // for each net
+    std::vector<bool> pin_vertex;   // a Metal1 node that a pin may cover
+    std::vector<bool> pin_net;      // a net with a signal pin
 };
 
 z3::expr vertex_literal(Model &m, const Geometry &geometry, const Vertex &vertex, int net) {
@@ -145,21 +148,28 @@ Graph build_graph(Model &m, const Geometry &geometry) {
     for (auto &column : geometry.contacts)
         for (int j : column.tracks)
             graph.terminals[m.index(column.net)].push_back({index[{false, column.column, j}], column.item});
+    graph.pin_vertex.assign(graph.vertices.size(), false);
+    for (int c = 2; c < m.columns; c += 2)
+        for (int j = 1; j < tracks; ++j) graph.pin_vertex[index[{false, c, j}]] = true;
+    graph.pin_net.assign(m.net_count, false);
+    for (auto &pin : m.pins) graph.pin_net[m.index(pin)] = true;
     graph.terminals[m.ground].push_back({index[{false, 1, 0}], -1});
     graph.terminals[m.power].push_back({index[{false, 1, tracks}], -1});
     return graph;
 }
 
-// Cuts for every piece of a net that holds a terminal but not all of them:
-// a wiring that joins the piece to the rest must use a node beside it.
+// Cuts for every piece of a net that holds a terminal but not all of them,
+// or that holds no pin node where the net has a pin: a wiring that joins
+// the piece to what it lacks must use a node of every ring around it.
 std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, const Graph &graph,
                                         const z3::model &solution, const std::vector<z3::expr> &placed) {
     std::vector<z3::expr> cuts;
     const int count = static_cast<int>(graph.vertices.size());
     for (int net = 0; net < m.net_count; ++net) {
         auto &terminals = graph.terminals[net];
-        if (terminals.size() < 2) continue;
-        std::vector<bool> member(count), holds(count);
+        bool pin = graph.pin_net[net];
+        if (terminals.empty() || (terminals.size() < 2 && !pin)) continue;
+        std::vector<bool> member(count);
         for (int v = 0; v < count; ++v) {
             z3::expr literal = vertex_literal(m, geometry, graph.vertices[v], net);
             member[v] = !literal.is_false() && solution.eval(literal, true).is_true();
@@ -181,13 +191,8 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
             }
             ++pieces;
         }
-        if (pieces < 2) continue;
-        for (int p = 0; p < pieces; ++p) {
-            const Terminal *inside = nullptr, *outside = nullptr;
-            for (auto &terminal : terminals) {
-                if (piece[terminal.vertex] == p && !inside) inside = &terminal;
-                if (piece[terminal.vertex] != p && !outside) outside = &terminal;
-            }
+
+        auto cut_toward = [&](int p, const std::vector<bool> &target, const z3::expr &guard) {
             z3::expr border = m.context.bool_val(false);
             for (int v = 0; v < count; ++v) {
                 if (piece[v] != p) continue;
@@ -197,12 +202,6 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                     if (!literal.is_false()) border = border || (literal && condition);
                 }
             }
-            z3::expr guard = m.context.bool_val(true);
-            if (inside->item >= 0) guard = guard && placed[inside->item];
-            if (outside->item >= 0) guard = guard && placed[outside->item];
-
-            // Every path from the piece to the other terminal crosses each
-            // ring of equal distance around the piece.
             std::vector<int> distance(count, -1);
             std::vector<int> frontier;
             for (int v = 0; v < count; ++v)
@@ -210,7 +209,8 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                     distance[v] = 0;
                     frontier.push_back(v);
                 }
-            for (int ring = 1; !frontier.empty() && distance[outside->vertex] < 0; ++ring) {
+            bool reached = false;
+            for (int ring = 1; !frontier.empty() && !reached; ++ring) {
                 std::vector<int> next_frontier;
                 z3::expr crossing = m.context.bool_val(false);
                 for (int v : frontier)
@@ -222,12 +222,38 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                         distance[next] = ring;
                         next_frontier.push_back(next);
                         crossing = crossing || literal;
+                        if (target[next]) reached = true;
                     }
-                if (distance[outside->vertex] < 0) cuts.push_back(z3::implies(guard, crossing));
+                if (!reached) cuts.push_back(z3::implies(guard, crossing));
                 frontier = next_frontier;
             }
-            if (distance[outside->vertex] < 0) border = m.context.bool_val(false);
+            if (!reached) border = m.context.bool_val(false);
             cuts.push_back(z3::implies(guard, border));
+        };
+        auto placed_guard = [&](const Terminal &terminal) {
+            return terminal.item >= 0 ? placed[terminal.item] : m.context.bool_val(true);
+        };
+
+        // PIECES APART
+        if (pieces > 1)
+            for (int p = 0; p < pieces; ++p) {
+                const Terminal *inside = nullptr, *outside = nullptr;
+                for (auto &terminal : terminals) {
+                    if (piece[terminal.vertex] == p && !inside) inside = &terminal;
+                    if (piece[terminal.vertex] != p && !outside) outside = &terminal;
+                }
+                std::vector<bool> target(count, false);
+                target[outside->vertex] = true;
+                cut_toward(p, target, placed_guard(*inside) && placed_guard(*outside));
+            }
+
+        // PIN OFF THE NET
+        if (pin) {
+            const Terminal &first = terminals.front();
+            int p = piece[first.vertex];
+            bool has_pin = false;
+            for (int v = 0; v < count; ++v) has_pin = has_pin || (piece[v] == p && graph.pin_vertex[v]);
+            if (!has_pin) cut_toward(p, graph.pin_vertex, placed_guard(first));
         }
     }
     return cuts;
@@ -242,6 +268,8 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     Model m(context, row, geometry);
     m.nets = cell_nets(cell);
     m.net_count = static_cast<int>(m.nets.size());
+    m.pins = cell.inputs;
+    m.pins.insert(m.pins.end(), cell.outputs.begin(), cell.outputs.end());
     m.columns = geometry.width_units;
     const int tracks = row.tracks;
     const int items = static_cast<int>(cell.items.size());
@@ -386,12 +414,14 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                 }
             }
             for (auto &activ : geometry.activ) {
-                bool own_channel = false;
+                // A pad within the width of its own gate's poly only lengthens
+                // that gate, so Gat.d does not apply to it.
+                bool own_gate = false;
                 for (auto &gate : geometry.gates)
-                    if (gate.column == g && gate.item == activ.item && pad.overlaps(gate.channel) &&
+                    if (gate.column == g && gate.item == activ.item && pad.overlaps(gate.poly) &&
                         pad.x0 >= gate.poly.x0 && pad.x1 <= gate.poly.x1)
-                        own_channel = true;
-                if (!own_channel && closer_than(pad, activ.rect, row.poly_activ_space))  // Gat.d
+                        own_gate = true;
+                if (!own_gate && closer_than(pad, activ.rect, row.poly_activ_space))  // Gat.d
                     for (int k = 0; k < m.net_count; ++k) m.add(!p.net[k], activ.item);
                 if (closer_than(square, activ.rect, row.poly_contact_activ)) m.add(!pc, activ.item);  // Cnt.e
             }
@@ -449,9 +479,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         }
     }
     // PINS: a signal pin covers a Metal1 node on the Metal2 track grid
-    std::vector<std::string> signals = cell.inputs;
-    signals.insert(signals.end(), cell.outputs.begin(), cell.outputs.end());
-    for (auto &pin : signals) {
+    for (auto &pin : m.pins) {
         int net = m.index(pin);
         z3::expr reachable = context.bool_val(false);
         for (int c = 2; c < m.columns; c += 2)
