@@ -10,6 +10,34 @@ void add(CellLayout &layout, Layer layer, Rect rect, const std::string &net = ""
     layout.shapes.push_back({layer, rect, net});
 }
 
+bool same_layer(const Layer &a, const Layer &b) { return a.number == b.number && a.datatype == b.datatype; }
+
+// Joins shapes of one layer and net while two of them make one rectangle,
+// so that the GDS and the LEF hold few, whole rectangles.
+void merge_shapes(CellLayout &layout, Layer layer) {
+    std::vector<Shape> kept, pieces;
+    for (auto &shape : layout.shapes) (same_layer(shape.layer, layer) ? pieces : kept).push_back(shape);
+    bool merged = true;
+    while (merged) {
+        merged = false;
+        for (size_t a = 0; a < pieces.size() && !merged; ++a)
+            for (size_t b = a + 1; b < pieces.size() && !merged; ++b) {
+                if (pieces[a].net != pieces[b].net) continue;
+                Rect &p = pieces[a].rect, &q = pieces[b].rect;
+                bool column = p.x0 == q.x0 && p.x1 == q.x1 && p.y0 <= q.y1 && q.y0 <= p.y1;
+                bool row = p.y0 == q.y0 && p.y1 == q.y1 && p.x0 <= q.x1 && q.x0 <= p.x1;
+                bool inside = (q.x0 >= p.x0 && q.x1 <= p.x1 && q.y0 >= p.y0 && q.y1 <= p.y1) ||
+                              (p.x0 >= q.x0 && p.x1 <= q.x1 && p.y0 >= q.y0 && p.y1 <= q.y1);
+                if (!column && !row && !inside) continue;
+                p = {std::min(p.x0, q.x0), std::min(p.y0, q.y0), std::max(p.x1, q.x1), std::max(p.y1, q.y1)};
+                pieces.erase(pieces.begin() + static_cast<long>(b));
+                merged = true;
+            }
+    }
+    kept.insert(kept.end(), pieces.begin(), pieces.end());
+    layout.shapes = kept;
+}
+
 }  // namespace
 
 CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry, const Routing &routing) {
@@ -88,6 +116,9 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
             if (!rail_node && c + 1 < metal.size() && metal[c + 1][j] == net)
                 add(layout, layers::metal1, {x, y - row.pad_half, row.column_x(static_cast<int>(c + 1)), y + row.pad_half}, nets[net]);
         }
+
+    merge_shapes(layout, layers::metal1);
+    merge_shapes(layout, layers::gatpoly);
 
     // PINS AND LABELS
     auto pin_of = [&](const std::string &name, const std::string &direction, const std::string &use) {
