@@ -14,7 +14,7 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.830 4.070 1.090 4.750 ;
+            RECT 0.830 3.650 1.090 4.330 ;
         END
     END A
     PIN Y

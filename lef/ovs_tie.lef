@@ -50,9 +50,8 @@ MACRO ovs_tie
         RECT 0.350 4.910 1.090 5.170 ;
         RECT 0.830 4.490 1.090 5.040 ;
         RECT 1.790 4.070 2.290 4.330 ;
-        RECT 2.030 3.650 2.290 4.200 ;
-        RECT 2.160 3.650 2.530 3.910 ;
-        RECT 2.270 3.230 2.530 3.780 ;
+        RECT 2.030 3.230 2.290 4.200 ;
+        RECT 2.160 3.230 2.530 3.490 ;
     END
 END ovs_tie
 

@@ -106,6 +106,18 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             auto &item_a = cell.items[a], &item_b = cell.items[b];
             bool same_band = item_a.band == item_b.band;
             bool shared_x = same_band || (lower_half(item_a.band) && lower_half(item_b.band));
+            bool both_mos = item_a.kind == ItemKind::mos && item_b.kind == ItemKind::mos;
+            int gate_gap = static_cast<int>(ceil_div(item_a.length / 2 + item_b.length / 2 + row.hv_poly_space, row.unit));
+
+            // Gates of two bands share a column or keep Gat.b1 apart, because
+            // poly runs only along gate columns, and two strips side by side
+            // could not both reach the space between the bands.
+            if (!same_band && both_mos)
+                for (auto &ga : terminals[a])
+                    for (auto &gb : terminals[b])
+                        if (ga.tracks == 0 && gb.tracks == 0)
+                            model.add(ga.column == gb.column || ga.column - gb.column >= gate_gap ||
+                                      gb.column - ga.column >= gate_gap);
             if (!shared_x) continue;
 
             // Activ spacing (Act.b), or NW.c1 with NW.d1 between island and nMOS.
@@ -135,14 +147,11 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             model.add(apart(a, b) || apart(b, a));
 
             // Gate spacing of unrelated thick-oxide gates (Gat.b1).
-            if (same_band && item_a.kind == ItemKind::mos && item_b.kind == ItemKind::mos) {
-                int need = static_cast<int>(
-                    ceil_div(item_a.length / 2 + item_b.length / 2 + row.hv_poly_space, row.unit));
+            if (same_band && both_mos)
                 for (auto &ga : terminals[a])
                     for (auto &gb : terminals[b])
                         if (ga.tracks == 0 && gb.tracks == 0)
-                            model.add(ga.column - gb.column >= need || gb.column - ga.column >= need);
-            }
+                            model.add(ga.column - gb.column >= gate_gap || gb.column - ga.column >= gate_gap);
         }
     }
 

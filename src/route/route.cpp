@@ -502,6 +502,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     // Solves until a model is connected, adding the cuts to the solver; unknown
     // where the solver or the count of rounds runs out.
     int rounds = 0;
+    std::vector<z3::expr> scoped_cuts;   // cuts found inside a solver scope
     auto solve_connected = [&](const z3::expr_vector &assumed, int round_limit) {
         for (;;) {
             if (rounds >= round_limit) return z3::unknown;
@@ -510,7 +511,10 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             if (verdict != z3::sat) return verdict;
             auto cuts = connectivity_cuts(m, geometry, graph, solver.get_model(), placed);
             if (cuts.empty()) return verdict;
-            for (auto &cut : cuts) solver.add(cut);
+            for (auto &cut : cuts) {
+                solver.add(cut);
+                scoped_cuts.push_back(cut);
+            }
         }
     };
 
@@ -581,13 +585,18 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                 z3::params budget(context);
                 budget.set("rlimit", static_cast<unsigned>(left));
                 solver.set(budget);
-                z3::expr cheaper = context.bool_const(("cheaper_" + std::to_string(step++)).c_str());
-                solver.add(z3::implies(cheaper, z3::pble(terms, weights.data(), cost - 1)));
-                z3::expr_vector assumed(context);
-                for (auto literal : held) assumed.push_back(literal);
-                assumed.push_back(cheaper);
-                if (solve_connected(assumed, round_limit) != z3::sat) break;
-                solution = solver.get_model();
+                // The bound lives in its own scope so that spent bounds do not
+                // pile up in the solver; the cuts found under it hold everywhere
+                // and are added again after the pop.
+                ++step;
+                solver.push();
+                solver.add(z3::pble(terms, weights.data(), cost - 1));
+                scoped_cuts.clear();
+                auto verdict = solve_connected(held, round_limit);
+                if (verdict == z3::sat) solution = solver.get_model();
+                solver.pop();
+                for (auto &cut : scoped_cuts) solver.add(cut);
+                if (verdict != z3::sat) break;
                 cost = 0;
                 for (unsigned k = 0; k < terms.size(); ++k)
                     if (solution.eval(terms[k], true).is_true()) cost += weights[k];
