@@ -1,0 +1,3 @@
+name = "inverter_pair"
+inputs = ["A"]
+outputs = ["Y"]

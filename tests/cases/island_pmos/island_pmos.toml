@@ -1,0 +1,9 @@
+name = "island_pmos"
+inputs = ["A"]
+outputs = ["Y"]
+
+[[tie]]
+kind = "ntap"
+net = "VDDL"
+length = 0.3
+columns = 2

@@ -1,0 +1,3 @@
+name = "unshared_pair"
+inputs = ["A", "B"]
+outputs = ["Y"]
