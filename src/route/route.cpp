@@ -450,8 +450,9 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         }
 
     // CONNECTIVITY GRAPH
-    // Connectivity is added lazily: a model whose net falls apart gets a
-    // cut that asks for one more node of that net around the piece.
+    // Connectivity is added lazily: a model whose net falls apart, or whose
+    // pin node is off the net, gets cuts that ask for a node of that net in
+    // every ring around the piece.
     Graph graph = build_graph(m, geometry);
 
     // NO STUBS

@@ -1,0 +1,23 @@
+# Cells
+
+All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in the generate stage of .ci/run on a clean clone of main at commit aefc514, on 2 cores, with z3 4.13.3, seed 1 and the default limit of 200,000,000 rlimit units for each check. The rlimit count covers every placement and routing check of the cell. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
+
+| cell | function | devices | sites | width (um) | area (um2) | placement solves | rlimit used |
+|---|---|---|---|---|---|---|---|
+| ovs_inv_1 | hv inverter, Y = !A | nMOS 1.0/0.45, pMOS 2.0/0.45 | 4 | 1.92 | 14.52 | 4 | 848,073 |
+| ovs_tap | NWell tie to VDDH, substrate tie to VSS | ntap and ptap, 1.0 um each | 2 | 0.96 | 7.26 | 2 | 67,151 |
+| ovs_tie | tie-high HI and tie-low LO | four devices 0.6/0.45 | 6 | 2.88 | 21.77 | 6 | 7,115,779 |
+
+Device sizes are W/L in um. The placement solves count every width tried from one site up, so a cell that is placed and routed at its first feasible width shows one solve for each site.
+
+## ovs_inv_1
+
+The pMOS is twice as wide as the nMOS. Y is the shared drain column on the left, A is a poly contact between the bands on the gate column, and the sources run to the rails.
+
+## ovs_tap
+
+The tap has no devices. Its ntap sits in the pMOS band on VDDH and its ptap in the nMOS band on VSS. A block places one so that every device lies within 20 um of it (LU.a and LU.b), as set out in the row template note.
+
+## ovs_tie
+
+Each output gate has its own diode-connected device, so that no output depends on a state held only by leakage. A diode-connected nMOS holds the gate of the tie-high pMOS at VSS, and a diode-connected pMOS holds the gate of the tie-low nMOS at VDDH. A cross-coupled pair of two devices would be narrower, but it has a second state with both devices off, which only junction leakage resolves.
