@@ -124,15 +124,22 @@ Subcircuit parse_subcircuit(const std::string &text, const std::string &name, co
         device.model = nodes[4];
         if (!params.count("w") || !params.count("l"))
             throw NetlistError(origin + ": " + device.name + " has no w or no l");
-        device.width = to_nm(spice_number(params["w"]), device.name + " w");
-        device.length = to_nm(spice_number(params["l"]), device.name + " l");
+        auto number = [&](const std::string &key) {
+            try {
+                return spice_number(params[key]);
+            } catch (const NetlistError &error) {
+                throw NetlistError(origin + ": " + device.name + " " + key + ": " + error.what());
+            }
+        };
+        device.width = to_nm(number("w"), origin + ": " + device.name + " w");
+        device.length = to_nm(number("l"), origin + ": " + device.name + " l");
         if (params.count("ng")) {
-            double fingers = spice_number(params["ng"]);
+            double fingers = number("ng");
             if (fingers < 1 || fingers != std::floor(fingers))
                 throw NetlistError(origin + ": " + device.name + " has a garbled ng");
             device.fingers = static_cast<int>(fingers);
         }
-        if (params.count("m") && spice_number(params["m"]) != 1.0)
+        if (params.count("m") && number("m") != 1.0)
             throw NetlistError(origin + ": " + device.name + " has m other than 1; repeat the instance instead");
         cell.devices.push_back(device);
     }
