@@ -131,6 +131,11 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                 gap = std::max(gap, static_cast<int>(ceil_div(implant, row.unit)));
             }
             if (!same_band) {
+                // An nMOS-band Activ that stays NW.d1 (NW.f1 for a tie) above
+                // the island NWell needs no room beside it.
+                auto &upper = item_a.band == BandKind::nmos ? item_a : item_b;
+                Coord space = upper.p_type ? row.nwell_space_tie : row.nwell_space_n;
+                if (activ_span(row, upper).first >= row.island_high + space) continue;
                 Coord island_enclosure = row.island.low - row.island_low;
                 Coord nwell_space = row.nmos.high < row.nwell_low ? row.nwell_low - row.nmos.high : 0;
                 gap = static_cast<int>(ceil_div(island_enclosure + nwell_space + 2 * row.contact_reach, row.unit));

@@ -58,6 +58,8 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     row.island_low += ceil_to(island_centre, row.track_pitch) - island_centre;
     row.island_high = row.island_low + island_height;
     row.island_side = rules.nm("NW_b1") / 2;
+    row.nwell_space_n = rules.nm("NW_d1");
+    row.nwell_space_tie = rules.nm("NW_f1");
     row.nwell_low = row.island_high + rules.nm("NW_b1");
 
     // BANDS

@@ -62,6 +62,8 @@ struct RowTemplate {
     Coord island_low = 0;    // VDDL NWell island
     Coord island_high = 0;
     Coord island_side = 0;   // island NWell from a cell side
+    Coord nwell_space_n = 0;     // NW.d1, to N+ Activ outside
+    Coord nwell_space_tie = 0;   // NW.f1, to a substrate tie
 
     Band nmos, pmos, island;
 

@@ -49,7 +49,7 @@ The NWell edge height comes from the VDDL island that the down-converter needs (
 
 The pSD band spans the width of every cell that has a pMOS in the pMOS band. It stops half of pSD.b short of the VDDH edge, because a mirrored row can meet it with a cell that has no pSD there, and two bands that touch only at a corner break pSD.a and pSD.b. Between the pSD band and the nMOS band there is more than pSD.j1 (0.40). A VDDH ntap has no room beside a pMOS in the same cell, so the generator refuses that combination.
 
-The NWell reaches 0.29 past both side edges, which is what NW.c1 needs beyond the outermost pMOS Activ (0.33 from the side). Neighbouring NWells therefore merge. The island NWell encloses its Activ by NW.c1 and keeps half of NW.b1 from each side edge.
+The NWell reaches 0.29 past both side edges, which is what NW.c1 needs beyond the outermost pMOS Activ (0.33 from the side). Neighbouring NWells therefore merge. The island NWell encloses its Activ by NW.c1 and keeps half of NW.b1 from each side edge. An nMOS whose Activ stays NW.d1 above the island NWell (NW.f1 for a substrate tie) may sit above it. A taller one must stand beside the island, with NW.c1 and NW.d1 between the two Activ.
 
 ThickGateOx covers the whole cell and reaches 0.43 past every edge, half of TGO.e (0.86), so that abutting cells merge. The thin region (a ThickGateOx hole in the lower half for thin-oxide devices, R3) is not drawn by the generator yet. Its hole will be at least TGO.e wide, with thin Activ TGO.b (0.27) and thin gates TGO.d (0.34) inside its edge, and thin N+ Activ NW.d (0.31) from the island.
 
