@@ -39,6 +39,27 @@ int main(int argc, char **argv) {
             if (item.band == BandKind::island) ++island_items;
         CHECK(island_items == 2, "the hv pMOS and its VDDL tie go to the VDDL island (" << island_items << " items)");
 
+        // TIE COLUMNS FROM ACT.D
+        // One contacted column is 2 * contact_reach wide; a tie just tall
+        // enough for Act.d takes one column, and one 5 nm shorter takes two.
+        Coord single = 2 * row.contact_reach, enough = ceil_div(row.activ_area, single);
+        for (Coord height : {enough, enough - 5}) {
+            CellSpec tie_only;
+            Item tie;
+            tie.kind = ItemKind::tie;
+            tie.fingers = 0;
+            tie.finger_width = height;
+            tie_only.items.push_back(tie);
+            int columns = with_tie_columns(row, tie_only).items[0].fingers;
+            int expected = height == enough ? 1 : 2;
+            CHECK(columns == expected, "a tie " << height << " nm tall gets " << columns << " column(s), Act.d asks for "
+                                                << expected);
+        }
+        int tie_columns = 0;
+        for (auto &item : with_tie_columns(row, cell).items)
+            if (item.kind == ItemKind::tie) tie_columns = item.fingers;
+        CHECK(tie_columns == 2, "the island tie of 0.30 um gets " << tie_columns << " columns for Act.d");
+
         auto result = generate_cell(row, cell, GenerateLimits{});
         const auto &layout = result.layout;
         CHECK(true, "island_pmos generates at " << result.sites << " sites in " << result.solves << " solves");

@@ -118,8 +118,8 @@ CellSpec read_cell(const std::string &description_path) {
             double length = (*tie)["length"].value_or(0.0);
             if (!(length > 0)) throw NetlistError(description_path + ": tie length must be positive (um)");
             item.finger_width = static_cast<Coord>(std::llround(length * 1000));
-            auto columns = (*tie)["columns"].value_or<int64_t>(1);
-            if (columns < 1) throw NetlistError(description_path + ": tie columns must be at least 1");
+            auto columns = (*tie)["columns"].value_or<int64_t>(0);
+            if (columns < 0) throw NetlistError(description_path + ": tie columns must be positive, or left out to meet Act.d");
             item.fingers = static_cast<int>(columns);
             item.name = kind + std::to_string(cell.items.size());
             cell.items.push_back(item);

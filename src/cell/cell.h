@@ -18,7 +18,7 @@ struct Item {
     ItemKind kind = ItemKind::mos;
     BandKind band = BandKind::nmos;
     bool p_type = false;         // P+ Activ
-    int fingers = 1;             // gate fingers, or contact columns of a tie
+    int fingers = 1;             // gate fingers, or contact columns of a tie (0: the least for Act.d)
     Coord finger_width = 0;      // Activ height
     Coord length = 0;            // gate length
     std::string drain, gate, source;

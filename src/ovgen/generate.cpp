@@ -5,7 +5,8 @@
 
 namespace ovs {
 
-GenerateResult generate_cell(const RowTemplate &row, const CellSpec &cell, const GenerateLimits &limits) {
+GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description, const GenerateLimits &limits) {
+    const CellSpec cell = with_tie_columns(row, description);
     GenerateResult result;
     std::vector<Exclusion> exclusions;
     int sites = 1, failures = 0;

@@ -43,6 +43,15 @@ Coord psd_space_n(const RowTemplate &row, BandKind band) {
     return band == BandKind::nmos ? row.psd_space_pwell : row.psd_space_nwell;
 }
 
+CellSpec with_tie_columns(const RowTemplate &row, CellSpec cell) {
+    for (auto &item : cell.items) {
+        if (item.kind != ItemKind::tie || item.fingers > 0) continue;
+        Coord width = ceil_div(row.activ_area, item.finger_width);
+        item.fingers = 1 + static_cast<int>(std::max<Coord>(0, ceil_div(width - 2 * row.contact_reach, 2 * row.unit)));
+    }
+    return cell;
+}
+
 std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item) {
     const Band &band = band_of(row, item.band);
     Coord height = item.finger_width;

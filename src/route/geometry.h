@@ -56,6 +56,10 @@ struct Geometry {
 Coord psd_grow(const RowTemplate &row, BandKind band, bool tie);
 Coord psd_space_n(const RowTemplate &row, BandKind band);
 
+// The cell with every tie given the fewest contact columns whose Activ
+// meets Act.d, where its description leaves the count out.
+CellSpec with_tie_columns(const RowTemplate &row, CellSpec cell);
+
 std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item);
 std::vector<int> contact_tracks(const RowTemplate &row, const Item &item);
 // Tracks that a signal may use: off the rails' spacing and not reserved.

@@ -6,4 +6,3 @@ outputs = ["Y"]
 kind = "ntap"
 net = "VDDL"
 length = 0.3
-columns = 2

@@ -27,7 +27,7 @@ VSS runs along the bottom edge and VDDH along the top edge, in Metal1, centred o
 | first contact column from a side | 2 columns (0.48) | Activ at least Act.b / 2 (0.105) from the side, so abutting cells keep Act.b |
 | unshared Activ columns apart | 3 columns | Act.b (0.21) between the two Activ edges |
 | P+ beside N+ in one band | from pSD.d (0.18) or pSD.d1 (0.03) | P+ Activ, the pSD drawn round it, and the space to N+ |
-| least Activ | 0.122 um2 | Act.d; a smaller Activ is refused |
+| least Activ | 0.122 um2 | Act.d; a tie gets the fewest contact columns (0.48 apart) that meet it, unless its description gives a count, and a smaller device Activ is refused |
 | hv gate length | at least 0.45 nMOS, 0.40 pMOS | Gat.a3, Gat.a4, taken from the schematic |
 | hv gates apart | Gat.b1 (0.25) | unrelated thick-oxide gates |
 | poly end cap | Gat.c (0.18) | past Activ |
