@@ -1,6 +1,6 @@
 # Cells
 
-All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in the generate stage of .ci/run on a clean clone of main at commit aefc514, on 2 cores, with z3 4.13.3, seed 1 and the default limit of 200,000,000 rlimit units for each check. The rlimit count covers every placement and routing check of the cell. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
+All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in the generate stage of .ci/run on a clean clone of main at commit 537db69, on 2 cores, with z3 4.13.3, seed 1 and the default limit of 200,000,000 rlimit units for each check. The rlimit count covers every placement and routing check of the cell. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
 
 | cell | function | devices | sites | width (um) | area (um2) | placement solves | rlimit used |
 |---|---|---|---|---|---|---|---|
