@@ -132,8 +132,7 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
     }
     std::vector<Shape> pins;
     for (auto &shape : layout.shapes)
-        if (shape.layer.number == layers::metal1.number && shape.layer.datatype == layers::metal1.datatype &&
-            std::count(cell.ports.begin(), cell.ports.end(), shape.net))
+        if (same_layer(shape.layer, layers::metal1) && std::count(cell.ports.begin(), cell.ports.end(), shape.net))
             pins.push_back({layers::metal1_pin, shape.rect, shape.net});
     layout.shapes.insert(layout.shapes.end(), pins.begin(), pins.end());
 

@@ -137,8 +137,7 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                 Coord space = upper.p_type ? row.nwell_space_tie : row.nwell_space_n;
                 if (activ_span(row, upper).first >= row.island_high + space) continue;
                 Coord island_enclosure = row.island.low - row.island_low;
-                Coord nwell_space = row.nmos.high < row.nwell_low ? row.nwell_low - row.nmos.high : 0;
-                gap = static_cast<int>(ceil_div(island_enclosure + nwell_space + 2 * row.contact_reach, row.unit));
+                gap = static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit));
             }
             auto apart = [&](int left, int right) {
                 z3::expr clear = start[right] >= start[left] + cell.items[left].span_units() + gap;

@@ -483,8 +483,8 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     for (auto &pin : m.pins) {
         int net = m.index(pin);
         z3::expr reachable = context.bool_val(false);
-        for (int c = 2; c < m.columns; c += 2)
-            for (int j = 1; j < tracks; ++j) reachable = reachable || m.metal[c][j].net[net];
+        for (size_t v = 0; v < graph.vertices.size(); ++v)
+            if (graph.pin_vertex[v]) reachable = reachable || vertex_literal(m, geometry, graph.vertices[v], net);
         m.add(reachable);
     }
 
