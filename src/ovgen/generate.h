@@ -2,6 +2,7 @@
 #pragma once
 
 #include "emit/layout.h"
+#include "place/place.h"
 
 namespace ovs {
 

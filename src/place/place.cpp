@@ -5,7 +5,7 @@
 
 #include <z3++.h>
 
-#include "route/geometry.h"
+#include "geometry/geometry.h"
 
 namespace ovs {
 
@@ -20,38 +20,6 @@ struct Terminal {
 };
 
 }  // namespace
-
-std::vector<Column> item_columns(const Item &item, const ItemPlace &place) {
-    std::vector<Column> columns;
-    if (item.kind == ItemKind::tie) {
-        for (int k = 0; k < item.fingers; ++k) columns.push_back({place.start + 2 * k, item.tie_net, false, k});
-        return columns;
-    }
-    for (int finger = 0; finger <= item.fingers; ++finger) {
-        bool source_side = (finger % 2 == 0) != place.flipped;
-        columns.push_back({place.start + 4 * finger, source_side ? item.source : item.drain, false, finger});
-        if (finger < item.fingers) columns.push_back({place.start + 4 * finger + 2, item.gate, true, finger});
-    }
-    return columns;
-}
-
-void seed_solvers(unsigned seed) {
-    z3::set_param("smt.random_seed", static_cast<int>(seed));
-    z3::set_param("sat.random_seed", static_cast<int>(seed));
-}
-
-double rlimit_count(const z3::stats &stats) {
-    for (unsigned k = 0; k < stats.size(); ++k)
-        if (stats.key(k) == "rlimit count") return stats.is_uint(k) ? stats.uint_value(k) : stats.double_value(k);
-    return 0;
-}
-
-int edge_units(const RowTemplate &row, BandKind band) {
-    if (band != BandKind::island) return row.edge_units;
-    // Island NWell keeps half of NW.b1 from the side and encloses Activ by NW.c1.
-    Coord reach = row.island_side + (row.island.low - row.island_low) + row.contact_reach;
-    return static_cast<int>(ceil_div(reach, row.unit));
-}
 
 PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_units,
                        const std::vector<Exclusion> &exclusions, const SolverLimits &limits) {

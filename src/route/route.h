@@ -5,7 +5,8 @@
 #include <string>
 #include <vector>
 
-#include "route/geometry.h"
+#include "geometry/geometry.h"
+#include "solver/solver.h"
 
 namespace ovs {
 

@@ -1,14 +1,40 @@
 // Placed geometry of a cell: Activ, contacts and gates in row coordinates.
 #pragma once
 
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "cell/cell.h"
-#include "place/place.h"
 #include "template/row_template.h"
 
 namespace ovs {
+
+struct SolveError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct ItemPlace {
+    int start = 0;       // column of the first contacted Activ column
+    bool flipped = false;
+};
+
+struct Placement {
+    int width_units = 0;
+    std::vector<ItemPlace> items;
+};
+
+// Terminal columns of an item as placed.
+struct Column {
+    int x = 0;
+    std::string net;
+    bool gate = false;
+    int finger = 0;
+};
+std::vector<Column> item_columns(const Item &item, const ItemPlace &place);
+
+int edge_units(const RowTemplate &row, BandKind band);
+
 
 struct Rect {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;

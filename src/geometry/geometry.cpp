@@ -1,4 +1,4 @@
-#include "route/geometry.h"
+#include "geometry/geometry.h"
 
 #include <algorithm>
 #include <map>
@@ -33,6 +33,27 @@ std::vector<int> tracks_inside(const RowTemplate &row, Coord low, Coord high) {
 }
 
 }  // namespace
+
+std::vector<Column> item_columns(const Item &item, const ItemPlace &place) {
+    std::vector<Column> columns;
+    if (item.kind == ItemKind::tie) {
+        for (int k = 0; k < item.fingers; ++k) columns.push_back({place.start + 2 * k, item.tie_net, false, k});
+        return columns;
+    }
+    for (int finger = 0; finger <= item.fingers; ++finger) {
+        bool source_side = (finger % 2 == 0) != place.flipped;
+        columns.push_back({place.start + 4 * finger, source_side ? item.source : item.drain, false, finger});
+        if (finger < item.fingers) columns.push_back({place.start + 4 * finger + 2, item.gate, true, finger});
+    }
+    return columns;
+}
+
+int edge_units(const RowTemplate &row, BandKind band) {
+    if (band != BandKind::island) return row.edge_units;
+    // Island NWell keeps half of NW.b1 from the side and encloses Activ by NW.c1.
+    Coord reach = row.island_side + (row.island.low - row.island_low) + row.contact_reach;
+    return static_cast<int>(ceil_div(reach, row.unit));
+}
 
 Coord psd_grow(const RowTemplate &row, BandKind band, bool tie) {
     if (band == BandKind::nmos || tie) return row.psd_tie_enclosure;
