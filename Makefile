@@ -8,7 +8,7 @@ CMAKE_FLAGS ?= -DCMAKE_BUILD_TYPE=Release
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ovs_hv.lef
 
-.PHONY: all tools cells views lef check test signoff clean
+.PHONY: all tools cells views lef check test signoff bench clean
 
 all: views
 
@@ -52,3 +52,11 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# BENCHMARK
+BENCH_CASES := chain_2 chain_4 chain_8 chain_16 dcvs lc2_nets
+
+bench: $(OVGEN)
+	./scripts/bench --ovgen $(OVGEN) --out $(BUILD)/bench \
+	    $(foreach case,$(BENCH_CASES),tests/cases/bench/$(case)/$(case).toml) \
+	    $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)

@@ -14,7 +14,9 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.830 3.650 1.090 4.330 ;
+            RECT 0.880 4.120 1.040 4.700 ;
+            RECT 0.830 4.120 1.090 4.280 ;
+            RECT 0.815 4.515 1.105 4.725 ;
         END
     END A
     PIN Y
@@ -22,7 +24,15 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.350 2.810 0.610 6.850 ;
+            RECT 1.360 2.860 1.520 6.800 ;
+            RECT 1.310 2.860 1.570 3.020 ;
+            RECT 1.310 3.280 1.570 3.440 ;
+            RECT 1.310 4.960 1.570 5.120 ;
+            RECT 1.310 5.380 1.570 5.540 ;
+            RECT 1.310 5.800 1.570 5.960 ;
+            RECT 1.310 6.220 1.570 6.380 ;
+            RECT 1.310 6.640 1.570 6.800 ;
+            RECT 1.295 4.515 1.585 4.725 ;
         END
     END Y
     PIN VDDH
@@ -32,7 +42,12 @@ MACRO ovs_inv_1
         PORT
         LAYER Metal1 ;
             RECT 0.000 7.415 1.920 7.705 ;
-            RECT 1.310 4.910 1.570 7.560 ;
+            RECT 0.400 4.960 0.560 7.560 ;
+            RECT 0.350 4.960 0.610 5.120 ;
+            RECT 0.350 5.380 0.610 5.540 ;
+            RECT 0.350 5.800 0.610 5.960 ;
+            RECT 0.350 6.220 0.610 6.380 ;
+            RECT 0.350 6.640 0.610 6.800 ;
         END
     END VDDH
     PIN VSS
@@ -42,7 +57,9 @@ MACRO ovs_inv_1
         PORT
         LAYER Metal1 ;
             RECT 0.000 -0.145 1.920 0.145 ;
-            RECT 1.310 0.000 1.570 3.490 ;
+            RECT 0.400 0.000 0.560 3.440 ;
+            RECT 0.350 2.860 0.610 3.020 ;
+            RECT 0.350 3.280 0.610 3.440 ;
         END
     END VSS
 END ovs_inv_1

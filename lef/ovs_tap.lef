@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO ovs_tap
-    CLASS CORE ;
+    CLASS CORE WELLTAP ;
     ORIGIN 0 0 ;
     FOREIGN ovs_tap 0 0 ;
     SIZE 0.960 BY 7.560 ;
@@ -16,7 +16,9 @@ MACRO ovs_tap
         PORT
         LAYER Metal1 ;
             RECT 0.000 7.415 0.960 7.705 ;
-            RECT 0.350 4.910 0.610 7.560 ;
+            RECT 0.400 4.960 0.560 7.560 ;
+            RECT 0.350 4.960 0.610 5.120 ;
+            RECT 0.350 5.380 0.610 5.540 ;
         END
     END VDDH
     PIN VSS
@@ -26,7 +28,9 @@ MACRO ovs_tap
         PORT
         LAYER Metal1 ;
             RECT 0.000 -0.145 0.960 0.145 ;
-            RECT 0.350 0.000 0.610 3.490 ;
+            RECT 0.400 0.000 0.560 3.440 ;
+            RECT 0.350 2.860 0.610 3.020 ;
+            RECT 0.350 3.280 0.610 3.440 ;
         END
     END VSS
 END ovs_tap

@@ -14,7 +14,9 @@ MACRO ovs_tie
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 2.270 4.910 2.770 5.170 ;
+            RECT 0.400 4.540 0.560 5.120 ;
+            RECT 0.350 4.960 0.610 5.120 ;
+            RECT 0.335 4.515 0.625 4.725 ;
         END
     END HI
     PIN LO
@@ -22,7 +24,8 @@ MACRO ovs_tie
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.110 3.230 0.610 3.490 ;
+            RECT 2.320 2.860 2.480 3.440 ;
+            RECT 2.255 3.255 2.545 3.465 ;
         END
     END LO
     PIN VDDH
@@ -32,7 +35,8 @@ MACRO ovs_tie
         PORT
         LAYER Metal1 ;
             RECT 0.000 7.415 2.880 7.705 ;
-            RECT 1.310 4.910 1.570 7.560 ;
+            RECT 1.360 4.960 1.520 7.560 ;
+            RECT 1.310 4.960 1.570 5.120 ;
         END
     END VDDH
     PIN VSS
@@ -42,16 +46,20 @@ MACRO ovs_tie
         PORT
         LAYER Metal1 ;
             RECT 0.000 -0.145 2.880 0.145 ;
-            RECT 1.310 0.000 1.570 3.490 ;
+            RECT 1.360 0.000 1.520 3.440 ;
+            RECT 1.310 3.280 1.570 3.440 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 0.350 4.910 1.090 5.170 ;
-        RECT 0.830 4.490 1.090 5.040 ;
-        RECT 1.790 4.070 2.290 4.330 ;
-        RECT 2.030 3.230 2.290 4.200 ;
-        RECT 2.160 3.230 2.530 3.490 ;
+        RECT 0.400 3.280 0.560 3.860 ;
+        RECT 0.480 3.700 1.040 3.860 ;
+        RECT 0.880 3.780 1.040 4.280 ;
+        RECT 1.790 4.540 2.480 4.700 ;
+        RECT 2.320 4.620 2.480 5.120 ;
+        RECT 0.350 3.280 0.610 3.440 ;
+        RECT 2.270 4.960 2.530 5.120 ;
+        RECT 0.830 4.120 1.090 4.280 ;
     END
 END ovs_tie
 

@@ -43,16 +43,22 @@ patched_ovgen=$work/build/ovgen
 # GENERATION
 mkdir -p "$work/clean" "$work/patched" || fail "cannot make the output folders"
 changed=0
+narrower=0
 for cell in $cells; do
     description=$work/source/cells/$cell/$cell.toml
     for variant in clean patched; do
         if [ "$variant" = clean ]; then tool=$clean_ovgen; else tool=$patched_ovgen; fi
         out=$work/$variant/$cell
-        "$tool" --cell "$description" --gds "$out.gds" --lef "$out.lef" --shapes "$out.txt" ||
+        "$tool" --cell "$description" --gds "$out.gds" --lef "$out.lef" --shapes "$out.txt" --report "$out.json" ||
             fail "the $variant ovgen failed on $cell"
         [ -s "$out.txt" ] || fail "the $variant ovgen wrote no shapes for $cell"
         sort "$out.txt" > "$out.sorted" || fail "cannot sort $out.txt"
     done
+    clean_sites=$(sed -n 's/^ *"sites": *\([0-9][0-9]*\),*$/\1/p' "$work/clean/$cell.json")
+    patched_sites=$(sed -n 's/^ *"sites": *\([0-9][0-9]*\),*$/\1/p' "$work/patched/$cell.json")
+    [ -n "$clean_sites" ] && [ -n "$patched_sites" ] || fail "no width in the reports of $cell"
+    echo "$cell: $clean_sites sites clean, $patched_sites sites patched"
+    [ "$patched_sites" -lt "$clean_sites" ] && narrower=$((narrower + 1))
     if cmp -s "$work/clean/$cell.sorted" "$work/patched/$cell.sorted"; then
         echo "$cell: same shapes with and without the patch"
     else
@@ -63,3 +69,5 @@ done
 
 [ "$changed" -gt 0 ] || fail "the patch changes the shapes of no cell, so the planted fault would go unseen"
 echo "ok: the patch changes the shapes of $changed of 3 cells"
+[ "$narrower" -gt 0 ] || fail "no cell comes out narrower under the patch, so the counted bound does not follow the model"
+echo "ok: $narrower of 3 cells come out narrower under the patch"

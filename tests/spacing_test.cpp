@@ -2,7 +2,7 @@
 
 #include "cell/cell.h"
 #include "place/place.h"
-#include "route/geometry.h"
+#include "geometry/geometry.h"
 #include "support.h"
 
 using namespace ovs;

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <exception>
+#include <filesystem>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -75,6 +76,14 @@ inline ovs::RowTemplate kit_row(const ovs::Rules &rules) {
 inline std::string cases_folder(int argc, char **argv) {
     if (argc < 2) throw std::runtime_error("usage: TEST CASES_FOLDER");
     return argv[1];
+}
+
+// A fresh folder for files that a test writes, given as the second argument.
+inline std::string run_folder(int argc, char **argv) {
+    if (argc < 3) throw std::runtime_error("usage: TEST CASES_FOLDER RUN_FOLDER");
+    std::filesystem::remove_all(argv[2]);
+    std::filesystem::create_directories(argv[2]);
+    return argv[2];
 }
 
 }  // namespace check

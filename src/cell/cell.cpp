@@ -65,7 +65,7 @@ CellSpec read_cell(const std::string &description_path) {
     cell.ports = subcircuit.ports;
     cell.inputs = string_list(table, "inputs", description_path);
     cell.outputs = string_list(table, "outputs", description_path);
-    cell.max_sites = static_cast<int>(table["max_sites"].value_or(40));
+    cell.max_sites = static_cast<int>(table["max_sites"].value_or(80));
 
     for (auto &port : cell.ports) {
         bool known = port == cell.power || port == cell.ground || port == cell.island_power ||

@@ -36,7 +36,7 @@ struct CellSpec {
     std::string island_power = "VDDL";   // NWell of the VDDL islands
     std::vector<Item> items;
     std::vector<int> reserved_tracks;    // tracks kept free of routing
-    int max_sites = 40;
+    int max_sites = 80;
 };
 
 CellSpec read_cell(const std::string &description_path);

@@ -43,6 +43,8 @@ void merge_shapes(CellLayout &layout, Layer layer) {
 CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry, const Routing &routing) {
     CellLayout layout;
     layout.name = cell.name;
+    bool ties_only = std::all_of(cell.items.begin(), cell.items.end(), [](const Item &item) { return item.kind == ItemKind::tie; });
+    if (ties_only) layout.macro_class = "CORE WELLTAP";
     layout.width = geometry.width_units * row.unit;
     layout.height = row.height;
     const Coord width = layout.width, height = layout.height;
@@ -103,19 +105,34 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
     add(layout, layers::metal1, {0, -row.rail_half, width, row.rail_half}, nets[ground]);
     add(layout, layers::metal1, {0, height - row.rail_half, width, height + row.rail_half}, nets[power]);
     const auto &metal = routing.metal;
+    const Coord wire = row.wire_half;
     for (size_t c = 1; c < metal.size(); ++c)
         for (size_t j = 0; j < metal[c].size(); ++j) {
             int net = metal[c][j];
             if (net < 0) continue;
             Coord x = row.column_x(static_cast<int>(c)), y = row.track_y(static_cast<int>(j));
             bool rail_node = j == 0 || j + 1 == metal[c].size();
-            if (!rail_node) add(layout, layers::metal1, {x - row.pad_half, y - row.pad_half, x + row.pad_half, y + row.pad_half}, nets[net]);
+            if (!rail_node) add(layout, layers::metal1, node_shape(row, NodeShape::wire, static_cast<int>(c), static_cast<int>(j)), nets[net]);
             bool next_rail = j + 2 == metal[c].size();
             if (j + 1 < metal[c].size() && metal[c][j + 1] == net && !(rail_node && next_rail))
-                add(layout, layers::metal1, {x - row.pad_half, y, x + row.pad_half, row.track_y(static_cast<int>(j + 1))}, nets[net]);
+                add(layout, layers::metal1, {x - wire, y, x + wire, row.track_y(static_cast<int>(j + 1))}, nets[net]);
             if (!rail_node && c + 1 < metal.size() && metal[c + 1][j] == net)
-                add(layout, layers::metal1, {x, y - row.pad_half, row.column_x(static_cast<int>(c + 1)), y + row.pad_half}, nets[net]);
+                add(layout, layers::metal1, {x, y - wire, row.column_x(static_cast<int>(c + 1)), y + wire}, nets[net]);
         }
+
+    // CONTACT END CAPS AND PIN PADS
+    auto cap = [&](int column, int track) {
+        int net = metal[column][track];
+        if (net < 0) throw SolveError(cell.name + ": a contact has no Metal1 at column " + std::to_string(column));
+        add(layout, layers::metal1, node_shape(row, NodeShape::cap, column, track), nets[net]);
+    };
+    for (auto &column : geometry.contacts)
+        for (int track : column.tracks) cap(column.column, track);
+    for (auto &[column, contacts] : routing.poly_contact)
+        for (size_t j = 0; j < contacts.size(); ++j)
+            if (contacts[j]) cap(column, static_cast<int>(j));
+    for (auto &[net, node] : routing.pins)
+        add(layout, layers::metal1, node_shape(row, NodeShape::pin, node.first, node.second), net);
 
     merge_shapes(layout, layers::metal1);
     merge_shapes(layout, layers::gatpoly);
@@ -145,15 +162,9 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
             layout.labels.push_back({layers::metal1_text, width / 2, height, port});
             continue;
         }
-        int net = static_cast<int>(std::find(nets.begin(), nets.end(), port) - nets.begin());
-        bool placed = false;
-        for (size_t c = 2; c < metal.size() && !placed; c += 2)
-            for (size_t j = 1; j + 1 < metal[c].size() && !placed; ++j)
-                if (metal[c][j] == net) {
-                    layout.labels.push_back({layers::metal1_text, row.column_x(static_cast<int>(c)), row.track_y(static_cast<int>(j)), port});
-                    placed = true;
-                }
-        if (!placed) throw SolveError(cell.name + ": pin " + port + " has no Metal1 on the Metal2 track grid");
+        auto pad = routing.pins.find(port);
+        if (pad == routing.pins.end()) throw SolveError(cell.name + ": pin " + port + " has no pad on the Metal2 track grid");
+        layout.labels.push_back({layers::metal1_text, row.column_x(pad->second.first), row.track_y(pad->second.second), port});
     }
     return layout;
 }

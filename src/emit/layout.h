@@ -47,6 +47,7 @@ struct PinInfo {
 
 struct CellLayout {
     std::string name;
+    std::string macro_class = "CORE";   // CORE WELLTAP for a cell of ties alone
     Coord width = 0, height = 0;
     std::vector<Shape> shapes;
     std::vector<Label> labels;

@@ -29,7 +29,7 @@ void write_lef(const CellLayout &layout, const std::string &site, const std::str
     if (!out) throw SolveError("cannot write " + path);
     out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     out << "MACRO " << layout.name << "\n";
-    out << "    CLASS CORE ;\n    ORIGIN 0 0 ;\n    FOREIGN " << layout.name << " 0 0 ;\n";
+    out << "    CLASS " << layout.macro_class << " ;\n    ORIGIN 0 0 ;\n    FOREIGN " << layout.name << " 0 0 ;\n";
     out << "    SIZE " << um(layout.width) << " BY " << um(layout.height) << " ;\n";
     out << "    SYMMETRY X Y ;\n    SITE " << site << " ;\n";
     for (auto &pin : layout.pins) {

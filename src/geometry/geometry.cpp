@@ -1,6 +1,7 @@
 #include "geometry/geometry.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <map>
 
 namespace ovs {
@@ -53,6 +54,72 @@ int edge_units(const RowTemplate &row, BandKind band) {
     // Island NWell keeps half of NW.b1 from the side and encloses Activ by NW.c1.
     Coord reach = row.island_side + (row.island.low - row.island_low) + row.contact_reach;
     return static_cast<int>(ceil_div(reach, row.unit));
+}
+
+PairSpacing pair_spacing(const RowTemplate &row, const Item &a, const Item &b) {
+    PairSpacing spacing;
+    bool same_band = a.band == b.band;
+    bool lower_half = a.band != BandKind::pmos && b.band != BandKind::pmos;
+    if (!same_band && !lower_half) return spacing;
+
+    // Activ spacing (Act.b), or NW.c1 with NW.d1 between island and nMOS
+    spacing.gap = row.activ_units;
+    if (same_band && a.p_type != b.p_type) {
+        // P+ against N+ keeps the pSD drawn round the P+ Activ, and pSD.d or
+        // pSD.d1 from there to the N+ Activ.
+        auto &p_item = a.p_type ? a : b;
+        Coord implant = 2 * row.contact_reach + psd_grow(row, p_item.band, p_item.kind == ItemKind::tie) +
+                        psd_space_n(row, p_item.band);
+        spacing.gap = std::max(spacing.gap, static_cast<int>(ceil_div(implant, row.unit)));
+    }
+    if (!same_band) {
+        // An nMOS-band Activ that stays NW.d1 (NW.f1 for a tie) above the
+        // island NWell needs no room beside it.
+        auto &upper = a.band == BandKind::nmos ? a : b;
+        Coord space = upper.p_type ? row.nwell_space_tie : row.nwell_space_n;
+        if (activ_span(row, upper).first >= row.island_high + space) return spacing;
+        Coord island_enclosure = row.island.low - row.island_low;
+        spacing.gap = static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit));
+    }
+    spacing.constrained = true;
+    spacing.can_share = same_band && a.kind == ItemKind::mos && b.kind == ItemKind::mos && a.p_type == b.p_type &&
+                        a.finger_width == b.finger_width;
+    return spacing;
+}
+
+std::vector<Stack> find_stacks(const RowTemplate &row, const CellSpec &cell) {
+    std::vector<Stack> stacks;
+    for (auto &net : cell_nets(cell)) {
+        if (std::count(cell.ports.begin(), cell.ports.end(), net) || net == cell.power || net == cell.ground ||
+            net == cell.island_power)
+            continue;
+        std::vector<int> owners;
+        bool other_use = false;
+        for (size_t i = 0; i < cell.items.size(); ++i) {
+            auto &item = cell.items[i];
+            if (item.kind == ItemKind::tie) {
+                other_use = other_use || item.tie_net == net;
+                continue;
+            }
+            auto columns = item_columns(item, ItemPlace{});
+            int uses = 0;
+            for (size_t k = 0; k < columns.size(); ++k) {
+                if (columns[k].net != net) continue;
+                bool end = k == 0 || k + 1 == columns.size();
+                if (columns[k].gate || !end) other_use = true;
+                ++uses;
+            }
+            if (uses > 1) other_use = true;
+            if (uses) owners.push_back(static_cast<int>(i));
+        }
+        if (other_use || owners.size() != 2) continue;
+        auto &a = cell.items[owners[0]], &b = cell.items[owners[1]];
+        if (a.band != b.band || a.p_type != b.p_type || a.finger_width != b.finger_width) continue;
+        int pitch = static_cast<int>(ceil_div(a.length / 2 + b.length / 2 + row.hv_poly_space, row.unit));
+        if (pitch > 4) continue;
+        stacks.push_back({net, owners[0], owners[1], pitch});
+    }
+    return stacks;
 }
 
 Coord psd_grow(const RowTemplate &row, BandKind band, bool tie) {
@@ -111,10 +178,10 @@ std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell) {
     std::vector<int> tracks;
     for (int track = 1; track < row.tracks; ++track) {
         Coord y = row.track_y(track);
-        Rect pad{0, y - row.pad_half, row.unit, y + row.pad_half};
+        Rect wire{0, y - row.wire_half, row.unit, y + row.wire_half};
         Rect ground{0, -row.rail_half, row.unit, row.rail_half};
         Rect power{0, row.height - row.rail_half, row.unit, row.height + row.rail_half};
-        if (closer_than(pad, ground, row.metal_space) || closer_than(pad, power, row.metal_space)) continue;
+        if (closer_than(wire, ground, row.metal_space) || closer_than(wire, power, row.metal_space)) continue;
         if (std::count(cell.reserved_tracks.begin(), cell.reserved_tracks.end(), track)) continue;
         tracks.push_back(track);
     }
@@ -125,6 +192,25 @@ Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &
     Geometry geometry;
     geometry.width_units = placement.width_units;
     std::map<int, size_t> column_owner;  // shared Activ columns appear once
+
+    // STACKS
+    // The two Activ of a stack meet half way between its gates.
+    std::map<std::pair<int, std::string>, Coord> stack_edge;  // item and net -> Activ edge
+    for (auto &stack : find_stacks(row, cell)) {
+        auto column_of = [&](int i) {
+            for (auto &column : item_columns(cell.items[i], placement.items[i]))
+                if (!column.gate && column.net == stack.net) return column.x;
+            throw SolveError("stack net " + stack.net + " is not on " + cell.items[i].name);
+        };
+        int a = column_of(stack.first), b = column_of(stack.second);
+        if (std::abs(a - b) != 4 - stack.pitch)
+            throw SolveError(cell.items[stack.first].name + " and " + cell.items[stack.second].name +
+                             " are not stacked on " + stack.net);
+        Coord edge = (a + b) * row.unit / 2;
+        stack_edge[{stack.first, stack.net}] = edge;
+        stack_edge[{stack.second, stack.net}] = edge;
+    }
+
     for (size_t i = 0; i < cell.items.size(); ++i) {
         auto &item = cell.items[i];
         auto [low, high] = activ_span(row, item);
@@ -132,6 +218,10 @@ Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &
         int first = columns.front().x, last = columns.back().x;
         ActivShape activ;
         activ.rect = {row.column_x(first) - row.contact_reach, low, row.column_x(last) + row.contact_reach, high};
+        auto left = stack_edge.find({static_cast<int>(i), columns.front().net});
+        auto right = stack_edge.find({static_cast<int>(i), columns.back().net});
+        if (left != stack_edge.end()) activ.rect.x0 = left->second;
+        if (right != stack_edge.end()) activ.rect.x1 = right->second;
         activ.item = static_cast<int>(i);
         activ.p_type = item.p_type;
         activ.tie = item.kind == ItemKind::tie;
@@ -155,6 +245,7 @@ Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &
                 geometry.gates.push_back(gate);
                 continue;
             }
+            if (stack_edge.count({static_cast<int>(i), column.net})) continue;
             int key = column.x * 4 + static_cast<int>(item.band);
             auto found = column_owner.find(key);
             if (found != column_owner.end()) {

@@ -14,6 +14,12 @@ struct SolveError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// A check that ended on its count of rlimit units or rounds, with no verdict.
+struct LimitReached : SolveError {
+    LimitReached(const std::string &message, double spent) : SolveError(message), spent(spent) {}
+    double spent = 0;  // rlimit units
+};
+
 struct ItemPlace {
     int start = 0;       // column of the first contacted Activ column
     bool flipped = false;
@@ -33,7 +39,26 @@ struct Column {
 };
 std::vector<Column> item_columns(const Item &item, const ItemPlace &place);
 
+// Least column of an item's first contacted Activ column from a cell side.
 int edge_units(const RowTemplate &row, BandKind band);
+
+// What two items of one cell must keep between them in x, as the placement
+// model adds it and the width bound counts it.
+struct PairSpacing {
+    bool constrained = false;  // the two cannot overlap in x
+    int gap = 0;               // units between their spans when apart
+    bool can_share = false;    // may share an end Activ column
+};
+PairSpacing pair_spacing(const RowTemplate &row, const Item &a, const Item &b);
+
+// Nets that join the diffusions of exactly two single-ended transistors and
+// nothing else; the two form a series stack on one Activ with no contact there.
+struct Stack {
+    std::string net;
+    int first = 0, second = 0;  // item indices
+    int pitch = 0;              // units between their two gates
+};
+std::vector<Stack> find_stacks(const RowTemplate &row, const CellSpec &cell);
 
 
 struct Rect {

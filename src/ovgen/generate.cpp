@@ -2,67 +2,167 @@
 
 #include <algorithm>
 #include <iostream>
+#include <optional>
 
 namespace ovs {
+
+namespace {
+
+struct InHand {
+    Placement placement;
+    Geometry geometry;
+    Routing routing;
+};
+
+enum class Outcome { routed, infeasible, undecided };
+
+}  // namespace
 
 GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description, const GenerateLimits &limits) {
     const CellSpec cell = with_tie_columns(row, description);
     GenerateResult result;
+    auto width = count_width(row, cell);
+    result.bound_sites = static_cast<int>(ceil_div(width.bound, 2));
+    int proven_low = result.bound_sites - 1;   // every width up to here is infeasible
+
+    // COUNTS
+    // Every check takes the smaller of its own count and what is left of
+    // the cell's total.
+    auto budget = [&](double cap) {
+        double left = limits.total_rlimit - result.rlimit_used;
+        return static_cast<unsigned>(std::max(0.0, std::min(cap, left)));
+    };
+    auto solver_limits = [&](double cap, bool final) {
+        SolverLimits solver = limits.solver;
+        solver.rlimit = budget(cap);
+        if (solver.rlimit == 0)
+            throw LimitReached(cell.name + ": the count of " + std::to_string(static_cast<long long>(limits.total_rlimit)) +
+                                   " rlimit units for the cell is spent (resource limit)",
+                               0);
+        solver.wiring_rlimit = final ? budget(limits.solver.wiring_rlimit) : 0;
+        solver.shorten_rlimit = budget(final ? limits.solver.shorten_rlimit : limits.search_shorten_rlimit);
+        return solver;
+    };
+    auto trace_placement = [&](int sites, const Placement &placement) {
+        if (!limits.trace) return;
+        std::cerr << cell.name << ": " << sites << " sites, placement";
+        for (size_t i = 0; i < cell.items.size(); ++i)
+            std::cerr << " " << cell.items[i].name << "@" << placement.items[i].start
+                      << (placement.items[i].flipped ? "f" : "");
+        std::cerr << "\n";
+    };
+
+    // Places and routes at one width until a routing is found, the width is
+    // proven infeasible, or failures_per_width placements did not route.
     std::vector<Exclusion> exclusions;
-    int sites = 1, failures = 0;
-    while (true) {
+    auto attempt = [&](int sites, double cap, int &solves_left, std::optional<InHand> &found) {
+        int failures = 0;
+        while (solves_left > 0) {
+            --solves_left;
+            ++result.solves;
+            int width_units = 2 * sites;
+            try {
+                auto placed = place_cell(row, cell, width_units, exclusions, solver_limits(cap, false), PlaceGoal::shortest);
+                result.rlimit_used += placed.rlimit_used;
+                if (placed.status == PlaceStatus::no_placement) return Outcome::infeasible;
+                trace_placement(sites, placed.placement);
+                auto geometry = realise(row, cell, placed.placement);
+                auto routed = route_cell(row, cell, geometry, solver_limits(cap, false));
+                result.rlimit_used += routed.rlimit_used;
+                if (routed.status == RouteStatus::routed) {
+                    found = InHand{placed.placement, geometry, routed.routing};
+                    return Outcome::routed;
+                }
+                if (limits.trace) {
+                    std::cerr << cell.name << ": unroutable, cause";
+                    for (int item : routed.cause) std::cerr << " " << cell.items[item].name;
+                    std::cerr << "\n";
+                }
+                // Exclude the cause, not the single placement; a failure
+                // that no placement causes needs more width.
+                if (routed.cause.empty()) return Outcome::undecided;
+                Exclusion exclusion{width_units, {}};
+                for (int item : routed.cause) exclusion.fixed.push_back({item, placed.placement.items[item]});
+                exclusions.push_back(exclusion);
+                if (++failures >= limits.failures_per_width) return Outcome::undecided;
+            } catch (const LimitReached &limit) {
+                result.rlimit_used += limit.spent;
+                throw;
+            }
+        }
+        return Outcome::undecided;
+    };
+
+    // FIRST LAYOUT
+    // Sought at a roomy width and widened one site at a time.
+    int sites = std::max(result.bound_sites, static_cast<int>(ceil_div(width.roomy, 2)) + limits.slack_sites);
+    std::optional<InHand> hand;
+    int ascent_left = limits.max_solves;
+    while (!hand) {
         if (sites > cell.max_sites)
             throw SolveError(cell.name + ": no routed layout within " + std::to_string(cell.max_sites) + " sites");
-        if (result.solves >= limits.max_solves)
+        if (ascent_left <= 0)
             throw SolveError(cell.name + ": " + std::to_string(limits.max_solves) +
                              " placement solves reached without a routed layout");
-        ++result.solves;
-        int width_units = 2 * sites;
-        auto placed = place_cell(row, cell, width_units, exclusions, limits.solver);
-        result.rlimit_used += placed.rlimit_used;
-        if (placed.status == PlaceStatus::no_placement) {
-            ++sites;
-            failures = 0;
-            continue;
-        }
-
-        if (limits.trace) {
-            std::cerr << cell.name << ": " << sites << " sites, placement";
-            for (size_t i = 0; i < cell.items.size(); ++i)
-                std::cerr << " " << cell.items[i].name << "@" << placed.placement.items[i].start
-                          << (placed.placement.items[i].flipped ? "f" : "");
-            std::cerr << " (" << placed.rlimit_used << " rlimit units)\n";
-        }
-        auto geometry = realise(row, cell, placed.placement);
-        auto routed = route_cell(row, cell, geometry, limits.solver);
-        result.rlimit_used += routed.rlimit_used;
-        if (limits.trace) std::cerr << cell.name << ": routing took " << routed.rlimit_used << " rlimit units\n";
-        if (routed.status == RouteStatus::routed) {
-            result.layout = build_layout(row, cell, geometry, routed.routing);
-            result.sites = sites;
-            return result;
-        }
-
-        // Exclude the cause, not the single placement; a failure that no
-        // placement causes needs more width.
-        if (routed.cause.empty()) {
-            ++sites;
-            failures = 0;
-            continue;
-        }
-        if (limits.trace) {
-            std::cerr << cell.name << ": unroutable, cause";
-            for (int item : routed.cause) std::cerr << " " << cell.items[item].name;
-            std::cerr << "\n";
-        }
-        Exclusion exclusion{width_units, {}};
-        for (int item : routed.cause) exclusion.fixed.push_back({item, placed.placement.items[item]});
-        exclusions.push_back(exclusion);
-        if (++failures >= limits.failures_per_width) {
-            ++sites;
-            failures = 0;
-        }
+        auto outcome = attempt(sites, limits.total_rlimit, ascent_left, hand);
+        if (outcome == Outcome::infeasible) proven_low = std::max(proven_low, sites);
+        if (outcome != Outcome::routed) ++sites;
     }
+
+    // DESCENT
+    // Bisection between the widest width known infeasible and the layout in
+    // hand. A check that ends on its count, or a spent allowance, stops it
+    // and keeps the layout.
+    int search_low = proven_low;
+    int descent_left = limits.descent_solves;
+    try {
+        while (sites - search_low > 1 && descent_left > 0) {
+            int middle = (search_low + sites) / 2;
+            std::optional<InHand> narrower;
+            auto outcome = attempt(middle, limits.descent_rlimit, descent_left, narrower);
+            if (outcome == Outcome::routed) {
+                hand = narrower;
+                sites = middle;
+            } else {
+                search_low = middle;
+                if (outcome == Outcome::infeasible) proven_low = std::max(proven_low, middle);
+            }
+        }
+    } catch (const LimitReached &limit) {
+        if (limits.trace) std::cerr << cell.name << ": descent stopped: " << limit.what() << "\n";
+    }
+
+    // SHORTEST WIRING
+    // The placement is shortened at the final width and its wiring after
+    // routing; the layout in hand stays where either does not succeed.
+    std::optional<InHand> final_layout;
+    auto route_final = [&](const Placement &placement) {
+        auto geometry = realise(row, cell, placement);
+        auto routed = route_cell(row, cell, geometry, solver_limits(limits.total_rlimit, true));
+        result.rlimit_used += routed.rlimit_used;
+        if (routed.status == RouteStatus::routed) final_layout = InHand{placement, geometry, routed.routing};
+    };
+    try {
+        ++result.solves;
+        auto shortest = place_cell(row, cell, 2 * sites, exclusions, solver_limits(limits.total_rlimit, true),
+                                   PlaceGoal::shortest);
+        result.rlimit_used += shortest.rlimit_used;
+        if (shortest.status == PlaceStatus::placed) {
+            trace_placement(sites, shortest.placement);
+            route_final(shortest.placement);
+        }
+        if (!final_layout) route_final(hand->placement);
+    } catch (const LimitReached &limit) {
+        result.rlimit_used += limit.spent;
+        if (limits.trace) std::cerr << cell.name << ": shortening stopped: " << limit.what() << "\n";
+    }
+    if (!final_layout) final_layout = hand;
+
+    result.layout = build_layout(row, cell, final_layout->geometry, final_layout->routing);
+    result.sites = sites;
+    result.low_sites = proven_low + 1;
+    result.proven = result.low_sites == sites;
+    return result;
 }
 
 }  // namespace ovs

@@ -1,4 +1,4 @@
-// Place, route and re-solve loop of one cell.
+// Width search of one cell: a first layout at a roomy width, then a descent towards the counted bound.
 #pragma once
 
 #include "emit/layout.h"
@@ -7,20 +7,29 @@
 namespace ovs {
 
 struct GenerateLimits {
-    SolverLimits solver;
-    int failures_per_width = 8;  // unroutable placements before the cell is widened
-    int max_solves = 60;         // placement solves over the whole cell
-    bool trace = false;          // print each placement and its outcome on stderr
+    SolverLimits solver;                 // seed and rounds; the counts of each check are set here
+    double total_rlimit = 200000000;     // z3 resource units for the whole cell
+    int failures_per_width = 8;          // unroutable placements before the cell is widened
+    int max_solves = 60;                 // placement solves before the first layout
+    int slack_sites = 2;                 // routing room over the roomy width
+    int descent_solves = 16;             // placement solves of the descent
+    unsigned descent_rlimit = 30000000;  // z3 resource units for each check of the descent
+    unsigned search_shorten_rlimit = 2000000; // z3 resource units to shorten each trial placement
+    bool trace = false;                  // print each placement and its outcome on stderr
 };
 
 struct GenerateResult {
     CellLayout layout;
     int sites = 0;
-    int solves = 0;
+    int bound_sites = 0;    // counted lower bound
+    int low_sites = 0;      // narrowest width not ruled out
+    bool proven = false;    // no narrower width routes
+    int solves = 0;         // placement solves
     double rlimit_used = 0;
 };
 
-// Throws SolveError on a resource limit, on the solve cap and past max_sites.
+// Throws SolveError where no layout is in hand: a check that ends on its
+// count, the solve cap, or a width past max_sites.
 GenerateResult generate_cell(const RowTemplate &row, const CellSpec &cell, const GenerateLimits &limits);
 
 }  // namespace ovs

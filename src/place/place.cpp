@@ -1,31 +1,183 @@
 #include "place/place.h"
 
 #include <algorithm>
+#include <cmath>
 #include <map>
 
 #include <z3++.h>
-
-#include "geometry/geometry.h"
 
 namespace ovs {
 
 namespace {
 
-bool lower_half(BandKind band) { return band != BandKind::pmos; }
-
 struct Terminal {
     z3::expr column;
     z3::expr net;     // net index
-    int tracks;       // contact tracks it fills, 0 for a gate
+    int tracks;       // contact tracks it fills, 0 for a gate or an uncontacted stack end
+    bool gate;
 };
+
+// Pitch of the stack that joins items a and b, or 0.
+int stack_pitch(const std::vector<Stack> &stacks, int a, int b) {
+    for (auto &stack : stacks)
+        if ((stack.first == a && stack.second == b) || (stack.first == b && stack.second == a)) return stack.pitch;
+    return 0;
+}
+
+// A transistor may end on either of its diffusion nets, a tie on its own.
+bool ends_can_meet(const Item &a, const Item &b) {
+    if (a.kind == ItemKind::tie || b.kind == ItemKind::tie) return false;
+    return a.source == b.source || a.source == b.drain || a.drain == b.source || a.drain == b.drain;
+}
+
+// A first guess in the order of the schematic: each item abuts, shares with
+// or stacks on the last one of its half of the row, and a transistor whose
+// gate net already has a gate in the other half moves under that gate.
+std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &cell, const std::vector<Stack> &stacks) {
+    const int count = static_cast<int>(cell.items.size());
+    std::vector<ItemPlace> seed(count);
+    int last[2] = {-1, -1};
+    std::map<std::string, int> gate_column[2];
+    std::vector<std::pair<int, Coord>> gates[2];   // column and half length of every gate placed
+    for (int i = 0; i < count; ++i) {
+        auto &item = cell.items[i];
+        int half = item.band == BandKind::pmos ? 0 : 1;
+
+        // The next item of this half may share the net that this one ends on.
+        std::vector<std::string> next_nets;
+        for (int k = i + 1; k < count; ++k)
+            if ((cell.items[k].band == BandKind::pmos) == (half == 0)) {
+                next_nets = {cell.items[k].source, cell.items[k].drain};
+                break;
+            }
+        ItemPlace best{1 << 20, false};
+        bool best_shares = false;
+        for (bool flipped : {false, true}) {
+            if (flipped && item.kind == ItemKind::tie) continue;
+            auto columns = item_columns(item, ItemPlace{0, flipped});
+            int start = edge_units(row, item.band);
+            if (last[half] >= 0) {
+                int previous = last[half];
+                auto &before = cell.items[previous];
+                auto ends = item_columns(before, seed[previous]);
+                int end = seed[previous].start + before.span_units();
+                auto spacing = pair_spacing(row, before, item);
+                int pitch = stack_pitch(stacks, previous, i);
+                bool meet = ends.back().net == columns.front().net;
+                if (pitch && meet) start = end - (4 - pitch);
+                else if (spacing.can_share && meet) start = end;
+                else start = std::max(start, end + std::max(spacing.gap, row.activ_units));
+            }
+            auto other = gate_column[1 - half].find(item.gate);
+            if (item.kind == ItemKind::mos && other != gate_column[1 - half].end() && other->second - 2 >= start)
+                start = other->second - 2;
+
+            // Gates of the two halves share a column or keep Gat.b1 apart.
+            for (bool moved = item.kind == ItemKind::mos; moved;) {
+                moved = false;
+                for (auto &column : item_columns(item, ItemPlace{start, flipped})) {
+                    if (!column.gate) continue;
+                    for (auto &[at, length] : gates[1 - half]) {
+                        int gap = static_cast<int>(ceil_div(item.length / 2 + length + row.hv_poly_space, row.unit));
+                        int apart = std::abs(column.x - at);
+                        if (apart > 0 && apart < gap) moved = true;
+                    }
+                }
+                if (moved) ++start;
+            }
+            bool shares = std::count(next_nets.begin(), next_nets.end(), columns.back().net) > 0;
+            if (start < best.start || (start == best.start && shares && !best_shares)) {
+                best = {start, flipped};
+                best_shares = shares;
+            }
+        }
+        seed[i] = best;
+        last[half] = i;
+        if (item.kind != ItemKind::mos) continue;
+        gate_column[half].emplace(item.gate, best.start + 2);
+        for (auto &column : item_columns(item, best))
+            if (column.gate) gates[half].push_back({column.x, item.length / 2});
+    }
+    return seed;
+}
 
 }  // namespace
 
+WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
+    const auto stacks = find_stacks(row, cell);
+    const int count = static_cast<int>(cell.items.size());
+
+    // REGIONS
+    // Items of one set keep a gap to every other item of the set, so they
+    // stand in one order. The hv nMOS, island and thin nMOS form the lower
+    // half, but an nMOS that may sit above the island leaves its set.
+    std::vector<int> upper, lower_band, lower;
+    for (int i = 0; i < count; ++i) {
+        auto &item = cell.items[i];
+        if (item.band == BandKind::pmos) upper.push_back(i);
+        if (item.band == BandKind::nmos) lower_band.push_back(i);
+    }
+    for (int i = 0; i < count; ++i) {
+        auto &item = cell.items[i];
+        if (item.band == BandKind::pmos) continue;
+        bool ordered = true;
+        for (int j = 0; j < count; ++j)
+            if (j != i && cell.items[j].band != BandKind::pmos && !pair_spacing(row, item, cell.items[j]).constrained)
+                ordered = false;
+        if (ordered) lower.push_back(i);
+    }
+
+    WidthCount width;
+    for (auto *set : {&upper, &lower_band, &lower}) {
+        if (set->empty()) continue;
+        int least_margin = 1 << 20, most_margin = 0, spans = 0, most_gap = 0, joined = 0;
+        std::vector<int> least_gap;
+        for (int i : *set) {
+            auto &item = cell.items[i];
+            least_margin = std::min(least_margin, edge_units(row, item.band));
+            most_margin = std::max(most_margin, edge_units(row, item.band));
+            spans += item.span_units();
+            int least = 1 << 20;
+            for (int j : *set) {
+                if (j == i) continue;
+                int pitch = stack_pitch(stacks, i, j);
+                if (pitch) {
+                    least = std::min(least, pitch - 4);
+                    if (i < j) ++joined;
+                    continue;
+                }
+                auto spacing = pair_spacing(row, item, cell.items[j]);
+                most_gap = std::max(most_gap, spacing.gap);
+                least = std::min(least, spacing.can_share && ends_can_meet(item, cell.items[j]) ? 0 : spacing.gap);
+            }
+            if (set->size() > 1) least_gap.push_back(least);
+        }
+
+        // The last item of the order has no gap to its right, so the
+        // largest of the least gaps is left out.
+        int bound = 2 * least_margin + spans;
+        if (!least_gap.empty()) {
+            for (int gap : least_gap) bound += gap;
+            bound -= *std::max_element(least_gap.begin(), least_gap.end());
+        }
+        int overlap = 0;
+        for (auto &stack : stacks)
+            if (std::count(set->begin(), set->end(), stack.first) && std::count(set->begin(), set->end(), stack.second))
+                overlap += 4 - stack.pitch;
+        int roomy = 2 * most_margin + spans - overlap + (static_cast<int>(set->size()) - 1 - joined) * most_gap;
+        width.bound = std::max(width.bound, bound);
+        width.roomy = std::max(width.roomy, roomy);
+    }
+    width.bound = std::max(width.bound, 2);
+    width.roomy = std::max(width.roomy, width.bound);
+    return width;
+}
+
 PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_units,
-                       const std::vector<Exclusion> &exclusions, const SolverLimits &limits) {
+                       const std::vector<Exclusion> &exclusions, const SolverLimits &limits, PlaceGoal goal) {
     seed_solvers(limits.seed);
     z3::context context;
-    z3::optimize model(context);
+    z3::solver model(context);
     z3::params params(context);
     params.set("rlimit", limits.rlimit);
     model.set(params);
@@ -35,6 +187,9 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         return static_cast<int>(std::find(nets.begin(), nets.end(), net) - nets.begin());
     };
     const int count = static_cast<int>(cell.items.size());
+    const auto stacks = find_stacks(row, cell);
+    std::vector<bool> stack_net(nets.size(), false);
+    for (auto &stack : stacks) stack_net[net_index(stack.net)] = true;
 
     std::vector<z3::expr> start, flip;
     for (int i = 0; i < count; ++i) {
@@ -53,29 +208,31 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
 
     // TERMINALS
     std::vector<std::vector<Terminal>> terminals(count);
+    std::vector<z3::expr> first_net, last_net;
     for (int i = 0; i < count; ++i) {
         auto &item = cell.items[i];
         ItemPlace plain{0, false}, turned{0, true};
         auto a = item_columns(item, plain), b = item_columns(item, turned);
         int tracks = static_cast<int>(contact_tracks(row, item).size());
         for (size_t k = 0; k < a.size(); ++k) {
-            z3::expr net = a[k].net == b[k].net ? context.int_val(net_index(a[k].net))
-                                                 : z3::ite(flip[i], context.int_val(net_index(b[k].net)),
-                                                           context.int_val(net_index(a[k].net)));
-            terminals[i].push_back({start[i] + a[k].x, net, a[k].gate ? 0 : tracks});
+            int plain_net = net_index(a[k].net), turned_net = net_index(b[k].net);
+            z3::expr net = plain_net == turned_net ? context.int_val(plain_net)
+                                                   : z3::ite(flip[i], context.int_val(turned_net), context.int_val(plain_net));
+            bool contacted = !a[k].gate && !stack_net[plain_net] && !stack_net[turned_net];
+            terminals[i].push_back({start[i] + a[k].x, net, contacted ? tracks : 0, a[k].gate});
         }
+        first_net.push_back(terminals[i].front().net);
+        last_net.push_back(terminals[i].back().net);
     }
-    auto first_activ = [&](int i) { return terminals[i].front().net; };
-    auto last_activ = [&](int i) { return terminals[i].back().net; };
 
-    // PAIRS IN ONE BAND
+    // PAIRS
     for (int a = 0; a < count; ++a) {
         for (int b = a + 1; b < count; ++b) {
             auto &item_a = cell.items[a], &item_b = cell.items[b];
             bool same_band = item_a.band == item_b.band;
-            bool shared_x = same_band || (lower_half(item_a.band) && lower_half(item_b.band));
             bool both_mos = item_a.kind == ItemKind::mos && item_b.kind == ItemKind::mos;
             int gate_gap = static_cast<int>(ceil_div(item_a.length / 2 + item_b.length / 2 + row.hv_poly_space, row.unit));
+            auto spacing = pair_spacing(row, item_a, item_b);
 
             // Gates of two bands share a column or keep Gat.b1 apart, because
             // poly runs only along gate columns, and two strips side by side
@@ -83,57 +240,52 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             if (!same_band && both_mos)
                 for (auto &ga : terminals[a])
                     for (auto &gb : terminals[b])
-                        if (ga.tracks == 0 && gb.tracks == 0)
+                        if (ga.gate && gb.gate)
                             model.add(ga.column == gb.column || ga.column - gb.column >= gate_gap ||
                                       gb.column - ga.column >= gate_gap);
-            if (!shared_x) continue;
+            if (!spacing.constrained) continue;
 
-            // Activ spacing (Act.b), or NW.c1 with NW.d1 between island and nMOS.
-            int gap = row.activ_units;
-            if (same_band && item_a.p_type != item_b.p_type) {
-                // P+ against N+ keeps the pSD drawn round the P+ Activ, and
-                // pSD.d or pSD.d1 from there to the N+ Activ.
-                auto &p_item = item_a.p_type ? item_a : item_b;
-                Coord implant = 2 * row.contact_reach + psd_grow(row, p_item.band, p_item.kind == ItemKind::tie) +
-                                psd_space_n(row, p_item.band);
-                gap = std::max(gap, static_cast<int>(ceil_div(implant, row.unit)));
+            // A stack abuts in either order on its own net, with no contact.
+            int pitch = stack_pitch(stacks, a, b);
+            if (pitch) {
+                auto &stack = *std::find_if(stacks.begin(), stacks.end(), [&](const Stack &s) {
+                    return (s.first == a && s.second == b) || (s.first == b && s.second == a);
+                });
+                int net = net_index(stack.net);
+                auto joined = [&](int left, int right) {
+                    return start[right] == start[left] + cell.items[left].span_units() - (4 - pitch) &&
+                           last_net[left] == net && first_net[right] == net;
+                };
+                model.add(joined(a, b) || joined(b, a));
+                continue;
             }
-            if (!same_band) {
-                // An nMOS-band Activ that stays NW.d1 (NW.f1 for a tie) above
-                // the island NWell needs no room beside it.
-                auto &upper = item_a.band == BandKind::nmos ? item_a : item_b;
-                Coord space = upper.p_type ? row.nwell_space_tie : row.nwell_space_n;
-                if (activ_span(row, upper).first >= row.island_high + space) continue;
-                Coord island_enclosure = row.island.low - row.island_low;
-                gap = static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit));
-            }
+
             auto apart = [&](int left, int right) {
-                z3::expr clear = start[right] >= start[left] + cell.items[left].span_units() + gap;
-                auto &l = cell.items[left], &r = cell.items[right];
-                bool can_share = same_band && l.kind == ItemKind::mos && r.kind == ItemKind::mos &&
-                                 l.p_type == r.p_type && l.finger_width == r.finger_width;
-                if (!can_share) return clear;
-                z3::expr share = start[right] == start[left] + l.span_units() && last_activ(left) == first_activ(right);
+                z3::expr clear = start[right] >= start[left] + cell.items[left].span_units() + spacing.gap;
+                if (!spacing.can_share) return clear;
+                z3::expr share = start[right] == start[left] + cell.items[left].span_units() &&
+                                 last_net[left] == first_net[right];
                 return clear || share;
             };
             model.add(apart(a, b) || apart(b, a));
 
-            // Gate spacing of unrelated thick-oxide gates (Gat.b1).
+            // Gate spacing of unrelated thick-oxide gates (Gat.b1)
             if (same_band && both_mos)
                 for (auto &ga : terminals[a])
                     for (auto &gb : terminals[b])
-                        if (ga.tracks == 0 && gb.tracks == 0)
+                        if (ga.gate && gb.gate)
                             model.add(ga.column - gb.column >= gate_gap || gb.column - ga.column >= gate_gap);
         }
     }
 
     // TRACK CAPACITY
-    // A net that crosses a column takes a Metal1 node in it, and nodes of
-    // different nets keep one free track between them (M1.b on node pads).
+    // A net that crosses a column takes a Metal1 node in it, and a contact
+    // column fills its tracks. Shared Activ columns of a band count once.
     int free_tracks = static_cast<int>(routing_tracks(row, cell).size());
     for (int x = 1; x < width_units; ++x) {
         z3::expr demand = context.int_val(0);
         for (size_t k = 2; k < nets.size(); ++k) {
+            if (stack_net[k]) continue;
             z3::expr left = context.bool_val(false), right = context.bool_val(false), here = context.bool_val(false);
             for (int i = 0; i < count; ++i)
                 for (auto &t : terminals[i]) {
@@ -142,12 +294,18 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                     right = right || (is_net && t.column > x);
                     if (t.tracks) here = here || (is_net && t.column == x);
                 }
-            demand = demand + z3::ite(left && right && !here, context.int_val(2), context.int_val(0));
+            demand = demand + z3::ite(left && right && !here, context.int_val(1), context.int_val(0));
         }
-        for (int i = 0; i < count; ++i)
-            for (auto &t : terminals[i])
-                if (t.tracks) demand = demand + z3::ite(t.column == x, context.int_val(t.tracks + 1), context.int_val(0));
-        model.add(demand <= free_tracks + 1);
+        for (BandKind band : {BandKind::nmos, BandKind::pmos, BandKind::island}) {
+            z3::expr filled = context.int_val(0);
+            for (int i = 0; i < count; ++i) {
+                if (cell.items[i].band != band) continue;
+                for (auto &t : terminals[i])
+                    if (t.tracks) filled = z3::ite(t.column == x && filled < t.tracks, context.int_val(t.tracks), filled);
+            }
+            demand = demand + filled;
+        }
+        model.add(demand <= free_tracks);
     }
 
     // EXCLUDED CAUSES
@@ -159,9 +317,46 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         model.add(!same);
     }
 
+    PlaceResult result;
+    auto read = [&](const z3::model &solution) {
+        result.status = PlaceStatus::placed;
+        result.placement.width_units = width_units;
+        result.placement.items.clear();
+        for (int i = 0; i < count; ++i) {
+            ItemPlace place;
+            place.start = solution.eval(start[i], true).get_numeral_int();
+            place.flipped = solution.eval(flip[i], true).is_true();
+            result.placement.items.push_back(place);
+        }
+    };
+    // The guess is tried first, under assumptions, so that a check of the
+    // model alone follows where it does not hold.
+    auto seed = seed_placement(row, cell, stacks);
+    z3::expr_vector guess(context);
+    for (int i = 0; i < count; ++i) {
+        z3::expr at = context.bool_const(("seed_" + cell.items[i].name).c_str());
+        model.add(z3::implies(at, start[i] == seed[i].start && flip[i] == context.bool_val(seed[i].flipped)));
+        guess.push_back(at);
+    }
+    auto verdict = model.check(guess);
+    if (verdict == z3::unsat) verdict = model.check();
+    result.rlimit_used = rlimit_count(model.statistics());
+    if (verdict == z3::unsat) return result;
+    if (verdict == z3::unknown)
+        throw LimitReached("placement of " + cell.name + " ended on the resource limit of " +
+                               std::to_string(limits.rlimit) + " rlimit units at " + std::to_string(width_units) + " columns",
+                           result.rlimit_used);
+    auto first = model.get_model();
+    read(first);
+    if (goal == PlaceGoal::any) return result;
+
     // WIRE LENGTH
+    // Each net spans from its leftmost to its rightmost terminal. The bound
+    // is tightened until no shorter placement exists or the count is spent,
+    // and the shortest placement found is kept either way.
     z3::expr length = context.int_val(0);
     for (size_t k = 0; k < nets.size(); ++k) {
+        if (stack_net[k]) continue;
         z3::expr low = context.int_const(("low_" + nets[k]).c_str());
         z3::expr high = context.int_const(("high_" + nets[k]).c_str());
         for (int i = 0; i < count; ++i)
@@ -170,29 +365,36 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         model.add(low <= high);
         length = length + (high - low);
     }
-    model.minimize(length);
-
-    PlaceResult result;
-    auto verdict = model.check();
+    const double spent = result.rlimit_used;
+    auto check_within = [&]() {
+        double left = limits.shorten_rlimit - (rlimit_count(model.statistics()) - spent);
+        if (left < 1) return z3::unknown;
+        z3::params budget(context);
+        budget.set("rlimit", static_cast<unsigned>(left));
+        model.set(budget);
+        return model.check();
+    };
+    // The length of the first placement, from its terminals.
+    int best = 0;
+    for (size_t k = 0; k < nets.size(); ++k) {
+        if (stack_net[k]) continue;
+        int low = 1 << 20, high = -1;
+        for (int i = 0; i < count; ++i)
+            for (auto &t : terminals[i]) {
+                if (first.eval(t.net, true).get_numeral_int() != static_cast<int>(k)) continue;
+                int column = first.eval(t.column, true).get_numeral_int();
+                low = std::min(low, column);
+                high = std::max(high, column);
+            }
+        if (high >= low) best += high - low;
+    }
+    for (;;) {
+        model.add(length < best);
+        if (check_within() != z3::sat) break;
+        read(model.get_model());
+        best = model.get_model().eval(length, true).get_numeral_int();
+    }
     result.rlimit_used = rlimit_count(model.statistics());
-    switch (verdict) {
-    case z3::unsat:
-        return result;
-    case z3::unknown:
-        throw SolveError("placement of " + cell.name + " ended on the resource limit of " +
-                         std::to_string(limits.rlimit) + " rlimit units at " + std::to_string(width_units) + " columns");
-    case z3::sat:
-        break;
-    }
-    auto solution = model.get_model();
-    result.status = PlaceStatus::placed;
-    result.placement.width_units = width_units;
-    for (int i = 0; i < count; ++i) {
-        ItemPlace place;
-        place.start = solution.eval(start[i], true).get_numeral_int();
-        place.flipped = solution.eval(flip[i], true).is_true();
-        result.placement.items.push_back(place);
-    }
     return result;
 }
 

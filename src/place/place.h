@@ -24,8 +24,20 @@ struct PlaceResult {
     double rlimit_used = 0;
 };
 
-// Throws SolveError when the solver ends on its resource limit.
+// Least width of a cell, counted from the same margin and gap terms that
+// the placement model adds, and a roomy width with every item on its own Activ.
+struct WidthCount {
+    int bound = 0;   // units
+    int roomy = 0;
+};
+WidthCount count_width(const RowTemplate &row, const CellSpec &cell);
+
+enum class PlaceGoal { any, shortest };
+
+// Throws SolveError when the first check ends on its resource limit. With
+// PlaceGoal::shortest the wire length is then shortened within shorten_rlimit.
 PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_units,
-                       const std::vector<Exclusion> &exclusions, const SolverLimits &limits);
+                       const std::vector<Exclusion> &exclusions, const SolverLimits &limits,
+                       PlaceGoal goal = PlaceGoal::any);
 
 }  // namespace ovs

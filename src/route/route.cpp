@@ -33,6 +33,9 @@ struct Model {
     int ground = 0, power = 1;
 
     std::vector<std::vector<Node>> metal;           // [column][track]
+    std::vector<std::vector<z3::expr>> used;        // the node holds a net
+    std::vector<std::vector<z3::expr>> capped;      // a contact under the node
+    std::vector<std::vector<std::vector<z3::expr>>> pin;  // [column][track][net]: its pin pad is here
     std::vector<int> gate_columns;
     std::map<int, std::vector<Node>> poly;
     std::map<int, std::vector<z3::expr>> contact;
@@ -50,10 +53,8 @@ struct Model {
     }
     void add(const z3::expr &constraint, int item = -1) { constraints.emplace_back(constraint, item); }
 
-    Rect pad(int column, int track) const {
-        Coord x = row.column_x(column), y = row.track_y(track);
-        return {x - row.pad_half, y - row.pad_half, x + row.pad_half, y + row.pad_half};
-    }
+    Rect wire(int column, int track) const { return node_shape(row, NodeShape::wire, column, track); }
+    Rect pin_pad(int column, int track) const { return node_shape(row, NodeShape::pin, column, track); }
     Rect poly_pad(int column, int track) const {
         Coord x = row.column_x(column), y = row.track_y(track), half = poly_half.at(column);
         return {x - half, y - row.poly_pad_half, x + half, y + row.poly_pad_half};
@@ -62,7 +63,7 @@ struct Model {
         Coord x = row.column_x(column), y = row.track_y(track);
         return {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2};
     }
-    z3::expr used(const Node &node) {
+    z3::expr used_of(const Node &node) {
         z3::expr any = context.bool_val(false);
         for (auto &literal : node.net) any = any || literal;
         return any.simplify();
@@ -97,7 +98,7 @@ struct Graph {
     std::vector<Vertex> vertices;
     std::vector<std::vector<std::pair<int, z3::expr>>> edges;   // neighbour and the literal that joins them
     std::vector<std::vector<Terminal>> terminals;              // for each net
-    std::vector<bool> pin_vertex;   // a Metal1 node that a pin may cover
+    std::vector<bool> pin_vertex;   // a Metal1 node that may hold a pin pad
     std::vector<bool> pin_net;      // a net with a signal pin
 };
 
@@ -105,6 +106,11 @@ z3::expr vertex_literal(Model &m, const Geometry &geometry, const Vertex &vertex
     if (vertex.gate >= 0) return m.context.bool_val(m.index(geometry.gates[vertex.gate].net) == net);
     if (vertex.poly) return m.poly.at(vertex.column)[vertex.track].net[net];
     return m.metal[vertex.column][vertex.track].net[net];
+}
+
+z3::expr pin_literal(Model &m, const Vertex &vertex, int net) {
+    if (vertex.gate >= 0 || vertex.poly) return m.context.bool_val(false);
+    return m.pin[vertex.column][vertex.track][net];
 }
 
 Graph build_graph(Model &m, const Geometry &geometry) {
@@ -149,8 +155,10 @@ Graph build_graph(Model &m, const Geometry &geometry) {
         for (int j : column.tracks)
             graph.terminals[m.index(column.net)].push_back({index[{false, column.column, j}], column.item});
     graph.pin_vertex.assign(graph.vertices.size(), false);
-    for (int c = 2; c < m.columns; c += 2)
-        for (int j = 1; j < tracks; ++j) graph.pin_vertex[index[{false, c, j}]] = true;
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j)
+            for (auto &literal : m.pin[c][j])
+                if (!literal.is_false()) graph.pin_vertex[index[{false, c, j}]] = true;
     graph.pin_net.assign(m.net_count, false);
     for (auto &pin : m.pins) graph.pin_net[m.index(pin)] = true;
     graph.terminals[m.ground].push_back({index[{false, 1, 0}], -1});
@@ -192,7 +200,8 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
             ++pieces;
         }
 
-        auto cut_toward = [&](int p, const std::vector<bool> &target, const z3::expr &guard) {
+        // Every ring around piece p holds a node of the net, unless extra.
+        auto cut_toward = [&](int p, const std::vector<bool> &target, const z3::expr &guard, const z3::expr &extra) {
             z3::expr border = m.context.bool_val(false);
             for (int v = 0; v < count; ++v) {
                 if (piece[v] != p) continue;
@@ -224,11 +233,11 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                         crossing = crossing || literal;
                         if (target[next]) reached = true;
                     }
-                if (!reached) cuts.push_back(z3::implies(guard, crossing));
+                if (!reached) cuts.push_back(z3::implies(guard, crossing || extra));
                 frontier = next_frontier;
             }
             if (!reached) border = m.context.bool_val(false);
-            cuts.push_back(z3::implies(guard, border));
+            cuts.push_back(z3::implies(guard, border || extra));
         };
         auto placed_guard = [&](const Terminal &terminal) {
             return terminal.item >= 0 ? placed[terminal.item] : m.context.bool_val(true);
@@ -244,22 +253,46 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                 }
                 std::vector<bool> target(count, false);
                 target[outside->vertex] = true;
-                cut_toward(p, target, placed_guard(*inside) && placed_guard(*outside));
+                cut_toward(p, target, placed_guard(*inside) && placed_guard(*outside), m.context.bool_val(false));
             }
 
         // PIN OFF THE NET
+        // The pad may also move to a node that the piece already holds.
         if (pin) {
             const Terminal &first = terminals.front();
             int p = piece[first.vertex];
             bool has_pin = false;
-            for (int v = 0; v < count; ++v) has_pin = has_pin || (piece[v] == p && graph.pin_vertex[v]);
-            if (!has_pin) cut_toward(p, graph.pin_vertex, placed_guard(first));
+            z3::expr inside = m.context.bool_val(false);
+            for (int v = 0; v < count; ++v) {
+                if (piece[v] != p || !graph.pin_vertex[v]) continue;
+                z3::expr literal = pin_literal(m, graph.vertices[v], net);
+                if (literal.is_false()) continue;
+                has_pin = has_pin || solution.eval(literal, true).is_true();
+                inside = inside || literal;
+            }
+            if (!has_pin) cut_toward(p, graph.pin_vertex, placed_guard(first), inside);
         }
     }
     return cuts;
 }
 
 }  // namespace
+
+Rect node_shape(const RowTemplate &row, NodeShape shape, int column, int track) {
+    Coord x = row.column_x(column), y = row.track_y(track);
+    Coord half_x = row.wire_half, half_y = row.wire_half;
+    if (shape == NodeShape::cap) half_x = row.cap_half;
+    if (shape == NodeShape::pin) {
+        half_x = row.pin_half_x;
+        half_y = row.pin_half_y;
+    }
+    return {x - half_x, y - half_y, x + half_x, y + half_y};
+}
+
+bool nodes_clash(const RowTemplate &row, NodeShape a, int column_a, int track_a, NodeShape b, int column_b,
+                 int track_b) {
+    return closer_than(node_shape(row, a, column_a, track_a), node_shape(row, b, column_b, track_b), row.metal_space);
+}
 
 RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
                        const SolverLimits &limits) {
@@ -307,12 +340,12 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                                              : context.bool_const(("pc_" + std::to_string(g) + "_" + std::to_string(j)).c_str()));
         }
 
-    // RAILS (M1.b between a node pad and a rail) AND RESERVED TRACKS
+    // RAILS (M1.b between a wire and a rail) AND RESERVED TRACKS
     auto routable = routing_tracks(row, cell);
     for (int c = 1; c < m.columns; ++c)
         for (int j = 1; j < tracks; ++j) {
             if (std::count(routable.begin(), routable.end(), j)) continue;
-            Rect pad = m.pad(c, j);
+            Rect pad = m.wire(c, j);
             bool near_ground = closer_than(pad, Rect{pad.x0, -row.rail_half, pad.x1, row.rail_half}, row.metal_space);
             bool near_power = closer_than(pad, Rect{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half},
                                           row.metal_space);
@@ -347,40 +380,142 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         }
     }
 
-    // METAL1 SPACING (M1.b on node pads) AND NOTCHES
+    // METAL1 SHAPES
+    // Every node is drawn as a wire M1.a wide. A contact adds its M1.c1 end
+    // caps along the track, and the pin of a signal net the Metal1 of a
+    // Via1 landing on one node of the Metal2 track grid.
+    std::vector<bool> pin_net(m.net_count, false);
+    for (auto &pin : m.pins) pin_net[m.index(pin)] = true;
+    m.used.assign(m.columns, {});
+    m.capped.assign(m.columns, {});
+    m.pin.assign(m.columns, {});
+    for (int c = 0; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j) {
+            m.used[c].push_back(context.bool_val(false));
+            m.capped[c].push_back(context.bool_val(false));
+            m.pin[c].emplace_back(m.net_count, context.bool_val(false));
+        }
     for (int c = 1; c < m.columns; ++c)
-        for (int j = 1; j < tracks; ++j)
+        for (int j = 0; j <= tracks; ++j) {
+            m.used[c][j] = m.used_of(m.metal[c][j]);
+            if (contact_nodes.count({c, j})) m.capped[c][j] = context.bool_val(true);
+            else if (m.contact.count(c)) m.capped[c][j] = m.contact[c][j];
+            if (c % 2 != 0 || m.rail(j) || !std::count(routable.begin(), routable.end(), j)) continue;
+            Rect pad = m.pin_pad(c, j);
+            Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
+            Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
+            if (closer_than(pad, ground, row.metal_space) || closer_than(pad, power, row.metal_space)) continue;
+            for (int k = 0; k < m.net_count; ++k)
+                if (pin_net[k] && !m.metal[c][j].net[k].is_false()) {
+                    m.pin[c][j][k] = context.bool_const(("pin_" + std::to_string(c) + "_" + std::to_string(j) + "_" +
+                                                         std::to_string(k)).c_str());
+                    m.add(!m.pin[c][j][k] || m.metal[c][j].net[k]);
+                }
+        }
+    struct Drawn {
+        NodeShape shape;
+        z3::expr present;
+    };
+    auto drawn_at = [&](int c, int j) {
+        std::vector<Drawn> shapes{{NodeShape::wire, context.bool_val(true)}};
+        if (!m.capped[c][j].is_false()) shapes.push_back({NodeShape::cap, m.capped[c][j]});
+        z3::expr any_pin = context.bool_val(false);
+        for (auto &literal : m.pin[c][j]) any_pin = any_pin || literal;
+        any_pin = any_pin.simplify();
+        if (!any_pin.is_false()) shapes.push_back({NodeShape::pin, any_pin});
+        return shapes;
+    };
+
+    // METAL1 SPACING (M1.b between different nets)
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j) {
+            auto here = drawn_at(c, j);
             for (int dc = 0; dc <= 2; ++dc)
                 for (int dj = -2; dj <= 2; ++dj) {
                     if (dc == 0 && dj <= 0) continue;
                     int c2 = c + dc, j2 = j + dj;
                     if (!m.on_grid(c2, j2) || m.rail(j2)) continue;
-                    if (!closer_than(m.pad(c, j), m.pad(c2, j2), row.metal_space)) continue;
                     Node &a = m.metal[c][j], &b = m.metal[c2][j2];
-                    m.no_clash(a, b);
-                    bool adjacent = (dc == 0 && std::abs(dj) == 1) || (dc == 1 && dj == 0);
-                    if (adjacent) continue;
-                    for (int k = 0; k < m.net_count; ++k) {
-                        if (a.net[k].is_false() || b.net[k].is_false()) continue;
-                        if (dc == 1 && std::abs(dj) == 1)
-                            m.add(!a.net[k] || !b.net[k] || m.metal[c2][j].net[k] || m.metal[c][j2].net[k]);
-                        else
-                            m.add(!a.net[k] || !b.net[k]);
-                    }
+                    for (auto &shape_a : here)
+                        for (auto &shape_b : drawn_at(c2, j2)) {
+                            if (!nodes_clash(row, shape_a.shape, c, j, shape_b.shape, c2, j2)) continue;
+                            z3::expr shown = shape_a.present && shape_b.present && m.used[c2][j2];
+                            for (int k = 0; k < m.net_count; ++k)
+                                if (!a.net[k].is_false()) m.add(!a.net[k] || !shown || b.net[k]);
+                        }
+                }
+        }
+
+    // TRACK BETWEEN NETS
+    // The first try keeps different nets as far apart as nodes of the width
+    // of a contact's end caps, which leaves a free track between them. The
+    // router then has far fewer routings to choose from and finds one
+    // quickly where one exists; neighbouring tracks are opened only when
+    // that try is proven to fail.
+    z3::expr spread = context.bool_const("spread");
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j)
+            for (int dc = 0; dc <= 1; ++dc)
+                for (int dj = -1; dj <= 1; ++dj) {
+                    if (dc == 0 && dj <= 0) continue;
+                    int c2 = c + dc, j2 = j + dj;
+                    if (!m.on_grid(c2, j2) || m.rail(j2)) continue;
+                    if (nodes_clash(row, NodeShape::wire, c, j, NodeShape::wire, c2, j2)) continue;
+                    Rect a = m.wire(c, j).grown(row.cap_half - row.wire_half);
+                    Rect b = m.wire(c2, j2).grown(row.cap_half - row.wire_half);
+                    if (!closer_than(a, b, row.metal_space)) continue;
+                    for (int k = 0; k < m.net_count; ++k)
+                        if (!m.metal[c][j].net[k].is_false())
+                            m.add(!spread || !m.metal[c][j].net[k] || !m.used[c2][j2] || m.metal[c2][j2].net[k]);
                 }
 
-    // METAL1 AREA (M1.d): a lone pad may be under the minimum area
-    Coord pad_side = 2 * row.pad_half;
-    if (pad_side * pad_side < row.metal_area)
+    // PIN PAD NOTCHES
+    // A pad taller than a wire beside a wire of its own net that turns at
+    // the next column leaves a notch under M1.b between the two.
+    Coord notch = row.unit - row.pin_half_x - row.wire_half;
+    if (row.pin_half_y > row.wire_half && notch > 0 && notch < row.metal_space)
+        for (int c = 1; c < m.columns; ++c)
+            for (int j = 1; j < tracks; ++j)
+                for (int k = 0; k < m.net_count; ++k) {
+                    z3::expr pad = m.pin[c][j][k];
+                    if (pad.is_false()) continue;
+                    for (int c2 : {c - 1, c + 1})
+                        for (int j2 : {j - 1, j + 1})
+                            if (m.on_grid(c2, j2))
+                                m.add(!pad || !m.metal[c2][j].net[k] || !m.metal[c2][j2].net[k]);
+                }
+
+    // METAL1 AREA (M1.d)
+    // A node lies in a vertical run that meets the area alone, beside a node
+    // that does, or in a long enough horizontal run.
+    if (row.area_run_across > 1 || row.area_run_along > 1)
         for (int c = 1; c < m.columns; ++c)
             for (int j = 1; j < tracks; ++j)
                 for (int k = 0; k < m.net_count; ++k) {
                     z3::expr literal = m.metal[c][j].net[k];
                     if (literal.is_false()) continue;
-                    z3::expr neighbour = m.metal[c][j - 1].net[k] || m.metal[c][j + 1].net[k];
-                    if (c > 1) neighbour = neighbour || m.metal[c - 1][j].net[k];
-                    if (c + 1 < m.columns) neighbour = neighbour || m.metal[c + 1][j].net[k];
-                    m.add(!literal || neighbour);
+                    auto across = [&](int column) {
+                        z3::expr any = context.bool_val(false);
+                        int run = row.area_run_across;
+                        for (int low = j - run + 1; low <= j; ++low) {
+                            if (low < 0 || low + run - 1 > tracks) continue;
+                            z3::expr all = context.bool_val(true);
+                            for (int t = low; t < low + run; ++t) all = all && m.metal[column][t].net[k];
+                            any = any || all;
+                        }
+                        return any;
+                    };
+                    z3::expr enough = across(c);
+                    int run = row.area_run_along;
+                    for (int low = c - run + 1; low <= c; ++low) {
+                        if (low < 1 || low + run - 1 >= m.columns) continue;
+                        z3::expr all = context.bool_val(true);
+                        for (int x = low; x < low + run; ++x) all = all && m.metal[x][j].net[k];
+                        enough = enough || all;
+                    }
+                    for (int c2 : {c - 1, c + 1})
+                        if (c2 >= 1 && c2 < m.columns) enough = enough || (m.metal[c2][j].net[k] && across(c2));
+                    m.add(!literal || enough);
                 }
 
     // POLY AGAINST GATES, ACTIV AND CONTACTS
@@ -392,7 +527,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             for (int k = 0; k < m.net_count; ++k) {
                 m.add(!pc || p.net[k] == m.metal[g][j].net[k]);
             }
-            m.add(!pc || m.used(p));
+            m.add(!pc || m.used_of(p));
 
             for (auto &gate : geometry.gates) {
                 int net = m.index(gate.net);
@@ -445,7 +580,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                     if (!closer_than(m.poly_pad(ga, j), m.poly_pad(gb, j2), row.poly_space)) continue;
                     Node &p = m.poly[ga][j], &q = m.poly[gb][j2];
                     if (ga == gb && j2 == j + 1) m.no_clash(p, q);
-                    else m.add(!m.used(p) || !m.used(q));
+                    else m.add(!m.used_of(p) || !m.used_of(q));
                 }
         }
 
@@ -454,10 +589,83 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     // pin node is off the net, gets cuts that ask for a node of that net in
     // every ring around the piece.
     Graph graph = build_graph(m, geometry);
+    std::vector<z3::expr> solver_guarded;   // constraints that carry their own guards
+
+    // CROSSINGS
+    // Metal1 is the only way across a column and poly runs only along gate
+    // columns, so a net holds a Metal1 node in every column between its
+    // outermost terminals, and a node on every track between them.
+    std::vector<z3::expr> placed;
+    for (int i = 0; i < items; ++i) placed.push_back(context.bool_const(("placed_" + cell.items[i].name).c_str()));
+    for (int net = 0; net < m.net_count; ++net) {
+        auto &terminals = graph.terminals[net];
+        if (terminals.size() < 2) continue;
+        bool rail_net = net == m.ground || net == m.power;
+        struct Extent {
+            int column, low, high, item;
+        };
+        std::vector<Extent> extents;
+        for (auto &terminal : terminals) {
+            auto &vertex = graph.vertices[terminal.vertex];
+            Extent extent{vertex.column, vertex.track, vertex.track, terminal.item};
+            if (vertex.gate >= 0) {
+                extent.low = tracks;
+                extent.high = 0;
+                for (auto &[next, condition] : graph.edges[terminal.vertex]) {
+                    extent.low = std::min(extent.low, graph.vertices[next].track);
+                    extent.high = std::max(extent.high, graph.vertices[next].track);
+                }
+            }
+            extents.push_back(extent);
+        }
+        auto guard = [&](const Extent &a, const Extent &b) {
+            z3::expr both = context.bool_val(true);
+            if (a.item >= 0) both = both && placed[a.item];
+            if (b.item >= 0) both = both && placed[b.item];
+            return both;
+        };
+        auto by_column = [](const Extent &a, const Extent &b) { return a.column < b.column; };
+        auto left = *std::min_element(extents.begin(), extents.end(), by_column);
+        auto right = *std::max_element(extents.begin(), extents.end(), by_column);
+        if (!rail_net)
+            for (int c = left.column + 1; c < right.column; ++c) {
+                z3::expr any = context.bool_val(false);
+                for (int j = 1; j < tracks; ++j) any = any || m.metal[c][j].net[net];
+                solver_guarded.push_back(z3::implies(guard(left, right), any));
+            }
+        auto lowest = *std::min_element(extents.begin(), extents.end(),
+                                         [](const Extent &a, const Extent &b) { return a.high < b.high; });
+        auto highest = *std::max_element(extents.begin(), extents.end(),
+                                          [](const Extent &a, const Extent &b) { return a.low < b.low; });
+        for (int j = lowest.high + 1; j < highest.low; ++j) {
+            z3::expr any = context.bool_val(false);
+            for (int c = 1; c < m.columns; ++c) any = any || m.metal[c][j].net[net];
+            for (int g : m.gate_columns) any = any || m.poly[g][j].net[net];
+            solver_guarded.push_back(z3::implies(guard(lowest, highest), any));
+        }
+    }
+
+    // NET BOXES
+    // The spread try also keeps each signal net within two sites of the
+    // columns of its terminals.
+    for (int net = 0; net < m.net_count; ++net) {
+        auto &terminals = graph.terminals[net];
+        if (net == m.ground || net == m.power || terminals.empty()) continue;
+        int leftmost = m.columns, rightmost = 0;
+        for (auto &terminal : terminals) {
+            leftmost = std::min(leftmost, graph.vertices[terminal.vertex].column);
+            rightmost = std::max(rightmost, graph.vertices[terminal.vertex].column);
+        }
+        for (int c = 1; c < m.columns; ++c) {
+            if (c >= leftmost - 4 && c <= rightmost + 4) continue;
+            for (int j = 1; j < tracks; ++j)
+                if (!m.metal[c][j].net[net].is_false()) m.add(!spread || !m.metal[c][j].net[net]);
+        }
+    }
 
     // NO STUBS
     // A node that is no terminal carries its net on at least two sides,
-    // unless it may hold a pin or widens a terminal; this keeps the lazy
+    // unless it holds the pin pad or widens a terminal; this keeps the lazy
     // rounds from growing dead ends one node at a time.
     for (int net = 0; net < m.net_count; ++net) {
         std::set<int> ends;
@@ -465,7 +673,6 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         for (size_t v = 0; v < graph.vertices.size(); ++v) {
             auto &vertex = graph.vertices[v];
             if (vertex.gate >= 0 || vertex.track == 0 || vertex.track == tracks || ends.count(static_cast<int>(v))) continue;
-            if (!vertex.poly && vertex.column % 2 == 0) continue;
             z3::expr literal = vertex_literal(m, geometry, vertex, net);
             if (literal.is_false()) continue;
             bool beside_end = false;
@@ -476,37 +683,43 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                 if (ends.count(next)) beside_end = true;
                 sides.push_back(other && condition);
             }
-            if (!beside_end) m.add(!literal || z3::atleast(sides, 2));
+            if (!beside_end) m.add(!literal || z3::atleast(sides, 2) || pin_literal(m, vertex, net));
         }
     }
-    // PINS: a signal pin covers a Metal1 node on the Metal2 track grid
+    // PINS: one pad for each signal pin
     for (auto &pin : m.pins) {
         int net = m.index(pin);
-        z3::expr reachable = context.bool_val(false);
-        for (size_t v = 0; v < graph.vertices.size(); ++v)
-            if (graph.pin_vertex[v]) reachable = reachable || vertex_literal(m, geometry, graph.vertices[v], net);
-        m.add(reachable);
+        z3::expr_vector pads(context);
+        for (int c = 1; c < m.columns; ++c)
+            for (int j = 1; j < tracks; ++j)
+                if (!m.pin[c][j][net].is_false()) pads.push_back(m.pin[c][j][net]);
+        if (pads.empty()) throw SolveError(cell.name + ": pin " + pin + " has no node for its pad");
+        m.add(z3::atleast(pads, 1));
+        m.add(z3::atmost(pads, 1));
     }
 
     // FEASIBILITY WITH CAUSES
-    std::vector<z3::expr> placed;
-    for (int i = 0; i < items; ++i) placed.push_back(context.bool_const(("placed_" + cell.items[i].name).c_str()));
-    z3::params params(context);
-    params.set("rlimit", limits.rlimit);
     z3::solver solver(context, "QF_FD");
-    solver.set(params);
     for (auto &[constraint, item] : m.constraints)
         solver.add(item < 0 ? constraint : z3::implies(placed[item], constraint));
+    for (auto &constraint : solver_guarded) solver.add(constraint);
     z3::expr_vector assumptions(context);
     for (auto &literal : placed) assumptions.push_back(literal);
 
     // Solves until a model is connected, adding the cuts to the solver; unknown
     // where the solver or the count of rounds runs out.
+    // Each check takes what is left of the count of its phase.
     int rounds = 0;
+    double phase_start = 0, phase_count = limits.rlimit;
     std::vector<z3::expr> scoped_cuts;   // cuts found inside a solver scope
     auto solve_connected = [&](const z3::expr_vector &assumed, int round_limit) {
         for (;;) {
             if (rounds >= round_limit) return z3::unknown;
+            double left = phase_count - (rlimit_count(solver.statistics()) - phase_start);
+            if (left < 1) return z3::unknown;
+            z3::params budget(context);
+            budget.set("rlimit", static_cast<unsigned>(left));
+            solver.set(budget);
             ++rounds;
             auto verdict = solver.check(assumed);
             if (verdict != z3::sat) return verdict;
@@ -519,12 +732,30 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         }
     };
 
+    // The spread try takes at most half of the count, and its cuts hold for
+    // the open one too.
     RouteResult result;
-    auto verdict = solve_connected(assumptions, limits.cut_rounds);
+    z3::expr_vector spread_assumptions(context);
+    for (auto literal : assumptions) spread_assumptions.push_back(literal);
+    spread_assumptions.push_back(spread);
+    phase_count = limits.rlimit / 2.0;
+    auto verdict = solve_connected(spread_assumptions, limits.cut_rounds / 2);
+    bool spread_core = false;
+    if (verdict == z3::unsat) {
+        auto core = solver.unsat_core();
+        for (unsigned k = 0; k < core.size(); ++k) spread_core = spread_core || z3::eq(core[k], spread);
+    }
+    if (verdict == z3::sat) {
+        assumptions.push_back(spread);
+    } else if (verdict == z3::unknown || spread_core) {
+        phase_count = limits.rlimit;
+        verdict = solve_connected(assumptions, limits.cut_rounds);
+    }
     if (verdict == z3::unknown)
-        throw SolveError("routing of " + cell.name + " ended without a verdict within " + std::to_string(limits.rlimit) +
-                         " rlimit units and " + std::to_string(limits.cut_rounds) + " connectivity rounds (" +
-                         solver.reason_unknown() + ")");
+        throw LimitReached("routing of " + cell.name + " ended without a verdict within its resource limit of " +
+                               std::to_string(limits.rlimit) + " rlimit units and " + std::to_string(limits.cut_rounds) +
+                               " connectivity rounds (" + solver.reason_unknown() + ")",
+                           rlimit_count(solver.statistics()));
     if (verdict == z3::unsat) {
         result.rlimit_used = rlimit_count(solver.statistics());
         auto core = solver.unsat_core();
@@ -560,9 +791,9 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
 
     auto solution = solver.get_model();
     int round_limit = rounds + limits.wiring_rounds;
-    double start = rlimit_count(solver.statistics());
-    int step = 0;
-    for (int pass = 0; pass < wiring_passes; ++pass)
+    phase_start = rlimit_count(solver.statistics());
+    phase_count = limits.wiring_rlimit;
+    for (int pass = 0; pass < wiring_passes && limits.wiring_rlimit > 0; ++pass)
         for (int net = 0; net < m.net_count; ++net) {
             // expr_vector copies share their storage, so the held set is
             // built element by element.
@@ -581,15 +812,9 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                 }
             }
             while (cost > 0) {
-                double left = limits.wiring_rlimit - (rlimit_count(solver.statistics()) - start);
-                if (left < 1) break;
-                z3::params budget(context);
-                budget.set("rlimit", static_cast<unsigned>(left));
-                solver.set(budget);
                 // The bound lives in its own scope so that spent bounds do not
                 // pile up in the solver; the cuts found under it hold everywhere
                 // and are added again after the pop.
-                ++step;
                 solver.push();
                 solver.add(z3::pble(terms, weights.data(), cost - 1));
                 scoped_cuts.clear();
@@ -612,6 +837,11 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
 
     result.status = RouteStatus::routed;
     result.routing.nets = m.nets;
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j)
+            for (int k = 0; k < m.net_count; ++k)
+                if (!m.pin[c][j][k].is_false() && solution.eval(m.pin[c][j][k], true).is_true())
+                    result.routing.pins[m.nets[k]] = {c, j};
     result.routing.metal.assign(m.columns, std::vector<int>(tracks + 1, -1));
     for (int c = 1; c < m.columns; ++c)
         for (int j = 0; j <= tracks; ++j) result.routing.metal[c][j] = net_of(m.metal[c][j]);

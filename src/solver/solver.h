@@ -10,7 +10,8 @@ struct SolverLimits {
     unsigned seed = 1;
     int cut_rounds = 4000;        // connectivity rounds to decide one routing
     int wiring_rounds = 2000;     // further rounds to shorten its wiring
-    unsigned wiring_rlimit = 20000000;  // z3 resource units for shortening the wiring
+    unsigned wiring_rlimit = 20000000;  // z3 resource units for shortening the wiring, 0 for none
+    unsigned shorten_rlimit = 20000000; // z3 resource units for shortening a placement
 };
 
 // Seeds z3's SMT and SAT engines; call before a context is made.

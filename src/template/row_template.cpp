@@ -22,8 +22,19 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     row.metal_space = rules.nm("M1_b");
     row.metal_area = static_cast<Coord>(std::llround(rules.value("M1_d") * 1e6));
     row.contact = rules.nm("Cnt_a");
-    row.pad_half = std::max(rules.nm("M1_a") / 2, row.contact / 2 + rules.nm("M1_c1"));
-    row.pad_half = ceil_to(row.pad_half, grid);
+    // A contact is covered by M1.c across its track and by the M1.c1 end
+    // caps along it, so its Metal1 is as wide as a wire where M1.c allows.
+    row.wire_half = ceil_to(std::max(rules.nm("M1_a"), row.contact + 2 * rules.nm("M1_c")) / 2, grid);
+    row.cap_half = ceil_to(row.contact / 2 + rules.nm("M1_c1"), grid);
+    Coord via = rules.nm("V1_a");
+    row.pin_half_x = ceil_to(std::max(via / 2 + rules.nm("V1_c1"), row.cap_half), grid);
+    row.pin_half_y = ceil_to(std::max(via / 2 + rules.nm("V1_c"), row.wire_half), grid);
+    // Least runs of wire nodes whose Metal1 alone meets M1.d.
+    Coord wire = 2 * row.wire_half;
+    row.area_run_along = 1;
+    while ((row.area_run_along - 1) * row.unit * wire + wire * wire < row.metal_area) ++row.area_run_along;
+    row.area_run_across = 1;
+    while ((row.area_run_across - 1) * track_pitch * wire + wire * wire < row.metal_area) ++row.area_run_across;
     // The rails stay just under the width at which M1.e widens the spacing.
     row.rail_half = rules.nm("M1_e_w") / 2 - grid;
 

@@ -24,7 +24,12 @@ struct RowTemplate {
     Coord height = 0;
 
     // METAL1
-    Coord pad_half = 0;      // half side of a Metal1 node, covering a contact with its endcap
+    Coord wire_half = 0;     // half width of a Metal1 wire and of its node
+    Coord cap_half = 0;      // half length of the Metal1 over a contact, along its track
+    Coord pin_half_x = 0;    // half sides of a pin pad, the Metal1 of a Via1 landing
+    Coord pin_half_y = 0;
+    int area_run_along = 0;  // nodes of a horizontal wire that meets M1.d alone
+    int area_run_across = 0; // nodes of a vertical wire that meets M1.d alone
     Coord rail_half = 0;     // half width of the rails on the row edges
     Coord metal_space = 0;   // M1.b
     Coord metal_area = 0;    // M1.d, nm2

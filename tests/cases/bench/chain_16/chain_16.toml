@@ -1,0 +1,3 @@
+name = "chain_16"
+inputs = ["A"]
+outputs = ["Y"]

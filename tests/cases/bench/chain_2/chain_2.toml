@@ -1,0 +1,3 @@
+name = "chain_2"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "chain_4"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "chain_8"
+inputs = ["A"]
+outputs = ["Y"]

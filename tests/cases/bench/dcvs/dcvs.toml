@@ -1,0 +1,3 @@
+name = "dcvs"
+inputs = ["A"]
+outputs = ["Y"]

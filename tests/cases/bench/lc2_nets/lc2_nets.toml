@@ -1,0 +1,3 @@
+name = "lc2_nets"
+inputs = ["A", "VKEEP"]
+outputs = ["Y"]

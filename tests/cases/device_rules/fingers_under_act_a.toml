@@ -1,0 +1,3 @@
+name = "fingers_under_act_a"
+inputs = ["A"]
+outputs = ["Y"]

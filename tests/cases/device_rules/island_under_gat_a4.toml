@@ -1,0 +1,8 @@
+name = "island_under_gat_a4"
+inputs = ["A"]
+outputs = ["Y"]
+
+[[tie]]
+kind = "ntap"
+net = "VDDL"
+length = 0.3

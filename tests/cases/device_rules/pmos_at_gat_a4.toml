@@ -1,0 +1,3 @@
+name = "pmos_at_gat_a4"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "pmos_between_rules"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "width_at_act_a"
+inputs = ["A"]
+outputs = ["Y"]

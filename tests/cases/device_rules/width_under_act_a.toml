@@ -1,0 +1,3 @@
+name = "width_under_act_a"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "stack_gate"
+inputs = ["N2", "D"]
+outputs = ["N1", "Y"]

@@ -1,0 +1,3 @@
+name = "stack_pair"
+inputs = ["N2", "D"]
+outputs = ["N1"]
