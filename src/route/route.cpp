@@ -303,6 +303,8 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     m.net_count = static_cast<int>(m.nets.size());
     m.pins = cell.inputs;
     m.pins.insert(m.pins.end(), cell.outputs.begin(), cell.outputs.end());
+    // The VDDL of an island takes a Metal1 pad until it has its Metal2 pin.
+    if (std::count(cell.ports.begin(), cell.ports.end(), cell.island_power)) m.pins.push_back(cell.island_power);
     m.columns = geometry.width_units;
     const int tracks = row.tracks;
     const int items = static_cast<int>(cell.items.size());

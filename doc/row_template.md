@@ -13,11 +13,22 @@ Rule names are the deck's (Act.b is the table key `Act_b`). All lengths are in u
 | column step | 0.24 | half a site; devices, contacts and Metal1 nodes sit on these columns |
 | cell width | n x 0.48 | whole sites |
 
-Metal1 nodes are squares of 0.26, because a pad must cover a contact (Cnt.a 0.16) with M1.c1 (0.05) on every side and be at least M1.a (0.16) wide. Nodes on neighbouring tracks are 0.16 apart, which is under M1.b (0.18), so two different nets keep one free track between them. The same number bounds the placer's track capacity at each column.
+Metal1 is routed on a grid of nodes, one at every column and track. A wire is M1.a (0.16) wide, and so is the Metal1 over a contact across its track, because M1.c is 0. Along the track a contact gets the M1.c1 end caps, 0.08 + 0.05 on each side, so its Metal1 is 0.26 by 0.16. A signal pin gets one pad that holds the Metal1 of the kit's Via1: V1.a / 2 + V1.c1 (0.145) along the track and V1.a / 2 + V1.c (0.105) across it, so 0.29 by 0.21.
+
+| pair of nodes of different nets | distance | rule |
+|---|---|---|
+| wires on neighbouring tracks | 0.42 - 0.16 = 0.26 | M1.b (0.18) kept |
+| pin pads on neighbouring tracks | 0.42 - 0.21 = 0.21 | M1.b kept |
+| pin pads two columns apart on one track | 0.48 - 0.29 = 0.19 | M1.b kept |
+| wires on neighbouring columns of one track | 0.24 - 0.16 = 0.08 | M1.b broken, never used |
+
+Nodes of one net that touch are drawn joined. A pin pad next to a wire of its own net that turns at the next column would leave a notch of 0.24 - 0.145 - 0.08 = 0.015, under M1.b, so the router does not build it. A lone piece of Metal1 must meet M1.d (0.09 um2). Two wire nodes on neighbouring tracks give (0.42 + 0.16) x 0.16 = 0.093 and three along a track (0.48 + 0.16) x 0.16 = 0.102, so every node lies in such a run or beside a node that lies in a vertical one.
+
+The router first looks for a routing whose nodes of different nets keep the distance of two 0.26 contacts, which leaves a free track between them. That try has far fewer routings to choose from, so it is fast where it succeeds, and neighbouring tracks are opened only where it is proven to fail. The track capacity of the placer counts one track for each net that crosses a column.
 
 ## Rails
 
-VSS runs along the bottom edge and VDDH along the top edge, in Metal1, centred on the edge. Each cell draws 0.145 of it, half of M1.e_w (0.30) less one grid step, so the rail that two mirrored rows share is 0.29 wide and stays under the width at which M1.e widens the spacing. A node on track 1 or 17 would be 0.145 from a rail, under M1.b, so only the rail's own net may use them. Signals use tracks 2 to 16.
+VSS runs along the bottom edge and VDDH along the top edge, in Metal1, centred on the edge. Each cell draws 0.145 of it, half of M1.e_w (0.30) less one grid step, so the rail that two mirrored rows share is 0.29 wide and stays under the width at which M1.e widens the spacing. A wire on track 1 or 17 keeps 0.42 - 0.08 - 0.145 = 0.195 from the rail, so signals may use tracks 1 to 17. A pin pad there would keep only 0.17, so pin pads stay on tracks 2 to 16.
 
 ## Activ, contacts and poly
 
@@ -27,8 +38,9 @@ VSS runs along the bottom edge and VDDH along the top edge, in Metal1, centred o
 | first contact column from a side | 2 columns (0.48) | Activ at least Act.b / 2 (0.105) from the side, so abutting cells keep Act.b |
 | unshared Activ columns apart | 3 columns | Act.b (0.21) between the two Activ edges |
 | P+ beside N+ in one band | from pSD.d (0.18) or pSD.d1 (0.03) | P+ Activ, the pSD drawn round it, and the space to N+ |
+| series stack | 3 columns between the two gates | L / 2 + L / 2 + Gat.b1, for two thick-oxide gates of 0.45 (0.70) with no contact between |
 | least Activ | 0.122 um2 | Act.d; a tie gets the fewest contact columns (0.48 apart) that meet it, unless its description gives a count, and a smaller device Activ is refused |
-| hv gate length | at least 0.45 nMOS, 0.40 pMOS | Gat.a3, Gat.a4, taken from the schematic |
+| hv gate length | at least 0.45 nMOS, 0.40 pMOS | Gat.a3, Gat.a4; a shorter gate, or a finger under Act.a (0.15), is refused before placement |
 | hv gates apart | Gat.b1 (0.25) | unrelated thick-oxide gates |
 | poly end cap | Gat.c (0.18) | past Activ |
 
@@ -55,7 +67,7 @@ ThickGateOx covers the whole cell and reaches 0.43 past every edge, half of TGO.
 
 ## Pins
 
-A signal pin is a Metal1 node on an even column (x on the 0.48 Metal2 grid) and on a Metal1 track, so that the router of a block can reach it from either layer. Every port is labelled on Metal1 (8/25) in the top cell, and signal pins carry the pin purpose (8/2).
+A signal pin is the pad described under Metal1, on an even column (x on the 0.48 Metal2 grid) and on a Metal1 track, so that the router of a block can land a Via1 on it from either layer. Every port is labelled on Metal1 (8/25) at its pad or rail in the top cell, and all Metal1 of a signal net carries the pin purpose (8/2).
 
 The VDDL pin of a converter will be a Metal2 pin on its own vertical track, kept half of Mn.b (0.105) clear of the top and bottom edges and spanning the row's mid-height, so that a Metal3 VDDL strap at mid-height crosses it in both orientations (R4). The generator draws Metal1 only so far, so this pin is not built yet.
 
