@@ -31,6 +31,16 @@ int main(int argc, char **argv) {
         CHECK(count_width(row, unshared).bound == separate,
               "unshared_pair bound is " << count_width(row, unshared).bound << " columns, by hand " << separate);
 
+        // Two nMOS that may share and one that may not: the least gaps are
+        // 0, 0 and the unshared gap, and the largest of them is left out.
+        auto three = read_cell(cases + "/bound_three/bound_three.toml");
+        int least = 2 * margin + 3 * 4 + 0 + 0 + apart - apart;
+        CHECK(count_width(row, three).bound == least,
+              "bound_three bound is " << count_width(row, three).bound << " columns, by hand " << least);
+        auto reversed = three;
+        std::reverse(reversed.items.begin(), reversed.items.end());
+        CHECK(count_width(row, reversed).bound == least, "and the same with the items in the other order");
+
         // DESCENT
         auto inverter = read_cell(cells + "/ovs_inv_1/ovs_inv_1.toml");
         GenerateLimits limits;
@@ -106,5 +116,34 @@ int main(int argc, char **argv) {
               "wires one column apart are refused, in either order");
         CHECK(!nodes_clash(row, NodeShape::cap, column + 2, track, NodeShape::pin, column, track),
               "a contact two columns from a pin pad");
+
+        // Two contacts of different nets, each with its pin, routed by the
+        // model: on neighbouring tracks of one column, and one column apart
+        // on one track.
+        CellSpec wires;
+        wires.name = "wires";
+        wires.ports = {"A", "B", "VDDH", "VSS"};
+        wires.inputs = {"A", "B"};
+        for (const char *net : {"A", "B"}) {
+            Item tie;
+            tie.name = std::string("X") + net;
+            tie.kind = ItemKind::tie;
+            tie.tie_net = net;
+            wires.items.push_back(tie);
+        }
+        auto contacts = [&](int b_column, int b_track) {
+            Geometry geometry;
+            geometry.width_units = 2 * 6;
+            geometry.contacts = {{column / 2, "A", {track}, 0}, {b_column, "B", {b_track}, 1}};
+            return route_cell(row, wires, geometry, SolverLimits{});
+        };
+        auto stacked = contacts(column / 2, track + 1);
+        CHECK(stacked.status == RouteStatus::routed, "contacts of A and B on neighbouring tracks are routed");
+        if (stacked.status == RouteStatus::routed)
+            CHECK(stacked.routing.metal[column / 2][track] == 2 && stacked.routing.metal[column / 2][track + 1] == 3,
+                  "A and B hold the neighbouring nodes");
+        auto beside = contacts(column / 2 + 1, track);
+        CHECK(beside.status == RouteStatus::unroutable && beside.cause.size() == 2,
+              "contacts one column apart on one track are refused, with both in the cause");
     });
 }

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <iostream>
+#include <limits>
 #include <optional>
 
 namespace ovs {
@@ -29,8 +30,9 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
     // Every check takes the smaller of its own count and what is left of
     // the cell's total.
     auto budget = [&](double cap) {
-        double left = limits.total_rlimit - result.rlimit_used;
-        return static_cast<unsigned>(std::max(0.0, std::min(cap, left)));
+        double left = std::min({cap, limits.total_rlimit - result.rlimit_used,
+                                static_cast<double>(std::numeric_limits<unsigned>::max())});
+        return static_cast<unsigned>(std::max(0.0, left));
     };
     auto solver_limits = [&](double cap, bool final) {
         SolverLimits solver = limits.solver;
@@ -64,7 +66,14 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
             try {
                 auto placed = place_cell(row, cell, width_units, exclusions, solver_limits(cap, false), PlaceGoal::shortest);
                 result.rlimit_used += placed.rlimit_used;
-                if (placed.status == PlaceStatus::no_placement) return Outcome::infeasible;
+                // Only a width with no legal placement at all is proven to
+                // fail; the exclusions rest on unsat cores that need not name
+                // every item whose geometry they depend on.
+                if (placed.status == PlaceStatus::no_placement) {
+                    bool excluded = std::any_of(exclusions.begin(), exclusions.end(),
+                                                [&](const Exclusion &e) { return e.width_units == width_units; });
+                    return excluded ? Outcome::undecided : Outcome::infeasible;
+                }
                 trace_placement(sites, placed.placement);
                 auto geometry = realise(row, cell, placed.placement);
                 auto routed = route_cell(row, cell, geometry, solver_limits(cap, false));

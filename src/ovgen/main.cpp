@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -38,7 +39,13 @@ int main(int argc, char **argv) {
             else if (args[i] == "--site-lef") site_path = next();
             else if (args[i] == "--shapes") shapes_path = next();
             else if (args[i] == "--report") report_path = next();
-            else if (args[i] == "--rlimit") limits.total_rlimit = static_cast<double>(std::stoul(next()));
+            else if (args[i] == "--rlimit") {
+                auto count = std::stoull(next());
+                if (count == 0 || count > std::numeric_limits<unsigned>::max())
+                    throw std::invalid_argument("--rlimit must be between 1 and " +
+                                                std::to_string(std::numeric_limits<unsigned>::max()));
+                limits.total_rlimit = static_cast<double>(count);
+            }
             else if (args[i] == "--trace") limits.trace = true;
             else if (args[i] == "--seed") limits.solver.seed = static_cast<unsigned>(std::stoul(next()));
             else throw std::invalid_argument("unknown option " + args[i]);

@@ -33,12 +33,28 @@ bool ends_can_meet(const Item &a, const Item &b) {
 // A first guess in the order of the schematic: each item abuts, shares with
 // or stacks on the last one of its half of the row, and a transistor whose
 // gate net already has a gate in the other half moves under that gate.
-std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &cell, const std::vector<Stack> &stacks) {
+std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &cell, const std::vector<Stack> &stacks,
+                                      const std::vector<int> &delay) {
     const int count = static_cast<int>(cell.items.size());
     std::vector<ItemPlace> seed(count);
     int last[2] = {-1, -1};
     std::map<std::string, int> gate_column[2];
     std::vector<std::pair<int, Coord>> gates[2];   // column and half length of every gate placed
+
+    // Gates of the two halves share a column or keep Gat.b1 apart.
+    auto clashes = [&](const Item &item, const ItemPlace &place, int half) {
+        if (item.kind != ItemKind::mos) return false;
+        for (auto &column : item_columns(item, place)) {
+            if (!column.gate) continue;
+            for (auto &[at, length] : gates[1 - half]) {
+                int gap = static_cast<int>(ceil_div(item.length / 2 + length + row.hv_poly_space, row.unit));
+                int apart = std::abs(column.x - at);
+                if (apart > 0 && apart < gap) return true;
+            }
+        }
+        return false;
+    };
+
     for (int i = 0; i < count; ++i) {
         auto &item = cell.items[i];
         int half = item.band == BandKind::pmos ? 0 : 1;
@@ -51,13 +67,15 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
                 break;
             }
         ItemPlace best{1 << 20, false};
+        int best_shift = 0;   // a stack moves with its first item
         bool best_shares = false;
         for (bool flipped : {false, true}) {
             if (flipped && item.kind == ItemKind::tie) continue;
             auto columns = item_columns(item, ItemPlace{0, flipped});
-            int start = edge_units(row, item.band);
-            if (last[half] >= 0) {
-                int previous = last[half];
+            int start = edge_units(row, item.band), shift = 0;
+            int previous = last[half];
+            bool stacked = false;
+            if (previous >= 0) {
                 auto &before = cell.items[previous];
                 auto ends = item_columns(before, seed[previous]);
                 int end = seed[previous].start + before.span_units();
@@ -67,29 +85,44 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
                 if (pitch && meet) start = end - (4 - pitch);
                 else if (spacing.can_share && meet) start = end;
                 else start = std::max(start, end + std::max(spacing.gap, row.activ_units));
+                stacked = pitch && meet;
             }
-            auto other = gate_column[1 - half].find(item.gate);
-            if (item.kind == ItemKind::mos && other != gate_column[1 - half].end() && other->second - 2 >= start)
-                start = other->second - 2;
-
-            // Gates of the two halves share a column or keep Gat.b1 apart.
-            for (bool moved = item.kind == ItemKind::mos; moved;) {
-                moved = false;
-                for (auto &column : item_columns(item, ItemPlace{start, flipped})) {
-                    if (!column.gate) continue;
-                    for (auto &[at, length] : gates[1 - half]) {
-                        int gap = static_cast<int>(ceil_div(item.length / 2 + length + row.hv_poly_space, row.unit));
-                        int apart = std::abs(column.x - at);
-                        if (apart > 0 && apart < gap) moved = true;
-                    }
-                }
-                if (moved) ++start;
+            if (stacked) {
+                shift = delay[i];
+                auto moved = seed[previous];
+                while (clashes(item, {start + shift, flipped}, half) ||
+                       clashes(cell.items[previous], {moved.start + shift, moved.flipped}, half))
+                    ++shift;
+            } else {
+                start += delay[i];
+                auto other = gate_column[1 - half].find(item.gate);
+                if (item.kind == ItemKind::mos && other != gate_column[1 - half].end() && other->second - 2 >= start)
+                    start = other->second - 2;
+                while (clashes(item, {start, flipped}, half)) ++start;
             }
             bool shares = std::count(next_nets.begin(), next_nets.end(), columns.back().net) > 0;
-            if (start < best.start || (start == best.start && shares && !best_shares)) {
+            if (start + shift < best.start + best_shift || (start + shift == best.start + best_shift && shares && !best_shares)) {
                 best = {start, flipped};
+                best_shift = shift;
                 best_shares = shares;
             }
+        }
+        if (best_shift) {
+            // The first item of the stack has no gate recorded past this point.
+            int previous = last[half];
+            auto &before = cell.items[previous];
+            auto &recorded = gates[half];
+            recorded.erase(std::remove_if(recorded.begin(), recorded.end(),
+                                          [&](const std::pair<int, Coord> &gate) {
+                                              for (auto &column : item_columns(before, seed[previous]))
+                                                  if (column.gate && column.x == gate.first) return true;
+                                              return false;
+                                          }),
+                           recorded.end());
+            seed[previous].start += best_shift;
+            for (auto &column : item_columns(before, seed[previous]))
+                if (column.gate) recorded.push_back({column.x, before.length / 2});
+            best.start += best_shift;
         }
         seed[i] = best;
         last[half] = i;
@@ -329,17 +362,43 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             result.placement.items.push_back(place);
         }
     };
-    // The guess is tried first, under assumptions, so that a check of the
-    // model alone follows where it does not hold.
-    auto seed = seed_placement(row, cell, stacks);
-    z3::expr_vector guess(context);
-    for (int i = 0; i < count; ++i) {
-        z3::expr at = context.bool_const(("seed_" + cell.items[i].name).c_str());
-        model.add(z3::implies(at, start[i] == seed[i].start && flip[i] == context.bool_val(seed[i].flipped)));
-        guess.push_back(at);
+    // The guess is tried first, under assumptions. An item that the unsat
+    // core names is moved one column further in the next guess, and the
+    // model alone is checked once the guesses are spent.
+    auto left_of = [&](double cap, double since) {
+        double used = rlimit_count(model.statistics());
+        return std::min(cap - (used - since), static_cast<double>(limits.rlimit) - used);
+    };
+    auto check_within = [&](double cap, double since, const z3::expr_vector &assumed) {
+        double left = left_of(cap, since);
+        if (left < 1) return z3::unknown;
+        z3::params budget(context);
+        budget.set("rlimit", static_cast<unsigned>(left));
+        model.set(budget);
+        return model.check(assumed);
+    };
+    const z3::expr_vector none(context);
+    std::vector<int> delay(count, 0);
+    auto verdict = z3::unsat;
+    for (int guess_count = 0; guess_count < 4 * count && verdict == z3::unsat; ++guess_count) {
+        auto seed = seed_placement(row, cell, stacks, delay);
+        z3::expr_vector guess(context);
+        for (int i = 0; i < count; ++i) {
+            z3::expr at = context.bool_const(("seed_" + std::to_string(guess_count) + "_" + cell.items[i].name).c_str());
+            model.add(z3::implies(at, start[i] == seed[i].start && flip[i] == context.bool_val(seed[i].flipped)));
+            guess.push_back(at);
+        }
+        verdict = check_within(limits.rlimit, 0, guess);
+        if (verdict != z3::unsat) break;
+        auto core = model.unsat_core();
+        int latest = -1;
+        for (unsigned k = 0; k < core.size(); ++k)
+            for (int i = 0; i < count; ++i)
+                if (z3::eq(core[k], guess[i])) latest = std::max(latest, i);
+        if (latest < 0) break;
+        ++delay[latest];
     }
-    auto verdict = model.check(guess);
-    if (verdict == z3::unsat) verdict = model.check();
+    if (verdict == z3::unsat) verdict = check_within(limits.rlimit, 0, none);
     result.rlimit_used = rlimit_count(model.statistics());
     if (verdict == z3::unsat) return result;
     if (verdict == z3::unknown)
@@ -366,14 +425,6 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         length = length + (high - low);
     }
     const double spent = result.rlimit_used;
-    auto check_within = [&]() {
-        double left = limits.shorten_rlimit - (rlimit_count(model.statistics()) - spent);
-        if (left < 1) return z3::unknown;
-        z3::params budget(context);
-        budget.set("rlimit", static_cast<unsigned>(left));
-        model.set(budget);
-        return model.check();
-    };
     // The length of the first placement, from its terminals.
     int best = 0;
     for (size_t k = 0; k < nets.size(); ++k) {
@@ -390,7 +441,7 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
     }
     for (;;) {
         model.add(length < best);
-        if (check_within() != z3::sat) break;
+        if (check_within(limits.shorten_rlimit, spent, none) != z3::sat) break;
         read(model.get_model());
         best = model.get_model().eval(length, true).get_numeral_int();
     }

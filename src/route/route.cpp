@@ -184,10 +184,9 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
         }
         std::vector<int> piece(count, -1);
         int pieces = 0;
-        for (auto &terminal : terminals) {
-            if (piece[terminal.vertex] >= 0) continue;
-            std::vector<int> stack{terminal.vertex};
-            piece[terminal.vertex] = pieces;
+        auto grow = [&](int seed) {
+            std::vector<int> stack{seed};
+            piece[seed] = pieces;
             while (!stack.empty()) {
                 int v = stack.back();
                 stack.pop_back();
@@ -198,7 +197,20 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                     }
             }
             ++pieces;
-        }
+        };
+        for (auto &terminal : terminals)
+            if (piece[terminal.vertex] < 0) grow(terminal.vertex);
+        const int terminal_pieces = pieces;
+
+        // The pin pad, where it stands apart from every terminal.
+        int pad = -1;
+        if (pin)
+            for (int v = 0; v < count && pad < 0; ++v) {
+                if (!graph.pin_vertex[v]) continue;
+                z3::expr literal = pin_literal(m, graph.vertices[v], net);
+                if (!literal.is_false() && solution.eval(literal, true).is_true()) pad = v;
+            }
+        if (pad >= 0 && piece[pad] < 0) grow(pad);
 
         // Every ring around piece p holds a node of the net, unless extra.
         auto cut_toward = [&](int p, const std::vector<bool> &target, const z3::expr &guard, const z3::expr &extra) {
@@ -244,8 +256,8 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
         };
 
         // PIECES APART
-        if (pieces > 1)
-            for (int p = 0; p < pieces; ++p) {
+        if (terminal_pieces > 1)
+            for (int p = 0; p < terminal_pieces; ++p) {
                 const Terminal *inside = nullptr, *outside = nullptr;
                 for (auto &terminal : terminals) {
                     if (piece[terminal.vertex] == p && !inside) inside = &terminal;
@@ -255,6 +267,14 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                 target[outside->vertex] = true;
                 cut_toward(p, target, placed_guard(*inside) && placed_guard(*outside), m.context.bool_val(false));
             }
+
+        // PAD APART
+        // A pad that stands apart must reach the first terminal's piece.
+        if (pad >= 0 && piece[pad] >= terminal_pieces) {
+            std::vector<bool> target(count, false);
+            for (int v = 0; v < count; ++v) target[v] = piece[v] == piece[terminals.front().vertex];
+            cut_toward(piece[pad], target, pin_literal(m, graph.vertices[pad], net), m.context.bool_val(false));
+        }
 
         // PIN OFF THE NET
         // The pad may also move to a node that the piece already holds.
@@ -341,6 +361,32 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             m.contact[g].push_back(m.rail(j) ? context.bool_val(false)
                                              : context.bool_const(("pc_" + std::to_string(g) + "_" + std::to_string(j)).c_str()));
         }
+
+    // NET BOXES
+    // A signal net stays within two sites of the columns of its terminals,
+    // which keeps the model small in a wide cell. A net with no terminal, the
+    // inner node of a stack, takes no node at all.
+    {
+        std::vector<int> leftmost(m.net_count, m.columns), rightmost(m.net_count, -1);
+        auto widen = [&](const std::string &name, int column) {
+            int net = m.index(name);
+            leftmost[net] = std::min(leftmost[net], column);
+            rightmost[net] = std::max(rightmost[net], column);
+        };
+        for (auto &column : geometry.contacts) widen(column.net, column.column);
+        for (auto &gate : geometry.gates) widen(gate.net, gate.column);
+        const int reach = 2 * 2;
+        for (int net = 0; net < m.net_count; ++net) {
+            if (net == m.ground || net == m.power) continue;
+            auto outside = [&](int c) { return c < leftmost[net] - reach || c > rightmost[net] + reach; };
+            for (int c = 1; c < m.columns; ++c) {
+                if (!outside(c)) continue;
+                for (int j = 1; j < tracks; ++j) m.metal[c][j].net[net] = context.bool_val(false);
+                if (m.poly.count(c))
+                    for (int j = 1; j < tracks; ++j) m.poly[c][j].net[net] = context.bool_val(false);
+            }
+        }
+    }
 
     // RAILS (M1.b between a wire and a rail) AND RESERVED TRACKS
     auto routable = routing_tracks(row, cell);
@@ -647,22 +693,15 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         }
     }
 
-    // NET BOXES
-    // The spread try also keeps each signal net within two sites of the
-    // columns of its terminals.
-    for (int net = 0; net < m.net_count; ++net) {
-        auto &terminals = graph.terminals[net];
-        if (net == m.ground || net == m.power || terminals.empty()) continue;
-        int leftmost = m.columns, rightmost = 0;
-        for (auto &terminal : terminals) {
-            leftmost = std::min(leftmost, graph.vertices[terminal.vertex].column);
-            rightmost = std::max(rightmost, graph.vertices[terminal.vertex].column);
-        }
-        for (int c = 1; c < m.columns; ++c) {
-            if (c >= leftmost - 4 && c <= rightmost + 4) continue;
-            for (int j = 1; j < tracks; ++j)
-                if (!m.metal[c][j].net[net].is_false()) m.add(!spread || !m.metal[c][j].net[net]);
-        }
+    // RAIL DROPS
+    // Each rail contact column runs straight to its rail. Without this the
+    // rounds of cuts join the rails only slowly, one ring at a time.
+    for (auto &column : geometry.contacts) {
+        int net = m.index(column.net);
+        if ((net != m.ground && net != m.power) || column.tracks.empty()) continue;
+        auto [low, high] = std::minmax_element(column.tracks.begin(), column.tracks.end());
+        int from = net == m.ground ? 1 : *high + 1, to = net == m.ground ? *low - 1 : tracks - 1;
+        for (int j = from; j <= to; ++j) m.add(m.metal[column.column][j].net[net], column.item);
     }
 
     // NO STUBS
@@ -794,7 +833,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     auto solution = solver.get_model();
     int round_limit = rounds + limits.wiring_rounds;
     phase_start = rlimit_count(solver.statistics());
-    phase_count = limits.wiring_rlimit;
+    phase_count = std::min(static_cast<double>(limits.wiring_rlimit), limits.rlimit - phase_start);
     for (int pass = 0; pass < wiring_passes && limits.wiring_rlimit > 0; ++pass)
         for (int net = 0; net < m.net_count; ++net) {
             // expr_vector copies share their storage, so the held set is

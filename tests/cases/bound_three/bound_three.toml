@@ -1,0 +1,3 @@
+name = "bound_three"
+inputs = ["A", "B", "C"]
+outputs = ["Y", "Z"]
