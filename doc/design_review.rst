@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
+The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,75 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - medium
      - Each pin takes its related power pin and input range from its own domain in the cell description, and the generated Liberty is tested for both pins.
      - Not built yet (pending row plan:review5:case5). The case held for the plan as written.
+   * - G1
+     - The counted bound hid the planted spacing fault. With the side margin dropped in the model but the bound counted apart, ovs_inv_1 stayed at its width and only some starts broke NW.c1.
+     - high
+     - The bound is counted from the same side margin (edge_units) and pair spacing (pair_spacing) that the placement model adds, and the planted patch now changes edge_units, so both narrow.
+     - ctest fault_drop_activ_spacing requires a library cell narrower under the patch (ovs_inv_1 from 4 to 3 sites, ovs_tap from 2 to 1); the faults check of ``signoff run``.
+   * - G2
+     - The search had to prove every width under the answer infeasible with no layout in hand, and each solve minimised wire length to the end.
+     - high
+     - The first layout is sought at a roomy width and a bisection descends to the bound. Trial placements are shortened only within a small count, and wire length is shortened in full only at the final width. The bound counts the lower half as one region.
+     - ctest search (descent from 6 to 4 sites for ovs_inv_1, and no descent with no slack); the benchmark table in doc/generator.md.
+   * - G3
+     - The budgets summed to 56 minutes, and a count for each check let one cell spend billions of units.
+     - medium
+     - One count of 200,000,000 rlimit units for each cell, a count for each descent call, and the stage times in each closing note.
+     - ctest rlimit_no_output and search (a count of 1,000 units fails and writes nothing); the rlimit column of the benchmark.
+   * - G4
+     - Reaching the cap of re-solves threw away the layout in hand.
+     - medium
+     - The descent has its own allowance of solves and count, and spending either keeps the layout and reports the width as not proven.
+     - ctest search (a descent count of 1,000 units and an allowance of 0 solves each keep 6 sites for ovs_inv_1, not proven, from 4).
+   * - G5
+     - The turn-off fault was planned after ovs_lc2_1 entered CI.
+     - medium
+     - The turn-off row and its fault come with ovs_lc2_1.
+     - Not built yet (pending rows plan:figure:lc2_turn_off and plan:fault:lc2_turn_off_cut).
+   * - G6
+     - The cell's count could be overrun: a failed guess check was followed by a check with the full count, and shortening and wiring took their own counts on top, so a cell could end near 210,000,000 units.
+     - medium
+     - Every check inside one call of the placer or router draws on the call's count, and generate gives each call at most what is left of the cell's.
+     - ctest search (ovs_inv_1 on half the count of its default run lays out within that count).
+   * - G7
+     - A width could be reported as proven least when it was not. Unsat cores need not name every item whose geometry a routing constraint rests on (the poly pad width of a gate column shared by two items, the stub rule beside another item's terminal), so an exclusion could remove routable placements, and a width whose placements were all excluded counted as proven infeasible.
+     - medium
+     - Only a width with no legal placement before any exclusion is proven to fail. A width whose placements were excluded raises only the lower end of the search. The exclusions stay as they are, so an overly broad one can cost width but no longer a false claim.
+     - Read in src/ovgen/generate.cpp; no test plants an overly broad core.
+   * - G8
+     - doc/generator.md named a benchmark run but held no table.
+     - medium
+     - The table is from one ``make bench`` run on the final commit, named under it.
+     - doc/generator.md.
+   * - G9
+     - The wire tests only called the spacing predicate, so deleting the Metal1 spacing of the router left them green.
+     - medium
+     - A routing test of two contacts of different nets: on neighbouring tracks they route, one column apart on one track they are refused with both items in the cause.
+     - ctest search.
+   * - G10
+     - The 30-device case does not lay out within its count, and its ctest is disabled.
+     - low
+     - The ctest stays in the list, disabled so that it costs CI no time, and the miss stands in signoff/pending with the measured outcome.
+     - Pending row plan:generator:lc2_nets.
+   * - G11
+     - The hand-counted bound could not tell the largest of the least gaps from the smallest, because both hand cases had equal gaps.
+     - low
+     - A case of two nMOS that may share and one that may not, counted by hand in both orders.
+     - ctest search (bound_three).
+   * - G12
+     - The spread try can spend half of a call's count, so the open try of the first layout has only the other half and may end on it where a single try with the whole count would have routed.
+     - low
+     - None. The spread try routes the cells tried here in a few rounds, and the count is the cell's either way.
+     - The benchmark.
+   * - G13
+     - A value of ``--rlimit`` above 4,294,967,295 wrapped to a smaller count or to 0.
+     - low
+     - ovgen refuses a count outside 1 to 4,294,967,295, and the budget is held under that.
+     - Read in src/ovgen/main.cpp; no test.
+   * - G14
+     - A debug print was left in the router loop.
+     - low
+     - Removed.
+     - Read in src/route/route.cpp.
+
+The reviewer judged three departures from the plan sound: trial placements start from a guess and are shortened within a small count rather than left as any placement, the spread try comes before the open one, and a width that keeps failing to route raises only the search's lower end.

@@ -31,6 +31,13 @@ int main(int argc, char **argv) {
         CHECK(count_width(row, unshared).bound == separate,
               "unshared_pair bound is " << count_width(row, unshared).bound << " columns, by hand " << separate);
 
+        // Three inverters: each nMOS can share only its VSS end, so at most
+        // one of the two neighbouring pairs shares and the other keeps Act.b.
+        auto chain = read_cell(cases + "/inverter_chain/inverter_chain.toml");
+        int ends = 2 * margin + 3 * 4 + apart;
+        CHECK(count_width(row, chain).bound == ends,
+              "inverter_chain bound is " << count_width(row, chain).bound << " columns, by hand " << ends);
+
         // Two nMOS that may share and one that may not: the least gaps are
         // 0, 0 and the unshared gap, and the largest of them is left out.
         auto three = read_cell(cases + "/bound_three/bound_three.toml");
@@ -72,6 +79,19 @@ int main(int argc, char **argv) {
         CHECK(kept.sites == first && !kept.proven && kept.low_sites < kept.sites,
               "a spent allowance keeps " << kept.sites << " sites, least width between " << kept.low_sites << " and "
                                          << kept.sites);
+
+        // A layout on a total just over what the search needs keeps to it,
+        // shortening and wiring included.
+        GenerateLimits small = limits;
+        small.total_rlimit = descended.rlimit_used / 2;
+        try {
+            auto within = generate_cell(row, inverter, small);
+            CHECK(within.rlimit_used <= small.total_rlimit,
+                  "on a total of " << static_cast<long long>(small.total_rlimit) << " units ovs_inv_1 spends "
+                                   << static_cast<long long>(within.rlimit_used));
+        } catch (const LimitReached &error) {
+            CHECK(false, "half the count of the default run should still lay out ovs_inv_1, but: " << error.what());
+        }
 
         GenerateLimits starved = limits;
         starved.total_rlimit = 1000;

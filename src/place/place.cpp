@@ -197,6 +197,43 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
         for (auto &stack : stacks)
             if (std::count(set->begin(), set->end(), stack.first) && std::count(set->begin(), set->end(), stack.second))
                 overlap += 4 - stack.pitch;
+
+        // ENDS
+        // Two items that share a column each give up one end to it, and a
+        // stack takes one end of each of its items. So no more neighbours can
+        // share than half of the free ends that some other item could meet,
+        // and every other neighbour keeps at least the least gap of the set.
+        int free_ends = 0, least_apart = 1 << 20;
+        for (int i : *set) {
+            auto &item = cell.items[i];
+            std::vector<std::string> taken;
+            for (auto &stack : stacks)
+                if ((stack.first == i || stack.second == i) &&
+                    std::count(set->begin(), set->end(), stack.first == i ? stack.second : stack.first))
+                    taken.push_back(stack.net);
+            auto meets = [&](const std::string &net) {
+                if (std::count(taken.begin(), taken.end(), net)) return false;
+                for (int j : *set) {
+                    if (j == i || !pair_spacing(row, item, cell.items[j]).can_share) continue;
+                    auto &other = cell.items[j];
+                    if (other.source == net || other.drain == net) return true;
+                }
+                return false;
+            };
+            int ends = 0;
+            if (item.kind == ItemKind::mos && item.fingers % 2 == 0)
+                ends = meets(item.source) || meets(item.drain) ? 2 : 0;
+            else if (item.kind == ItemKind::mos)
+                ends = meets(item.source) + meets(item.drain);
+            free_ends += std::min(ends, 2 - static_cast<int>(taken.size()));
+            for (int j : *set)
+                if (j != i && !stack_pitch(stacks, i, j))
+                    least_apart = std::min(least_apart, pair_spacing(row, item, cell.items[j]).gap);
+        }
+        int apart = static_cast<int>(set->size()) - 1 - joined - free_ends / 2;
+        if (apart > 0 && least_apart < (1 << 20))
+            bound = std::max(bound, 2 * least_margin + spans - overlap + apart * least_apart);
+
         int roomy = 2 * most_margin + spans - overlap + (static_cast<int>(set->size()) - 1 - joined) * most_gap;
         width.bound = std::max(width.bound, bound);
         width.roomy = std::max(width.roomy, roomy);

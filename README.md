@@ -10,7 +10,7 @@ Ovshift is a small thick-oxide cell kit for IHP SG13G2 that moves fast logic fro
 | ovs_tap | NWell tie to VDDH, substrate tie to VSS | VDDH, VSS | drawn, drawn checks pass |
 | ovs_tie | hv tie-high (HI) and tie-low (LO) outputs | VDDH, VSS | drawn, drawn checks pass |
 
-Widths and areas are in doc/cells.md. The other cells of the plan, the Liberty views and the routed block are not built yet. Each has a row in signoff/pending.
+Widths, areas and the least width of each cell are in doc/cells.md, and the generator and its benchmark in doc/generator.md. The other cells of the plan, the Liberty views and the routed block are not built yet. Each has a row in signoff/pending.
 
 ## Set-up and use
 
@@ -19,6 +19,7 @@ Two commands do everything on a fresh Debian machine with the EDA tools and the 
 ```sh
 make          # installs missing Debian packages, builds ovgen, generates every cell's GDS and LEF
 make check    # unit tests (ctest), then signoff run signoff/ovshift.toml
+make bench    # the generator benchmark of doc/generator.md, not part of CI
 ```
 
 `make` installs cmake, g++, libz3-dev, nlohmann-json3-dev and libtomlplusplus-dev with apt-get where they are missing (scripts/install-packages). The generated GDS goes to build/gds/ and the LEF to build/lef/. After a change that moves a layout, `make lef` copies the rebuilt LEF over lef/, which must then be committed, because signoff holds the committed LEF to the rebuilt one.
@@ -33,10 +34,11 @@ CI runs .ci/run, which installs what it uses, builds, runs `make check` and prin
 
 | path | contents |
 |---|---|
-| src/ | ovgen: rules, netlist, template, place, route, emit |
+| src/ | ovgen: rules, netlist, cell, template, geometry, solver, place, route, emit |
 | cells/NAME/ | schematic (NAME.spice), cell description (NAME.toml), Verilog model (NAME.v) |
 | lef/ | committed LEF of each cell and of the site ovs_hv |
 | benches/ | SPICE benches |
 | signoff/ | ovshift.toml and pending |
-| doc/ | row template, cells, design review |
-| tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted patches) |
+| doc/ | row template, generator, cells, design review |
+| tests/ | unit tests, tests/cases/ (own inputs, with the benchmark cases in tests/cases/bench/), tests/faults/ (planted patches) |
+| scripts/ | package install, benchmark |

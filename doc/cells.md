@@ -1,14 +1,14 @@
 # Cells
 
-All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in the generate stage of .ci/run on a clean clone of main at commit 537db69, on 2 cores, with z3 4.13.3, seed 1 and the default limit of 200,000,000 rlimit units for each check. The rlimit count covers every placement and routing check of the cell. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
+All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in `make views` at commit 42d8e39, with z3 4.13.3, seed 1 and the default count of 200,000,000 rlimit units for each cell. The rlimit count covers every placement and routing check of the cell, shortening and wiring included. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
 
-| cell | function | devices | sites | width (um) | area (um2) | placement solves | rlimit used |
-|---|---|---|---|---|---|---|---|
-| ovs_inv_1 | hv inverter, Y = !A | nMOS 1.0/0.45, pMOS 2.0/0.45 | 4 | 1.92 | 14.52 | 4 | 848,073 |
-| ovs_tap | NWell tie to VDDH, substrate tie to VSS | ntap and ptap, 1.0 um each | 2 | 0.96 | 7.26 | 2 | 67,151 |
-| ovs_tie | tie-high HI and tie-low LO | four devices 0.6/0.45 | 6 | 2.88 | 21.77 | 6 | 7,115,779 |
+| cell | function | devices | sites | width (um) | area (um2) | bound (sites) | least width | placement solves | rlimit used |
+|---|---|---|---|---|---|---|---|---|---|
+| ovs_inv_1 | hv inverter, Y = !A | nMOS 1.0/0.45, pMOS 2.0/0.45 | 4 | 1.92 | 14.52 | 4 | proven | 3 | 2,567,414 |
+| ovs_tap | NWell tie to VDDH, substrate tie to VSS | ntap and ptap, 1.0 um each | 2 | 0.96 | 7.26 | 2 | proven | 3 | 308,431 |
+| ovs_tie | tie-high HI and tie-low LO | four devices 0.6/0.45 | 6 | 2.88 | 21.77 | 6 | proven | 4 | 9,004,348 |
 
-Device sizes are W/L in um. The placement solves count every width tried from one site up, so a cell that is placed and routed at its first feasible width shows one solve for each site.
+Device sizes are W/L in um. The bound is the least width counted from the placement model's own margins and gaps, as described in doc/generator.md. Each cell keeps the width it had before the width search changed, and each width equals its bound.
 
 ## ovs_inv_1
 
@@ -16,7 +16,7 @@ The pMOS is twice as wide as the nMOS. Y is the shared drain column on the left,
 
 ## ovs_tap
 
-The tap has no devices. Its ntap sits in the pMOS band on VDDH and its ptap in the nMOS band on VSS. A block places one so that every device lies within 20 um of it (LU.a and LU.b), as set out in the row template note.
+The tap has no devices. Its ntap sits in the pMOS band on VDDH and its ptap in the nMOS band on VSS. Its LEF class is CORE WELLTAP, by which OpenROAD's tapcell and signoff know it. A block places one so that every device lies within 20 um of it (LU.a and LU.b), as set out in the row template note.
 
 ## ovs_tie
 

@@ -6,7 +6,7 @@
 
 The width is searched in sites. A lower bound is counted first, from the same side margins, pair gaps, shared Activ columns and stack pitches that the placement model adds (src/geometry). The pMOS band is one region and the lower half another, where an nMOS that may sit above a VDDL island is left out of the region, because it need not stand beside the island. In a region of n items the bound is the two side margins plus every span, plus for each item the least gap to any other item, less the largest of those gaps. No width under the bound is tried.
 
-The first layout is sought at a roomy width, with every item on its own Activ plus two sites of slack, and the cell is widened one site at a time until it routes. A descent then bisects between the widest width known to fail and the layout in hand. A width with no legal placement, once the unroutable placements found so far are excluded, is proven to fail and raises the lower end. A width whose placements keep failing to route raises the lower end of the search but not of the proof. The report gives the width written, the bound, and the narrowest width that is not ruled out, and the width is proven least only where these two meet.
+The first layout is sought at a roomy width, with every item on its own Activ plus two sites of slack, and the cell is widened one site at a time until it routes. A descent then bisects between the widest width known to fail and the layout in hand. Only a width that has no legal placement at all, before any unroutable placement is excluded, is proven to fail and raises the lower end of the proof. The exclusions rest on unsat cores that need not name every item whose geometry a routing constraint depends on (the poly pad width of a shared gate column, the stub rule beside another item's terminal), so a width whose placements were all excluded, or that keeps failing to route, raises only the lower end of the search. The report gives the width written, the bound, and the narrowest width that is not ruled out, and the width is proven least only where the last two meet.
 
 At the final width the placement is shortened and the wiring after it, and the layout in hand is kept wherever either does not succeed.
 
@@ -16,21 +16,26 @@ At the final width the placement is shortened and the wiring after it, and the l
 |---|---|---|
 | whole cell | 200,000,000 rlimit units | every check of the cell; a check before the first layout that ends on it is an error and nothing is written |
 | first layout | 60 placement solves, 8 unroutable placements a width | the search before the first layout; reaching the cap is an error |
-| descent | 16 placement solves, 30,000,000 units for each check | the descent, which then keeps the layout in hand and reports its width as not proven |
+| descent | 16 placement solves, 30,000,000 units for each placement or routing call | the descent, which then keeps the layout in hand and reports its width as not proven |
 | trial placement | 2,000,000 units | shortening each placement of the search |
 | final placement and wiring | 20,000,000 units each | shortening at the final width |
 
+Each call of the placer or router is given the smaller of its own count and what is left of the cell's, and every check inside the call, shortening and wiring included, draws on that one count.
+
 ## Placement
 
-Each placement starts from a guess in schematic order, where each item abuts, shares with or stacks on the last one of its half of the row, and a transistor moves under a gate of its own gate net in the other half. The guess is checked under assumptions first, and the model alone is checked where it does not hold. Wire length is then shortened within the count of the trial placement.
+Each placement starts from a guess in schematic order, where each item abuts, shares with or stacks on the last one of its half of the row, a transistor moves under a gate of its own gate net in the other half, and gates of the two halves share a column or keep Gat.b1 apart. The guess is checked under assumptions. Where it fails, the latest item that the unsat core names is moved one column further and the guess is tried again, up to four times as many guesses as there are items, before the model is checked alone. Wire length is then shortened within the count of the trial placement.
 
 Two transistors joined by a net that touches only their two diffusions, with equal finger widths, form a series stack. They share one Activ with no contact on the inner node, and their gates are L / 2 + L / 2 + Gat.b1 apart, which is 3 columns for two gates of 0.45 um against 4 with a contact.
 
 ## Routing
 
-Metal1 is drawn at M1.a between contact end caps and pin pads, as set out in the row template note. Connectivity is added in rounds of cuts around each piece of a net that lacks a terminal or its pin. Before the rounds start, every net must hold a Metal1 node in each column between its outermost terminals and a node on each track between them, since poly runs only along gate columns.
+Metal1 is drawn at M1.a between contact end caps and pin pads, as set out in the row template note. Connectivity is added in rounds of cuts around each piece of a net that lacks a terminal, its pin pad or, for a pad that stands apart, the terminals. Before the rounds start, every net must hold a Metal1 node in each column between its outermost terminals and a node on each track between them, since poly runs only along gate columns. Three rules keep the rounds few:
+- each signal net stays within two sites of the columns of its terminals;
+- each rail contact column runs straight to its rail;
+- a first, spread try keeps a free track between different nets.
 
-The router first tries a spread routing, which keeps a free track between different nets and each signal net within two sites of its terminals. This try has few routings to choose from and is fast where one exists, and it takes at most half of the count of the check. Neighbouring tracks and the whole cell are opened only where the spread try is proven to fail or ends on its half. An unroutable placement names the items in the unsat core of the open try, and that part of the placement is excluded at that width.
+The spread try has few routings to choose from and is fast where one exists. It takes at most half of the call's count, and neighbouring tracks are opened only where it is proven to fail or ends on its half. The first two rules hold in both tries, so a routing outside them is never sought. An unroutable placement names the items in the unsat core of the open try, and that part of the placement is excluded at that width.
 
 ## Benchmark
 
