@@ -130,7 +130,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
    * - G11
      - The hand-counted bound could not tell the largest of the least gaps from the smallest, because both hand cases had equal gaps.
      - low
-     - A case of two nMOS that may share and one that may not, counted by hand in both orders.
+     - A case of two nMOS that may share and one that may not, and a chain of three inverters, each bound counted in the test from the rule values, the first in both orders.
      - ctest search (bound_three).
    * - G12
      - The spread try can spend half of a call's count, so the open try of the first layout has only the other half and may end on it where a single try with the whole count would have routed.

@@ -12,7 +12,7 @@ int main(int argc, char **argv) {
         auto rules = Rules::load(check::pdk_root(), check::kit);
         auto row = check::kit_row(rules);
 
-        // BOUND BY HAND
+        // BOUND FROM THE RULES
         // A contacted Activ column sits half of Act.b plus its contact reach
         // from the side, two unshared Activ keep Act.b between their reaches,
         // and a one-finger transistor spans four columns.
@@ -20,30 +20,30 @@ int main(int argc, char **argv) {
         const Coord reach = rules.nm("Cnt_a") / 2 + rules.nm("Cnt_c");
         const int margin = static_cast<int>(ceil_div(rules.nm("Act_b") / 2 + reach, unit));
         const int apart = static_cast<int>(ceil_div(rules.nm("Act_b") + 2 * reach, unit));
-        CHECK(margin == 2 && apart == 3, "hand count: side margin " << margin << " columns, unshared gap " << apart);
+        CHECK(margin == 2 && apart == 3, "from the rules: side margin " << margin << " columns, unshared gap " << apart);
 
         auto pair = read_cell(cases + "/inverter_pair/inverter_pair.toml");
         int shared = 2 * margin + 2 * 4;
         CHECK(count_width(row, pair).bound == shared,
-              "inverter_pair bound is " << count_width(row, pair).bound << " columns, by hand " << shared);
+              "inverter_pair bound is " << count_width(row, pair).bound << " columns, counted from the rules " << shared);
         auto unshared = read_cell(cases + "/unshared_pair/unshared_pair.toml");
         int separate = 2 * margin + 2 * 4 + apart;
         CHECK(count_width(row, unshared).bound == separate,
-              "unshared_pair bound is " << count_width(row, unshared).bound << " columns, by hand " << separate);
+              "unshared_pair bound is " << count_width(row, unshared).bound << " columns, counted from the rules " << separate);
 
         // Three inverters: each nMOS can share only its VSS end, so at most
         // one of the two neighbouring pairs shares and the other keeps Act.b.
         auto chain = read_cell(cases + "/inverter_chain/inverter_chain.toml");
         int ends = 2 * margin + 3 * 4 + apart;
         CHECK(count_width(row, chain).bound == ends,
-              "inverter_chain bound is " << count_width(row, chain).bound << " columns, by hand " << ends);
+              "inverter_chain bound is " << count_width(row, chain).bound << " columns, counted from the rules " << ends);
 
         // Two nMOS that may share and one that may not: the least gaps are
         // 0, 0 and the unshared gap, and the largest of them is left out.
         auto three = read_cell(cases + "/bound_three/bound_three.toml");
         int least = 2 * margin + 3 * 4 + 0 + 0 + apart - apart;
         CHECK(count_width(row, three).bound == least,
-              "bound_three bound is " << count_width(row, three).bound << " columns, by hand " << least);
+              "bound_three bound is " << count_width(row, three).bound << " columns, counted from the rules " << least);
         auto reversed = three;
         std::reverse(reversed.items.begin(), reversed.items.end());
         CHECK(count_width(row, reversed).bound == least, "and the same with the items in the other order");

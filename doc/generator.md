@@ -4,7 +4,11 @@
 
 ## Width search
 
-The width is searched in sites. A lower bound is counted first, from the same side margins, pair gaps, shared Activ columns and stack pitches that the placement model adds (src/geometry). The pMOS band is one region and the lower half another, where an nMOS that may sit above a VDDL island is left out of the region, because it need not stand beside the island. In a region of n items the bound is the two side margins plus every span, plus for each item the least gap to any other item, less the largest of those gaps. No width under the bound is tried.
+The width is searched in sites. A lower bound is counted first, from the same side margins, pair gaps, shared Activ columns and stack pitches that the placement model adds (src/geometry). The pMOS band is one region and the lower half another, where an nMOS that may sit above a VDDL island is left out of the region, because it need not stand beside the island. In a region of n items the bound is the two side margins plus every span plus the gaps between neighbours, counted in two ways of which the larger is taken:
+- for each item the least gap to any other item, less the largest of those gaps, because the last item has no neighbour to its right;
+- the stack overlaps, plus the least gap of the region for every neighbouring pair beyond the stacks and beyond half of the free ends that another item could share, because sharing a column takes one end of each of the two items.
+
+For a chain of inverters the second count holds, since each nMOS and pMOS can share only its rail end. No width under the bound is tried.
 
 The first layout is sought at a roomy width, with every item on its own Activ plus two sites of slack, and the cell is widened one site at a time until it routes. A descent then bisects between the widest width known to fail and the layout in hand. Only a width that has no legal placement at all, before any unroutable placement is excluded, is proven to fail and raises the lower end of the proof. The exclusions rest on unsat cores that need not name every item whose geometry a routing constraint depends on (the poly pad width of a shared gate column, the stub rule beside another item's terminal), so a width whose placements were all excluded, or that keeps failing to route, raises only the lower end of the search. The report gives the width written, the bound, and the narrowest width that is not ruled out, and the width is proven least only where the last two meet.
 
@@ -41,8 +45,18 @@ The spread try has few routings to choose from and is fast where one exists. It 
 
 `make bench` generates each case of tests/cases/bench and every library cell with the default counts, one at a time, and prints the table below. The time is wall time on this machine and is given only as a guide.
 
-BENCH_TABLE
+| case | devices | sites | bound | proven least | rlimit units | time (s) |
+|---|---|---|---|---|---|---|
+| chain_2 | 4 | 6 | 6 | yes | 8,344,922 | 1.9 |
+| chain_4 | 8 | 12 | 12 | yes | 31,098,985 | 11.0 |
+| chain_8 | 16 | 23 | 23 | yes | 74,795,266 | 38.7 |
+| chain_16 | 32 | 45 | 45 | yes | 125,667,200 | 67.4 |
+| dcvs | 8 | 12 | 12 | yes | 75,499,494 | 24.6 |
+| lc2_nets |  | error |  |  |  | "ovgen: routing of lc2_nets ended without a verdict within its resource limit of 46582987 rlimit units and 4000 connectivity rounds (sat.canceled)" |
+| ovs_inv_1 | 2 | 4 | 4 | yes | 2,567,414 | 0.6 |
+| ovs_tap | 0 | 2 | 2 | yes | 308,431 | 0.1 |
+| ovs_tie | 4 | 6 | 6 | yes | 9,004,348 | 2.3 |
 
-Run: `make bench` on 2026-12-22 at commit e5e0be7, z3 4.13.3, seed 1, one ovgen at a time on two cores of the 8-core development machine.
+Run: `make bench` on 2026-12-22 at commit 6be8dd7, z3 4.13.3, seed 1, one ovgen at a time on four cores of the 8-core development machine. The lc2_nets row quotes the first line of its error.
 
-The targets of the generator are that the chain of 16, the DCVS-shaped case and the 30-device case each lay out within the count, at most one site over their bound or proven least. Those that are not met stand in signoff/pending with the measured value.
+The targets of the generator are that the chain of 16, the DCVS-shaped case and the 30-device case each lay out within the count, at most one site over their bound or proven least. The chain of 16 and the DCVS-shaped case meet them at their bound. The 30-device case does not lay out: at its first width of 51 sites every placement tried was unroutable, with causes that named most of its items, until a routing check ended on its count. Its long nets (n1, n2, D1 and D2) must cross the cell in the three tracks between the bands, because the rail drops close the tracks under the devices. This miss stands in signoff/pending.
