@@ -108,7 +108,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - Every check inside one call of the placer or router draws on the call's count, and generate gives each call at most what is left of the cell's.
      - ctest search (ovs_inv_1 on half the count of its default run lays out within that count).
    * - G7
-     - A width could be reported as proven least when it was not. Unsat cores need not name every item whose geometry a routing constraint rests on (the poly pad width of a gate column shared by two items, the stub rule beside another item's terminal), so an exclusion could remove routable placements, and a width whose placements were all excluded counted as proven infeasible.
+     - A width could be reported as proven least when it was not. Unsat cores need not name every item whose geometry a routing constraint rests on (the poly pad width of a gate column shared by two items, the stub rule beside another item's terminal, and, in the built change, the box that keeps a net near all of its terminals), so an exclusion could remove routable placements, and a width whose placements were all excluded counted as proven infeasible.
      - medium
      - Only a width with no legal placement before any exclusion is proven to fail. A width whose placements were excluded raises only the lower end of the search. The exclusions stay as they are, so an overly broad one can cost width but no longer a false claim.
      - Read in src/ovgen/generate.cpp; no test plants an overly broad core.

@@ -56,6 +56,10 @@ int edge_units(const RowTemplate &row, BandKind band) {
     return static_cast<int>(ceil_div(reach, row.unit));
 }
 
+int gate_pitch(const RowTemplate &row, Coord length_a, Coord length_b) {
+    return static_cast<int>(ceil_div(length_a / 2 + length_b / 2 + row.hv_poly_space, row.unit));
+}
+
 PairSpacing pair_spacing(const RowTemplate &row, const Item &a, const Item &b) {
     PairSpacing spacing;
     bool same_band = a.band == b.band;
@@ -115,7 +119,7 @@ std::vector<Stack> find_stacks(const RowTemplate &row, const CellSpec &cell) {
         if (other_use || owners.size() != 2) continue;
         auto &a = cell.items[owners[0]], &b = cell.items[owners[1]];
         if (a.band != b.band || a.p_type != b.p_type || a.finger_width != b.finger_width) continue;
-        int pitch = static_cast<int>(ceil_div(a.length / 2 + b.length / 2 + row.hv_poly_space, row.unit));
+        int pitch = gate_pitch(row, a.length, b.length);
         if (pitch > 4) continue;
         stacks.push_back({net, owners[0], owners[1], pitch});
     }

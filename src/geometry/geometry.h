@@ -42,6 +42,9 @@ std::vector<Column> item_columns(const Item &item, const ItemPlace &place);
 // Least column of an item's first contacted Activ column from a cell side.
 int edge_units(const RowTemplate &row, BandKind band);
 
+// Columns between the centres of two thick-oxide gates that keep Gat.b1.
+int gate_pitch(const RowTemplate &row, Coord length_a, Coord length_b);
+
 // What two items of one cell must keep between them in x, as the placement
 // model adds it and the width bound counts it.
 struct PairSpacing {

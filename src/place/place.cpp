@@ -17,11 +17,16 @@ struct Terminal {
     bool gate;
 };
 
-// Pitch of the stack that joins items a and b, or 0.
-int stack_pitch(const std::vector<Stack> &stacks, int a, int b) {
+// The stack that joins items a and b, if any.
+const Stack *find_stack(const std::vector<Stack> &stacks, int a, int b) {
     for (auto &stack : stacks)
-        if ((stack.first == a && stack.second == b) || (stack.first == b && stack.second == a)) return stack.pitch;
-    return 0;
+        if ((stack.first == a && stack.second == b) || (stack.first == b && stack.second == a)) return &stack;
+    return nullptr;
+}
+
+int stack_pitch(const std::vector<Stack> &stacks, int a, int b) {
+    auto stack = find_stack(stacks, a, b);
+    return stack ? stack->pitch : 0;
 }
 
 // A transistor may end on either of its diffusion nets, a tie on its own.
@@ -39,7 +44,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
     std::vector<ItemPlace> seed(count);
     int last[2] = {-1, -1};
     std::map<std::string, int> gate_column[2];
-    std::vector<std::pair<int, Coord>> gates[2];   // column and half length of every gate placed
+    std::vector<std::pair<int, Coord>> gates[2];   // column and length of every gate placed
 
     // Gates of the two halves share a column or keep Gat.b1 apart.
     auto clashes = [&](const Item &item, const ItemPlace &place, int half) {
@@ -47,7 +52,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
         for (auto &column : item_columns(item, place)) {
             if (!column.gate) continue;
             for (auto &[at, length] : gates[1 - half]) {
-                int gap = static_cast<int>(ceil_div(item.length / 2 + length + row.hv_poly_space, row.unit));
+                int gap = gate_pitch(row, item.length, length);
                 int apart = std::abs(column.x - at);
                 if (apart > 0 && apart < gap) return true;
             }
@@ -108,7 +113,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
             }
         }
         if (best_shift) {
-            // The first item of the stack has no gate recorded past this point.
+            // The first item of the stack moves with it, and so do its recorded gates.
             int previous = last[half];
             auto &before = cell.items[previous];
             auto &recorded = gates[half];
@@ -121,7 +126,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
                            recorded.end());
             seed[previous].start += best_shift;
             for (auto &column : item_columns(before, seed[previous]))
-                if (column.gate) recorded.push_back({column.x, before.length / 2});
+                if (column.gate) recorded.push_back({column.x, before.length});
             best.start += best_shift;
         }
         seed[i] = best;
@@ -129,7 +134,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
         if (item.kind != ItemKind::mos) continue;
         gate_column[half].emplace(item.gate, best.start + 2);
         for (auto &column : item_columns(item, best))
-            if (column.gate) gates[half].push_back({column.x, item.length / 2});
+            if (column.gate) gates[half].push_back({column.x, item.length});
     }
     return seed;
 }
@@ -301,7 +306,7 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             auto &item_a = cell.items[a], &item_b = cell.items[b];
             bool same_band = item_a.band == item_b.band;
             bool both_mos = item_a.kind == ItemKind::mos && item_b.kind == ItemKind::mos;
-            int gate_gap = static_cast<int>(ceil_div(item_a.length / 2 + item_b.length / 2 + row.hv_poly_space, row.unit));
+            int gate_gap = gate_pitch(row, item_a.length, item_b.length);
             auto spacing = pair_spacing(row, item_a, item_b);
 
             // Gates of two bands share a column or keep Gat.b1 apart, because
@@ -316,12 +321,8 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             if (!spacing.constrained) continue;
 
             // A stack abuts in either order on its own net, with no contact.
-            int pitch = stack_pitch(stacks, a, b);
-            if (pitch) {
-                auto &stack = *std::find_if(stacks.begin(), stacks.end(), [&](const Stack &s) {
-                    return (s.first == a && s.second == b) || (s.first == b && s.second == a);
-                });
-                int net = net_index(stack.net);
+            if (auto stack = find_stack(stacks, a, b)) {
+                int pitch = stack->pitch, net = net_index(stack->net);
                 auto joined = [&](int left, int right) {
                     return start[right] == start[left] + cell.items[left].span_units() - (4 - pitch) &&
                            last_net[left] == net && first_net[right] == net;

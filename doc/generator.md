@@ -10,7 +10,7 @@ The width is searched in sites. A lower bound is counted first, from the same si
 
 For a chain of inverters the second count holds, since each nMOS and pMOS can share only its rail end. No width under the bound is tried.
 
-The first layout is sought at a roomy width, with every item on its own Activ plus two sites of slack, and the cell is widened one site at a time until it routes. A descent then bisects between the widest width known to fail and the layout in hand. Only a width that has no legal placement at all, before any unroutable placement is excluded, is proven to fail and raises the lower end of the proof. The exclusions rest on unsat cores that need not name every item whose geometry a routing constraint depends on (the poly pad width of a shared gate column, the stub rule beside another item's terminal), so a width whose placements were all excluded, or that keeps failing to route, raises only the lower end of the search. The report gives the width written, the bound, and the narrowest width that is not ruled out, and the width is proven least only where the last two meet.
+The first layout is sought at a roomy width, with every item on its own Activ plus two sites of slack, and the cell is widened one site at a time until it routes. A descent then bisects between the widest width known to fail and the layout in hand. Only a width that has no legal placement at all, before any unroutable placement is excluded, is proven to fail and raises the lower end of the proof. The exclusions rest on unsat cores that need not name every item whose geometry a routing constraint depends on (the poly pad width of a shared gate column, the stub rule beside another item's terminal, the box of a net whose terminals lie on several items), so a width whose placements were all excluded, or that keeps failing to route, raises only the lower end of the search. The report gives the width written, the bound, and the narrowest width that is not ruled out, and the width is proven least only where the last two meet.
 
 At the final width the placement is shortened and the wiring after it, and the layout in hand is kept wherever either does not succeed.
 
