@@ -1,4 +1,5 @@
 CELLS := ovs_inv_1 ovs_tap ovs_tie
+CASES := island_pmos thin_input
 KIT := ihp-sg13g2
 BUILD := build
 OVGEN := $(BUILD)/cmake/ovgen
@@ -7,8 +8,9 @@ CMAKE_FLAGS ?= -DCMAKE_BUILD_TYPE=Release
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ovs_hv.lef
+CASE_VIEWS := $(CASES:%=$(BUILD)/cases/gds/%.gds) $(CASES:%=$(BUILD)/cases/lef/%.lef)
 
-.PHONY: all tools cells views lef check test signoff bench clean
+.PHONY: all tools cells views cases lef check test signoff bench clean
 
 all: views
 
@@ -37,6 +39,17 @@ $(BUILD)/lef/ovs_hv.lef: $(OVGEN)
 	@mkdir -p $(BUILD)/lef
 	$(OVGEN) --kit $(KIT) --site-lef $@
 
+# CASE CELLS
+# Test cells from tests/cases/, judged beside the library by signoff/cases.toml.
+cases: $(CASE_VIEWS)
+
+define case_rule
+$(BUILD)/cases/gds/$(1).gds $(BUILD)/cases/lef/$(1).lef &: tests/cases/$(1)/$(1).toml tests/cases/$(1)/$(1).spice $(OVGEN)
+	@mkdir -p $(BUILD)/cases/gds $(BUILD)/cases/lef
+	$(OVGEN) --kit $(KIT) --cell tests/cases/$(1)/$(1).toml --gds $(BUILD)/cases/gds/$(1).gds --lef $(BUILD)/cases/lef/$(1).lef
+endef
+$(foreach cell,$(CASES),$(eval $(call case_rule,$(cell))))
+
 # Copies the rebuilt LEF over the committed views; commit the result.
 lef: $(LEF)
 	cp $(LEF) lef/
@@ -59,4 +72,5 @@ BENCH_CASES := chain_2 chain_4 chain_8 chain_16 dcvs lc2_nets
 bench: $(OVGEN)
 	./scripts/bench --ovgen $(OVGEN) --out $(BUILD)/bench \
 	    $(foreach case,$(BENCH_CASES),tests/cases/bench/$(case)/$(case).toml) \
+	    $(foreach case,$(CASES),tests/cases/$(case)/$(case).toml) \
 	    $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)

@@ -21,17 +21,17 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - ovs_lsdn_1 could not be drawn, because a mid-height NWell edge left no room for a VDDL island holding an hv pMOS of 0.30 um.
      - high
      - The NWell edge is 4.25 um above VSS (at least 4.24), derived in the row template note from NW.b1, NW.c1 and NW.e1.
-     - ctest case that places an hv pMOS of 0.30 um and its VDDL tie in a VDDL island (tests/cases/island_pmos). drc and abutment on ovs_lsdn_1 are not built yet.
+     - ctest island_pmos places an hv pMOS of 0.30 um and its VDDL tie in a VDDL island, and ctest signoff_cases runs drc, abutment, lvs, pex and lef on that case cell, alone and abutted with the library cells (signoff/cases.toml). drc and abutment on ovs_lsdn_1 are not built yet.
    * - R3
      - The thin nMOS of the LC2 input inverter had no legal region and would extract as an hv device.
      - medium
-     - A thin region, a ThickGateOx hole holding the VDDL island and a PWell strip, with TGO.e, TGO.b, TGO.d and NW.d.
-     - Not built yet. The generator has no thin-oxide band (pending row plan:template:thin_region). drc and lvs on ovs_lc2_1 will cover it.
+     - A thin region, a ThickGateOx hole holding the VDDL island and a PWell strip, with TGO.e, TGO.b, TGO.d and NW.d, and TGO.a, TGO.c and TGO.f for the hv devices and the oxide round it (doc/row_template.md).
+     - ctest signoff_cases: drc, abutment, lvs, pex and lef on the case cell thin_input, whose thin devices extract as sg13_lv_nmos and sg13_lv_pmos; ctest thin_region (the hole at each rule distance and one grid step inside it). drc and lvs on ovs_lc2_1 come with that cell.
    * - R4
      - VDDL stays open in a routed block, because OpenROAD routes no power net and pdngen does not reach an inner Metal2 pin.
      - medium
      - An own block step draws a Metal3 VDDL strap at each row's mid-height and a Via2 on each pin; the VDDL pin spans mid-height in both orientations.
-     - Not built yet (pending rows plan:template:vddl_pin and plan:block:bank). The routed check of signoff will cover it.
+     - The pin: ctest vddl_pin_thin_input reads the pin back from the GDS and checks that it spans mid-height as drawn and mirrored and keeps half of Mn.b from each edge; ctest signoff_cases runs lef and abutment (flipped rows) on thin_input and island_pmos. The strap step and the routed check come with the block (pending row plan:block:bank).
    * - R5
      - The planted turn-off cut could not be caught, because its bench probed inner nets that a layout fault hides.
      - medium
@@ -149,3 +149,38 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - Read in src/route/route.cpp.
 
 The reviewer judged three departures from the plan sound: trial placements start from a guess and are shortened within a small count rather than left as any placement, the spread try comes before the open one, and a width that keeps failing to route raises only the search's lower end.
+
+Cases found by the kit's checks on the first case cells
+--------------------------------------------------------
+
+The first runs of the case-cell configuration (signoff/cases.toml) on thin_input and island_pmos failed in drc and lef, and one more fault was found by reading the generator while mending them. These were found by running the checks, not by a review. Each was mended in the generator before the case cells passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - C1
+     - A poly contact on a thin gate stuck out of the 0.13 um poly (Cnt.g), because the contact pad was as wide as the gate.
+     - high
+     - A poly contact gets its own pad of Cnt.a / 2 + Cnt.d each way where the gate is narrower, which keeps Gat.b and Gat.d by itself, and two such pads never stand on neighbouring tracks (Gat.b notch).
+     - ctest signoff_cases (drc of thin_input).
+   * - C2
+     - Four nodes of one net at the corners of a square left a hole of 0.08 by 0.26 um in the Metal1 (M1.b notch), where the wiring was not shortened.
+     - high
+     - The square is drawn filled. The filled shape lies inside the outline of the four wires, so no spacing changes.
+     - ctest signoff_cases (drc of both case cells).
+   * - C3
+     - A piece of Metal1 that the router gave a pin net but that joined none of its terminals stood under the LEF pin, off its net.
+     - high
+     - Pieces of a net that join none of its terminals are dropped after routing.
+     - ctest signoff_cases (lef of both case cells).
+   * - C4
+     - A thin and an hv gate could share a gate column, whose poly is then as wide as the hv gate over the thin channel, and whose pads may not touch the thin gate's Activ.
+     - medium
+     - The placer and its first guess never put a thin and an hv gate on one column.
+     - Read in src/place/place.cpp; no test plants such a placement.

@@ -59,6 +59,18 @@ int main(int argc, char **argv) {
         EXPECT_ERROR(NetlistError, "an island pMOS gate one grid step under Gat.a4", "XMP gate length",
                      check_device_sizes(rules, island_under));
 
+        // THIN GATE LENGTH
+        auto thin_under = cell("thin_under_gat_a");
+        CHECK(device(thin_under, "XMN").length == rules.nm("Gat_a") - grid &&
+                  device(thin_under, "XMP").length == rules.nm("Gat_a") - grid,
+              "thin_under_gat_a has both thin gates one grid step under Gat_a");
+        EXPECT_ERROR(NetlistError, "a thin gate one grid step under Gat.a", "under Gat.a (",
+                     check_device_sizes(rules, thin_under));
+        auto thin_at = cell("thin_at_gat_a");
+        CHECK(device(thin_at, "XMN").thin && device(thin_at, "XMN").length == rules.nm("Gat_a"),
+              "thin_at_gat_a has a thin XMN exactly at Gat_a");
+        accepted("thin gates exactly at Gat.a, far under Gat.a3 and Gat.a4", thin_at);
+
         // A pMOS gate that Gat.a3 would refuse shows that the rule follows the device type.
         auto between = cell("pmos_between_rules");
         Coord between_length = device(between, "XMP").length;

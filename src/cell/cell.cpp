@@ -32,6 +32,13 @@ Item item_of(const Device &device, const std::string &origin) {
     } else if (device.model == "sg13_hv_pmos") {
         item.band = BandKind::pmos;
         item.p_type = true;
+    } else if (device.model == "sg13_lv_nmos") {
+        item.band = BandKind::thin_nmos;
+        item.thin = true;
+    } else if (device.model == "sg13_lv_pmos") {
+        item.band = BandKind::island;
+        item.p_type = true;
+        item.thin = true;
     } else {
         throw NetlistError(origin + ": " + device.name + " is a " + device.model + ", which no band of the row takes yet");
     }
@@ -67,8 +74,25 @@ CellSpec read_cell(const std::string &description_path) {
     cell.outputs = string_list(table, "outputs", description_path);
     cell.max_sites = static_cast<int>(table["max_sites"].value_or(80));
 
+    // SUPPLIES
+    // The rails take VDDH and VSS, and the Metal2 pin takes VDDL.
+    if (table["supplies"]) {
+        cell.supplies = string_list(table, "supplies", description_path);
+    } else {
+        for (auto &rail : {cell.power, cell.ground})
+            if (std::count(cell.ports.begin(), cell.ports.end(), rail)) cell.supplies.push_back(rail);
+    }
+    for (auto &supply : cell.supplies) {
+        if (supply != cell.power && supply != cell.ground && supply != cell.island_power)
+            throw NetlistError(description_path + ": supply " + supply + " is none of the row's supplies " + cell.power +
+                               " (top rail), " + cell.ground + " (bottom rail) and " + cell.island_power +
+                               " (Metal2 pin)");
+        if (!std::count(cell.ports.begin(), cell.ports.end(), supply))
+            throw NetlistError(description_path + ": supply " + supply + " is not a port of the schematic");
+    }
+
     for (auto &port : cell.ports) {
-        bool known = port == cell.power || port == cell.ground || port == cell.island_power ||
+        bool known = std::count(cell.supplies.begin(), cell.supplies.end(), port) ||
                      std::count(cell.inputs.begin(), cell.inputs.end(), port) ||
                      std::count(cell.outputs.begin(), cell.outputs.end(), port);
         if (!known) throw NetlistError(description_path + ": port " + port + " is neither a supply, an input nor an output");
@@ -80,11 +104,15 @@ CellSpec read_cell(const std::string &description_path) {
         if (!std::count(cell.ports.begin(), cell.ports.end(), pin))
             throw NetlistError(description_path + ": output " + pin + " is not a port of the schematic");
 
-    // A pMOS on the island supply sits in a VDDL island.
+    // A pMOS on the island supply sits in a VDDL island, and a thin pMOS
+    // sits nowhere else.
     for (auto &device : subcircuit.devices) {
         Item item = item_of(device, description_path);
         bool island = item.p_type && device.bulk == cell.island_power;
         std::string bulk = item.p_type ? cell.power : cell.ground;
+        if (item.thin && item.p_type && !island)
+            throw NetlistError(description_path + ": " + device.name + " is a thin pMOS, which sits only in a " +
+                               cell.island_power + " island, so its bulk must be " + cell.island_power);
         if (!island && device.bulk != bulk)
             throw NetlistError(description_path + ": " + device.name + " bulk must be " + bulk +
                                (item.p_type ? " or " + cell.island_power : std::string()));
@@ -132,6 +160,17 @@ CellSpec read_cell(const std::string &description_path) {
             cell.reserved_tracks.push_back(static_cast<int>(*track));
         }
     if (cell.items.empty()) throw NetlistError(description_path + ": cell has nothing to place");
+
+    // The island supply is a port exactly where the cell has an island.
+    bool has_island = std::any_of(cell.items.begin(), cell.items.end(),
+                                  [](const Item &item) { return item.band == BandKind::island; });
+    bool island_supply = std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power) > 0;
+    if (has_island && !island_supply)
+        throw NetlistError(description_path + ": the cell has a " + cell.island_power + " island, so supplies must list " +
+                           cell.island_power);
+    if (island_supply && !has_island)
+        throw NetlistError(description_path + ": supply " + cell.island_power +
+                           " takes a Metal2 pin down to a VDDL island, and the cell has none");
 
     // The pSD band of a pMOS cell spans its width, so a VDDH ntap has no room.
     bool band_pmos = false, band_ntap = false;

@@ -8,7 +8,7 @@
 
 namespace ovs {
 
-enum class BandKind { nmos, pmos, island };
+enum class BandKind { nmos, pmos, island, thin_nmos };
 enum class ItemKind { mos, tie };
 
 // One thing the placer puts in a band: a transistor with all its fingers,
@@ -18,6 +18,7 @@ struct Item {
     ItemKind kind = ItemKind::mos;
     BandKind band = BandKind::nmos;
     bool p_type = false;         // P+ Activ
+    bool thin = false;           // thin-oxide transistor, in the ThickGateOx hole
     int fingers = 1;             // gate fingers, or contact columns of a tie (0: the least for Act.d)
     Coord finger_width = 0;      // Activ height
     Coord length = 0;            // gate length
@@ -33,7 +34,8 @@ struct CellSpec {
     std::vector<std::string> ports;      // schematic order
     std::vector<std::string> inputs, outputs;
     std::string power = "VDDH", ground = "VSS";
-    std::string island_power = "VDDL";   // NWell of the VDDL islands
+    std::string island_power = "VDDL";   // NWell of the VDDL islands, and the Metal2 pin
+    std::vector<std::string> supplies;   // supply ports, each one of the three above
     std::vector<Item> items;
     std::vector<int> reserved_tracks;    // tracks kept free of routing
     int max_sites = 80;

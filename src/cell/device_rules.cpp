@@ -38,6 +38,7 @@ void require(const CellSpec &cell, const Item &item, const std::string &quantity
 
 void check_device_sizes(const Rules &rules, const CellSpec &cell) {
     // Every rule is read up front, so a table that lacks one fails for any cell.
+    const SizeRule thin_length = size_rule(rules, "Gat_a");
     const SizeRule nmos_length = size_rule(rules, "Gat_a3");
     const SizeRule pmos_length = size_rule(rules, "Gat_a4");
     const SizeRule activ_width = size_rule(rules, "Act_a");
@@ -47,12 +48,15 @@ void check_device_sizes(const Rules &rules, const CellSpec &cell) {
 
         // GATE LENGTH BY DEVICE TYPE
         const SizeRule *length_rule = nullptr;
-        if (!item.p_type && item.band == BandKind::nmos)
+        if (item.thin && (item.band == BandKind::thin_nmos || item.band == BandKind::island))
+            length_rule = &thin_length;
+        else if (!item.p_type && item.band == BandKind::nmos)
             length_rule = &nmos_length;
         else if (item.p_type && (item.band == BandKind::pmos || item.band == BandKind::island))
             length_rule = &pmos_length;
         if (!length_rule)
-            throw NetlistError(cell.name + ": " + item.name + " is an " + (item.p_type ? "hv pMOS" : "hv nMOS") +
+            throw NetlistError(cell.name + ": " + item.name + " is " + (item.thin ? "a thin " : "an hv ") +
+                               (item.p_type ? "pMOS" : "nMOS") +
                                " in a band that does not take it, so its gate length rule is unknown");
         require(cell, item, "gate length", item.length, *length_rule);
 

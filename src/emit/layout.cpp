@@ -52,7 +52,17 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
 
     // OUTLINE, WELLS, OXIDE
     add(layout, layers::boundary, {0, 0, width, height});
-    add(layout, layers::thick_gate_ox, Rect{0, 0, width, height}.grown(row.tgo_margin));
+    // The thin region is a hole in the ThickGateOx, drawn as four pieces round it.
+    Rect oxide = Rect{0, 0, width, height}.grown(row.tgo_margin);
+    const Hole &hole = geometry.hole;
+    if (hole.empty()) {
+        add(layout, layers::thick_gate_ox, oxide);
+    } else {
+        add(layout, layers::thick_gate_ox, {oxide.x0, oxide.y0, hole.left, oxide.y1});
+        add(layout, layers::thick_gate_ox, {hole.right, oxide.y0, oxide.x1, oxide.y1});
+        add(layout, layers::thick_gate_ox, {hole.left, oxide.y0, hole.right, row.hole_low});
+        add(layout, layers::thick_gate_ox, {hole.left, row.hole_high, hole.right, oxide.y1});
+    }
     add(layout, layers::nwell, {-row.nwell_side, row.nwell_low, width + row.nwell_side, row.nwell_top});
     Coord island_left = width, island_right = 0;
     bool has_pmos = false;
@@ -89,8 +99,10 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
             add(layout, layers::gatpoly, {x - half, y - row.poly_pad_half, x + half, y + row.poly_pad_half});
             if (j + 1 < poly.size() && poly[j + 1] == poly[j])
                 add(layout, layers::gatpoly, {x - half, y, x + half, row.track_y(static_cast<int>(j + 1))});
-            if (routing.poly_contact.at(column)[j])
-                add(layout, layers::cont, {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2});
+            if (!routing.poly_contact.at(column)[j]) continue;
+            add(layout, layers::cont, {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2});
+            if (half < row.poly_pad_half)
+                add(layout, layers::gatpoly, {x - row.poly_pad_half, y - row.poly_pad_half, x + row.poly_pad_half, y + row.poly_pad_half});
         }
     }
     // DIFFUSION CONTACTS
@@ -118,6 +130,11 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
                 add(layout, layers::metal1, {x - wire, y, x + wire, row.track_y(static_cast<int>(j + 1))}, nets[net]);
             if (!rail_node && c + 1 < metal.size() && metal[c + 1][j] == net)
                 add(layout, layers::metal1, {x, y - wire, row.column_x(static_cast<int>(c + 1)), y + wire}, nets[net]);
+            // Four nodes of one net in a square would leave a hole under M1.b, so it is filled.
+            if (c + 1 < metal.size() && j + 1 < metal[c].size() && metal[c + 1][j] == net && metal[c][j + 1] == net &&
+                metal[c + 1][j + 1] == net)
+                add(layout, layers::metal1, {x, y, row.column_x(static_cast<int>(c + 1)), row.track_y(static_cast<int>(j + 1))},
+                    nets[net]);
         }
 
     // CONTACT END CAPS AND PIN PADS
@@ -134,22 +151,41 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
     for (auto &[net, node] : routing.pins)
         add(layout, layers::metal1, node_shape(row, NodeShape::pin, node.first, node.second), net);
 
+    // VDDL METAL2 PIN
+    // On the Metal2 track of the VDDL pad, with a Via1 down to it, and half
+    // of Mn.b short of the top and bottom edges.
+    bool island_supply = std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power) > 0;
+    if (island_supply) {
+        auto pad = routing.pins.find(cell.island_power);
+        if (pad == routing.pins.end()) throw SolveError(cell.name + ": " + cell.island_power + " has no pad for its Via1");
+        Coord x = row.column_x(pad->second.first), y = row.track_y(pad->second.second);
+        Coord half = row.via / 2;
+        add(layout, layers::via1, {x - half, y - half, x + half, y + half});
+        Rect pin{x - row.metal2_half, row.metal2_end, x + row.metal2_half, height - row.metal2_end};
+        add(layout, layers::metal2, pin, cell.island_power);
+        add(layout, layers::metal2_pin, pin, cell.island_power);
+        layout.labels.push_back({layers::metal2_text, x, height / 2, cell.island_power});
+    }
+
     merge_shapes(layout, layers::metal1);
     merge_shapes(layout, layers::gatpoly);
 
     // PINS AND LABELS
-    auto pin_of = [&](const std::string &name, const std::string &direction, const std::string &use) {
-        layout.pins.push_back({name, direction, use});
-    };
+    auto pin_of = [&](const std::string &name, const std::string &direction, const std::string &use,
+                      Layer layer = layers::metal1) { layout.pins.push_back({name, direction, use, layer}); };
     for (auto &port : cell.ports) {
         if (port == cell.ground) pin_of(port, "INOUT", "GROUND");
         else if (port == cell.power) pin_of(port, "INOUT", "POWER");
+        else if (port == cell.island_power) pin_of(port, "INOUT", "POWER", layers::metal2);
         else if (std::count(cell.inputs.begin(), cell.inputs.end(), port)) pin_of(port, "INPUT", "SIGNAL");
         else pin_of(port, "OUTPUT", "SIGNAL");
     }
+    // Metal1 of the rails and signal pins carries the pin purpose; VDDL is a
+    // pin on Metal2 only.
     std::vector<Shape> pins;
     for (auto &shape : layout.shapes)
-        if (same_layer(shape.layer, layers::metal1) && std::count(cell.ports.begin(), cell.ports.end(), shape.net))
+        if (same_layer(shape.layer, layers::metal1) && shape.net != cell.island_power &&
+            std::count(cell.ports.begin(), cell.ports.end(), shape.net))
             pins.push_back({layers::metal1_pin, shape.rect, shape.net});
     layout.shapes.insert(layout.shapes.end(), pins.begin(), pins.end());
 
@@ -162,6 +198,7 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
             layout.labels.push_back({layers::metal1_text, width / 2, height, port});
             continue;
         }
+        if (port == cell.island_power) continue;
         auto pad = routing.pins.find(port);
         if (pad == routing.pins.end()) throw SolveError(cell.name + ": pin " + port + " has no pad on the Metal2 track grid");
         layout.labels.push_back({layers::metal1_text, row.column_x(pad->second.first), row.track_y(pad->second.second), port});

@@ -21,6 +21,10 @@ constexpr Layer cont{6, 0};
 constexpr Layer metal1{8, 0};
 constexpr Layer metal1_pin{8, 2};
 constexpr Layer metal1_text{8, 25};
+constexpr Layer via1{19, 0};
+constexpr Layer metal2{10, 0};
+constexpr Layer metal2_pin{10, 2};
+constexpr Layer metal2_text{10, 25};
 constexpr Layer psd{14, 0};
 constexpr Layer nwell{31, 0};
 constexpr Layer thick_gate_ox{44, 0};
@@ -30,7 +34,7 @@ constexpr Layer boundary{189, 4};
 struct Shape {
     Layer layer;
     Rect rect;
-    std::string net;  // Metal1 only
+    std::string net;  // Metal1 and Metal2 only
 };
 
 struct Label {
@@ -43,6 +47,7 @@ struct PinInfo {
     std::string name;
     std::string direction;  // INPUT, OUTPUT, INOUT
     std::string use;        // SIGNAL, POWER, GROUND
+    Layer layer = layers::metal1;   // the metal of its port
 };
 
 struct CellLayout {

@@ -18,9 +18,13 @@ std::string rect_line(const Rect &r) {
     return "        RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;\n";
 }
 
-bool is_metal1(const Shape &shape) {
-    return shape.layer.number == layers::metal1.number && shape.layer.datatype == layers::metal1.datatype;
-}
+bool same_layer(const Layer &a, const Layer &b) { return a.number == b.number && a.datatype == b.datatype; }
+
+struct Metal {
+    Layer layer;
+    const char *name;
+};
+const Metal metals[] = {{layers::metal1, "Metal1"}, {layers::metal2, "Metal2"}};
 
 }  // namespace
 
@@ -32,22 +36,30 @@ void write_lef(const CellLayout &layout, const std::string &site, const std::str
     out << "    CLASS " << layout.macro_class << " ;\n    ORIGIN 0 0 ;\n    FOREIGN " << layout.name << " 0 0 ;\n";
     out << "    SIZE " << um(layout.width) << " BY " << um(layout.height) << " ;\n";
     out << "    SYMMETRY X Y ;\n    SITE " << site << " ;\n";
+    // Metal of a pin net on the pin's own layer goes under its PORT, and
+    // every other piece of metal under OBS.
+    std::vector<bool> in_port(layout.shapes.size(), false);
     for (auto &pin : layout.pins) {
         out << "    PIN " << pin.name << "\n        DIRECTION " << pin.direction << " ;\n        USE " << pin.use << " ;\n";
-        if (pin.use != "SIGNAL") out << "        SHAPE ABUTMENT ;\n";
-        out << "        PORT\n        LAYER Metal1 ;\n";
-        for (auto &shape : layout.shapes)
-            if (is_metal1(shape) && shape.net == pin.name) out << "    " << rect_line(shape.rect);
+        if (pin.use != "SIGNAL" && same_layer(pin.layer, layers::metal1)) out << "        SHAPE ABUTMENT ;\n";
+        const char *name = same_layer(pin.layer, layers::metal2) ? "Metal2" : "Metal1";
+        out << "        PORT\n        LAYER " << name << " ;\n";
+        for (size_t k = 0; k < layout.shapes.size(); ++k) {
+            auto &shape = layout.shapes[k];
+            if (!same_layer(shape.layer, pin.layer) || shape.net != pin.name) continue;
+            out << "    " << rect_line(shape.rect);
+            in_port[k] = true;
+        }
         out << "        END\n    END " << pin.name << "\n";
     }
     std::string obstruction;
-    for (auto &shape : layout.shapes) {
-        if (!is_metal1(shape)) continue;
-        bool pin = false;
-        for (auto &p : layout.pins) pin = pin || p.name == shape.net;
-        if (!pin) obstruction += rect_line(shape.rect);
+    for (auto &metal : metals) {
+        std::string rects;
+        for (size_t k = 0; k < layout.shapes.size(); ++k)
+            if (!in_port[k] && same_layer(layout.shapes[k].layer, metal.layer)) rects += rect_line(layout.shapes[k].rect);
+        if (!rects.empty()) obstruction += std::string("        LAYER ") + metal.name + " ;\n" + rects;
     }
-    if (!obstruction.empty()) out << "    OBS\n        LAYER Metal1 ;\n" << obstruction << "    END\n";
+    if (!obstruction.empty()) out << "    OBS\n" << obstruction << "    END\n";
     out << "END " << layout.name << "\n\nEND LIBRARY\n";
     if (!out) throw SolveError("write to " + path + " failed");
 }

@@ -20,6 +20,7 @@ const Band &band_of(const RowTemplate &row, BandKind band) {
     switch (band) {
     case BandKind::nmos: return row.nmos;
     case BandKind::pmos: return row.pmos;
+    case BandKind::thin_nmos: return row.thin_nmos;
     default: return row.island;
     }
 }
@@ -49,11 +50,26 @@ std::vector<Column> item_columns(const Item &item, const ItemPlace &place) {
     return columns;
 }
 
-int edge_units(const RowTemplate &row, BandKind band) {
-    if (band != BandKind::island) return row.edge_units;
+int edge_units(const RowTemplate &row, const Item &item) {
+    Coord reach = row.edge_units * row.unit;
     // Island NWell keeps half of NW.b1 from the side and encloses Activ by NW.c1.
-    Coord reach = row.island_side + (row.island.low - row.island_low) + row.contact_reach;
+    if (item.band == BandKind::island)
+        reach = std::max(reach, row.island_side + (row.island.low - row.island_low) + row.contact_reach);
+    // The hole keeps its distance from the side, and thin Activ TGO.b from the hole edge.
+    if (item.thin) reach = std::max(reach, row.hole_side + row.thin_activ_space + row.contact_reach);
     return static_cast<int>(ceil_div(reach, row.unit));
+}
+
+bool stands_above_hole(const RowTemplate &row, const Item &item) {
+    if (item.thin || item.band == BandKind::pmos) return false;
+    Coord clear = item.kind == ItemKind::tie ? row.thick_activ_enclosure : row.thick_gate_enclosure;
+    return activ_span(row, item).first >= row.hole_high + clear;
+}
+
+bool fits_in_hole(const RowTemplate &row, const Item &item) {
+    if (item.kind != ItemKind::tie || item.band == BandKind::pmos) return false;
+    auto [low, high] = activ_span(row, item);
+    return low >= row.hole_low + row.thin_activ_space && high <= row.hole_high - row.thin_activ_space;
 }
 
 int gate_pitch(const RowTemplate &row, Coord length_a, Coord length_b) {
@@ -66,27 +82,50 @@ PairSpacing pair_spacing(const RowTemplate &row, const Item &a, const Item &b) {
     bool lower_half = a.band != BandKind::pmos && b.band != BandKind::pmos;
     if (!same_band && !lower_half) return spacing;
 
-    // Activ spacing (Act.b), or NW.c1 with NW.d1 between island and nMOS
+    // Activ spacing (Act.b)
     spacing.gap = row.activ_units;
-    if (same_band && a.p_type != b.p_type) {
-        // P+ against N+ keeps the pSD drawn round the P+ Activ, and pSD.d or
-        // pSD.d1 from there to the N+ Activ.
-        auto &p_item = a.p_type ? a : b;
-        Coord implant = 2 * row.contact_reach + psd_grow(row, p_item.band, p_item.kind == ItemKind::tie) +
-                        psd_space_n(row, p_item.band);
-        spacing.gap = std::max(spacing.gap, static_cast<int>(ceil_div(implant, row.unit)));
+    if (same_band) {
+        spacing.constrained = true;
+        if (a.p_type != b.p_type) {
+            // P+ against N+ keeps the pSD drawn round the P+ Activ, and pSD.d
+            // or pSD.d1 from there to the N+ Activ.
+            auto &p_item = a.p_type ? a : b;
+            Coord implant = 2 * row.contact_reach + psd_grow(row, p_item.band, p_item.kind == ItemKind::tie) +
+                            psd_space_n(row, p_item.band);
+            spacing.gap = std::max(spacing.gap, static_cast<int>(ceil_div(implant, row.unit)));
+        }
+    } else {
+        // Two bands of the lower half hold Act.b where their Activ overlap in y.
+        auto [a_low, a_high] = activ_span(row, a);
+        auto [b_low, b_high] = activ_span(row, b);
+        if (a_low < b_high + row.activ_space && b_low < a_high + row.activ_space) spacing.constrained = true;
     }
-    if (!same_band) {
-        // An nMOS-band Activ that stays NW.d1 (NW.f1 for a tie) above the
-        // island NWell needs no room beside it.
-        auto &upper = a.band == BandKind::nmos ? a : b;
-        Coord space = upper.p_type ? row.nwell_space_tie : row.nwell_space_n;
-        if (activ_span(row, upper).first >= row.island_high + space) return spacing;
-        Coord island_enclosure = row.island.low - row.island_low;
-        spacing.gap = static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit));
+
+    // An nMOS whose Activ stays NW.d1 (NW.d where thin, NW.f1 for a tie)
+    // above the island NWell needs no room beside it; any other keeps NW.c1
+    // and that space between the two Activ.
+    bool island_pair = (a.band == BandKind::island) != (b.band == BandKind::island);
+    if (!same_band && island_pair) {
+        auto &upper = a.band == BandKind::island ? b : a;
+        Coord space = upper.p_type ? row.nwell_space_tie : upper.thin ? row.nwell_space_thin : row.nwell_space_n;
+        if (activ_span(row, upper).first < row.island_high + space) {
+            Coord island_enclosure = row.island.low - row.island_low;
+            spacing.constrained = true;
+            spacing.gap = std::max(spacing.gap, static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit)));
+        }
     }
-    spacing.constrained = true;
-    spacing.can_share = same_band && a.kind == ItemKind::mos && b.kind == ItemKind::mos && a.p_type == b.p_type &&
+
+    // A thin and an hv transistor of the lower half stand on two sides of
+    // the hole edge (TGO.b inside, TGO.a outside), unless the hv one stands above.
+    bool both_mos = a.kind == ItemKind::mos && b.kind == ItemKind::mos;
+    if (lower_half && both_mos && a.thin != b.thin) {
+        auto &thick = a.thin ? b : a;
+        if (!stands_above_hole(row, thick)) {
+            spacing.constrained = true;
+            spacing.gap = std::max(spacing.gap, row.hole_units);
+        }
+    }
+    spacing.can_share = same_band && both_mos && a.p_type == b.p_type && a.thin == b.thin &&
                         a.finger_width == b.finger_width;
     return spacing;
 }
@@ -118,7 +157,7 @@ std::vector<Stack> find_stacks(const RowTemplate &row, const CellSpec &cell) {
         }
         if (other_use || owners.size() != 2) continue;
         auto &a = cell.items[owners[0]], &b = cell.items[owners[1]];
-        if (a.band != b.band || a.p_type != b.p_type || a.finger_width != b.finger_width) continue;
+        if (a.band != b.band || a.p_type != b.p_type || a.thin != b.thin || a.finger_width != b.finger_width) continue;
         int pitch = gate_pitch(row, a.length, b.length);
         if (pitch > 4) continue;
         stacks.push_back({net, owners[0], owners[1], pitch});
@@ -195,6 +234,7 @@ std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell) {
 Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &placement) {
     Geometry geometry;
     geometry.width_units = placement.width_units;
+    geometry.hole = placement.hole;
     std::map<int, size_t> column_owner;  // shared Activ columns appear once
 
     // STACKS
@@ -250,7 +290,7 @@ Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &
                 continue;
             }
             if (stack_edge.count({static_cast<int>(i), column.net})) continue;
-            int key = column.x * 4 + static_cast<int>(item.band);
+            int key = column.x * 8 + static_cast<int>(item.band);
             auto found = column_owner.find(key);
             if (found != column_owner.end()) {
                 auto &shared = geometry.contacts[found->second];

@@ -25,9 +25,17 @@ struct ItemPlace {
     bool flipped = false;
 };
 
+// ThickGateOx hole of the thin region, in x; empty where the cell has no
+// thin device. It spans row.hole_low to row.hole_high in y.
+struct Hole {
+    Coord left = 0, right = 0;
+    bool empty() const { return right <= left; }
+};
+
 struct Placement {
     int width_units = 0;
     std::vector<ItemPlace> items;
+    Hole hole;
 };
 
 // Terminal columns of an item as placed.
@@ -40,7 +48,14 @@ struct Column {
 std::vector<Column> item_columns(const Item &item, const ItemPlace &place);
 
 // Least column of an item's first contacted Activ column from a cell side.
-int edge_units(const RowTemplate &row, BandKind band);
+int edge_units(const RowTemplate &row, const Item &item);
+
+// An hv item of the lower half whose Activ clears the top of the hole by
+// TGO.c (TGO.a for a tie), so that it may stand above the hole.
+bool stands_above_hole(const RowTemplate &row, const Item &item);
+// A tie whose Activ fits inside the hole in y by TGO.b, so that it may
+// stand on either side of the hole edge.
+bool fits_in_hole(const RowTemplate &row, const Item &item);
 
 // Columns between the centres of two thick-oxide gates that keep Gat.b1.
 int gate_pitch(const RowTemplate &row, Coord length_a, Coord length_b);
@@ -101,6 +116,7 @@ struct Gate {
 
 struct Geometry {
     int width_units = 0;
+    Hole hole;
     std::vector<ActivShape> activ;
     std::vector<ContactColumn> contacts;
     std::vector<Gate> gates;

@@ -167,6 +167,14 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
     }
     if (!final_layout) final_layout = hand;
 
+    // The hole is drawn from the placement, so its rules are checked again there.
+    auto refusals = hole_refusals(row, cell, final_layout->placement);
+    if (!refusals.empty()) {
+        std::string text;
+        for (auto &refusal : refusals) text += (text.empty() ? "" : "; ") + refusal;
+        throw SolveError(cell.name + ": the thin region refuses the placement: " + text);
+    }
+
     result.layout = build_layout(row, cell, final_layout->geometry, final_layout->routing);
     result.sites = sites;
     result.low_sites = proven_low + 1;

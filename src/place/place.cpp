@@ -43,18 +43,23 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
     const int count = static_cast<int>(cell.items.size());
     std::vector<ItemPlace> seed(count);
     int last[2] = {-1, -1};
-    std::map<std::string, int> gate_column[2];
-    std::vector<std::pair<int, Coord>> gates[2];   // column and length of every gate placed
+    std::map<std::pair<std::string, bool>, int> gate_column[2];   // gate net and thin -> column
+    struct PlacedGate {
+        int column;
+        Coord length;
+        bool thin;
+    };
+    std::vector<PlacedGate> gates[2];   // every gate placed
 
     // Gates of the two halves share a column or keep Gat.b1 apart.
     auto clashes = [&](const Item &item, const ItemPlace &place, int half) {
         if (item.kind != ItemKind::mos) return false;
         for (auto &column : item_columns(item, place)) {
             if (!column.gate) continue;
-            for (auto &[at, length] : gates[1 - half]) {
-                int gap = gate_pitch(row, item.length, length);
-                int apart = std::abs(column.x - at);
-                if (apart > 0 && apart < gap) return true;
+            for (auto &other : gates[1 - half]) {
+                int gap = gate_pitch(row, item.length, other.length);
+                int apart = std::abs(column.x - other.column);
+                if ((apart > 0 || other.thin != item.thin) && apart < gap) return true;
             }
         }
         return false;
@@ -77,7 +82,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
         for (bool flipped : {false, true}) {
             if (flipped && item.kind == ItemKind::tie) continue;
             auto columns = item_columns(item, ItemPlace{0, flipped});
-            int start = edge_units(row, item.band), shift = 0;
+            int start = edge_units(row, item), shift = 0;
             int previous = last[half];
             bool stacked = false;
             if (previous >= 0) {
@@ -100,7 +105,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
                     ++shift;
             } else {
                 start += delay[i];
-                auto other = gate_column[1 - half].find(item.gate);
+                auto other = gate_column[1 - half].find({item.gate, item.thin});
                 if (item.kind == ItemKind::mos && other != gate_column[1 - half].end() && other->second - 2 >= start)
                     start = other->second - 2;
                 while (clashes(item, {start, flipped}, half)) ++start;
@@ -118,25 +123,100 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
             auto &before = cell.items[previous];
             auto &recorded = gates[half];
             recorded.erase(std::remove_if(recorded.begin(), recorded.end(),
-                                          [&](const std::pair<int, Coord> &gate) {
+                                          [&](const PlacedGate &gate) {
                                               for (auto &column : item_columns(before, seed[previous]))
-                                                  if (column.gate && column.x == gate.first) return true;
+                                                  if (column.gate && column.x == gate.column) return true;
                                               return false;
                                           }),
                            recorded.end());
             seed[previous].start += best_shift;
             for (auto &column : item_columns(before, seed[previous]))
-                if (column.gate) recorded.push_back({column.x, before.length});
+                if (column.gate) recorded.push_back({column.x, before.length, before.thin});
             best.start += best_shift;
         }
         seed[i] = best;
         last[half] = i;
         if (item.kind != ItemKind::mos) continue;
-        gate_column[half].emplace(item.gate, best.start + 2);
+        gate_column[half].emplace(std::make_pair(item.gate, item.thin), best.start + 2);
         for (auto &column : item_columns(item, best))
-            if (column.gate) gates[half].push_back({column.x, item.length});
+            if (column.gate) gates[half].push_back({column.x, item.length, item.thin});
     }
     return seed;
+}
+
+// THIN REGION
+// Rules of the ThickGateOx hole, each with the item that it binds (-1 for
+// the hole itself). Thin items stand inside the hole and hv items of the
+// lower half outside it, unless they stand above it; a tie may take either side.
+struct HoleRule {
+    int item;
+    std::string rule;
+    z3::expr holds;
+};
+
+std::vector<HoleRule> hole_rules(z3::context &context, const RowTemplate &row, const CellSpec &cell, int width_units,
+                                 const std::vector<z3::expr> &start, const z3::expr &left, const z3::expr &right) {
+    std::vector<HoleRule> rules;
+    auto nm = [&](Coord value) { return context.int_val(static_cast<int64_t>(value)); };
+    rules.push_back({-1, "TGO.e", right - left >= nm(row.hole_width)});
+    rules.push_back({-1, "TGO.f", left >= nm(row.hole_side) && right <= nm(width_units * row.unit - row.hole_side)});
+
+    const int unit = static_cast<int>(row.unit);
+    for (size_t i = 0; i < cell.items.size(); ++i) {
+        auto &item = cell.items[i];
+        if (item.band == BandKind::pmos || stands_above_hole(row, item)) continue;
+        const int index = static_cast<int>(i);
+        z3::expr x0 = start[i] * unit - nm(row.contact_reach);
+        z3::expr x1 = (start[i] + item.span_units()) * unit + nm(row.contact_reach);
+        auto inside = [&](const z3::expr &low, const z3::expr &high, Coord space) {
+            return low - left >= nm(space) && right - high >= nm(space);
+        };
+        auto outside = [&](const z3::expr &low, const z3::expr &high, Coord enclosure) {
+            return high + nm(enclosure) <= left || low - nm(enclosure) >= right;
+        };
+        if (item.kind == ItemKind::tie) {
+            z3::expr either = outside(x0, x1, row.thick_activ_enclosure);
+            if (fits_in_hole(row, item)) either = either || inside(x0, x1, row.thin_activ_space);
+            rules.push_back({index, fits_in_hole(row, item) ? "TGO.a or TGO.b" : "TGO.a", either});
+            continue;
+        }
+        z3::expr gate0 = (start[i] + 2) * unit - nm(item.length / 2);
+        z3::expr gate1 = (start[i] + item.span_units() - 2) * unit + nm(item.length - item.length / 2);
+        if (item.thin) {
+            rules.push_back({index, "TGO.b", inside(x0, x1, row.thin_activ_space)});
+            rules.push_back({index, "TGO.d", inside(gate0, gate1, row.thin_gate_space)});
+        } else {
+            rules.push_back({index, "TGO.a", outside(x0, x1, row.thick_activ_enclosure)});
+            rules.push_back({index, "TGO.c", outside(gate0, gate1, row.thick_gate_enclosure)});
+        }
+    }
+    return rules;
+}
+
+bool has_thin(const CellSpec &cell) {
+    return std::any_of(cell.items.begin(), cell.items.end(), [](const Item &item) { return item.thin; });
+}
+
+// The hole shrunk to the Activ and gates inside the hole that the model
+// found, with their TGO.b and TGO.d.
+Hole tight_hole(const RowTemplate &row, const CellSpec &cell, const Placement &placement, const Hole &found) {
+    Hole hole{found.right, found.left};
+    for (size_t i = 0; i < cell.items.size(); ++i) {
+        auto &item = cell.items[i];
+        if (item.band == BandKind::pmos) continue;
+        int start = placement.items[i].start;
+        Coord x0 = start * row.unit - row.contact_reach;
+        Coord x1 = (start + item.span_units()) * row.unit + row.contact_reach;
+        if (!item.thin && !(item.kind == ItemKind::tie && x0 >= found.left && x1 <= found.right)) continue;
+        hole.left = std::min(hole.left, x0 - row.thin_activ_space);
+        hole.right = std::max(hole.right, x1 + row.thin_activ_space);
+        if (item.kind == ItemKind::mos) {
+            hole.left = std::min(hole.left, (start + 2) * row.unit - item.length / 2 - row.thin_gate_space);
+            hole.right = std::max(hole.right, (start + item.span_units() - 2) * row.unit + item.length - item.length / 2 +
+                                                  row.thin_gate_space);
+        }
+    }
+    return hole;
 }
 
 }  // namespace
@@ -149,11 +229,12 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
     // Items of one set keep a gap to every other item of the set, so they
     // stand in one order. The hv nMOS, island and thin nMOS form the lower
     // half, but an nMOS that may sit above the island leaves its set.
-    std::vector<int> upper, lower_band, lower;
+    std::vector<int> upper, lower_band, thin_band, lower;
     for (int i = 0; i < count; ++i) {
         auto &item = cell.items[i];
         if (item.band == BandKind::pmos) upper.push_back(i);
         if (item.band == BandKind::nmos) lower_band.push_back(i);
+        if (item.band == BandKind::thin_nmos) thin_band.push_back(i);
     }
     for (int i = 0; i < count; ++i) {
         auto &item = cell.items[i];
@@ -166,14 +247,14 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
     }
 
     WidthCount width;
-    for (auto *set : {&upper, &lower_band, &lower}) {
+    for (auto *set : {&upper, &lower_band, &thin_band, &lower}) {
         if (set->empty()) continue;
-        int least_margin = 1 << 20, most_margin = 0, spans = 0, most_gap = 0, joined = 0;
+        int least_margin = 1 << 20, most_margin = 0, spans = 0, joined = 0;
         std::vector<int> least_gap;
         for (int i : *set) {
             auto &item = cell.items[i];
-            least_margin = std::min(least_margin, edge_units(row, item.band));
-            most_margin = std::max(most_margin, edge_units(row, item.band));
+            least_margin = std::min(least_margin, edge_units(row, item));
+            most_margin = std::max(most_margin, edge_units(row, item));
             spans += item.span_units();
             int least = 1 << 20;
             for (int j : *set) {
@@ -185,7 +266,6 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
                     continue;
                 }
                 auto spacing = pair_spacing(row, item, cell.items[j]);
-                most_gap = std::max(most_gap, spacing.gap);
                 least = std::min(least, spacing.can_share && ends_can_meet(item, cell.items[j]) ? 0 : spacing.gap);
             }
             if (set->size() > 1) least_gap.push_back(least);
@@ -239,7 +319,28 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
         if (apart > 0 && least_apart < (1 << 20))
             bound = std::max(bound, 2 * least_margin + spans - overlap + apart * least_apart);
 
-        int roomy = 2 * most_margin + spans - overlap + (static_cast<int>(set->size()) - 1 - joined) * most_gap;
+        // ROOMY WIDTH
+        // Every item on its own Activ, grouped by band: the largest gap of a
+        // band between its neighbours, and the largest gap between two bands
+        // where the band changes.
+        std::map<BandKind, std::vector<int>> by_band;
+        int across = 0;
+        for (int i : *set) {
+            by_band[cell.items[i].band].push_back(i);
+            for (int j : *set)
+                if (cell.items[j].band != cell.items[i].band && !stack_pitch(stacks, i, j))
+                    across = std::max(across, pair_spacing(row, cell.items[i], cell.items[j]).gap);
+        }
+        int roomy = 2 * most_margin + spans - overlap + (static_cast<int>(by_band.size()) - 1) * across;
+        for (auto &[band, members] : by_band) {
+            int inner = 0, stacked = 0;
+            for (size_t a = 0; a < members.size(); ++a)
+                for (size_t b = a + 1; b < members.size(); ++b) {
+                    if (stack_pitch(stacks, members[a], members[b])) ++stacked;
+                    else inner = std::max(inner, pair_spacing(row, cell.items[members[a]], cell.items[members[b]]).gap);
+                }
+            roomy += (static_cast<int>(members.size()) - 1 - stacked) * inner;
+        }
         width.bound = std::max(width.bound, bound);
         width.roomy = std::max(width.roomy, roomy);
     }
@@ -275,7 +376,7 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
     // SIDE MARGINS (Act.b across the cell side; island: NW.b1 and NW.c1)
     for (int i = 0; i < count; ++i) {
         auto &item = cell.items[i];
-        int margin = edge_units(row, item.band);
+        int margin = edge_units(row, item);
         model.add(start[i] >= margin);
         model.add(start[i] + item.span_units() <= width_units - margin);
         if (item.kind == ItemKind::tie) model.add(!flip[i]);
@@ -311,13 +412,19 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
 
             // Gates of two bands share a column or keep Gat.b1 apart, because
             // poly runs only along gate columns, and two strips side by side
-            // could not both reach the space between the bands.
+            // could not both reach the space between the bands. A thin and an
+            // hv gate never share one, whose poly would be as long as the hv gate.
+            bool may_share_column = item_a.thin == item_b.thin;
             if (!same_band && both_mos)
                 for (auto &ga : terminals[a])
-                    for (auto &gb : terminals[b])
-                        if (ga.gate && gb.gate)
+                    for (auto &gb : terminals[b]) {
+                        if (!ga.gate || !gb.gate) continue;
+                        if (may_share_column)
                             model.add(ga.column == gb.column || ga.column - gb.column >= gate_gap ||
                                       gb.column - ga.column >= gate_gap);
+                        else
+                            model.add(ga.column - gb.column >= gate_gap || gb.column - ga.column >= gate_gap);
+                    }
             if (!spacing.constrained) continue;
 
             // A stack abuts in either order on its own net, with no contact.
@@ -349,6 +456,11 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         }
     }
 
+    // THIN REGION (TGO.a to TGO.f)
+    z3::expr hole_left = context.int_const("hole_left"), hole_right = context.int_const("hole_right");
+    if (has_thin(cell))
+        for (auto &rule : hole_rules(context, row, cell, width_units, start, hole_left, hole_right)) model.add(rule.holds);
+
     // TRACK CAPACITY
     // A net that crosses a column takes a Metal1 node in it, and a contact
     // column fills its tracks. Shared Activ columns of a band count once.
@@ -367,7 +479,8 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                 }
             demand = demand + z3::ite(left && right && !here, context.int_val(1), context.int_val(0));
         }
-        for (BandKind band : {BandKind::nmos, BandKind::pmos, BandKind::island}) {
+        for (BandKind band : {BandKind::nmos, BandKind::pmos, BandKind::island, BandKind::thin_nmos}) {
+            if (band == BandKind::thin_nmos && !has_thin(cell)) continue;
             z3::expr filled = context.int_val(0);
             for (int i = 0; i < count; ++i) {
                 if (cell.items[i].band != band) continue;
@@ -398,6 +511,10 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             place.start = solution.eval(start[i], true).get_numeral_int();
             place.flipped = solution.eval(flip[i], true).is_true();
             result.placement.items.push_back(place);
+        }
+        if (has_thin(cell)) {
+            Hole found{solution.eval(hole_left, true).get_numeral_int64(), solution.eval(hole_right, true).get_numeral_int64()};
+            result.placement.hole = tight_hole(row, cell, result.placement, found);
         }
     };
     // The guess is tried first, under assumptions. An item that the unsat
@@ -485,6 +602,23 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
     }
     result.rlimit_used = rlimit_count(model.statistics());
     return result;
+}
+
+std::vector<std::string> hole_refusals(const RowTemplate &row, const CellSpec &cell, const Placement &placement) {
+    std::vector<std::string> refusals;
+    if (!has_thin(cell) && placement.hole.empty()) return refusals;
+    z3::context context;
+    std::vector<z3::expr> start;
+    for (auto &place : placement.items) start.push_back(context.int_val(place.start));
+    auto rules = hole_rules(context, row, cell, placement.width_units, start,
+                            context.int_val(static_cast<int64_t>(placement.hole.left)),
+                            context.int_val(static_cast<int64_t>(placement.hole.right)));
+    for (auto &rule : rules) {
+        if (rule.holds.simplify().is_true()) continue;
+        std::string who = rule.item < 0 ? std::string("the ThickGateOx hole") : cell.items[rule.item].name;
+        refusals.push_back(who + " breaks " + rule.rule);
+    }
+    return refusals;
 }
 
 }  // namespace ovs

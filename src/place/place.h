@@ -40,4 +40,8 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                        const std::vector<Exclusion> &exclusions, const SolverLimits &limits,
                        PlaceGoal goal = PlaceGoal::any);
 
+// Items that the thin-region rules of the placement model refuse, with the
+// placement's hole, each as "NAME breaks RULE".
+std::vector<std::string> hole_refusals(const RowTemplate &row, const CellSpec &cell, const Placement &placement);
+
 }  // namespace ovs

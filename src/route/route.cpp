@@ -59,6 +59,12 @@ struct Model {
         Coord x = row.column_x(column), y = row.track_y(track), half = poly_half.at(column);
         return {x - half, y - row.poly_pad_half, x + half, y + row.poly_pad_half};
     }
+    // A poly contact takes Cnt.d round it, which is wider than a thin gate.
+    Rect contact_pad(int column, int track) const {
+        Coord x = row.column_x(column), y = row.track_y(track);
+        Coord half = std::max(poly_half.at(column), row.poly_pad_half);
+        return {x - half, y - row.poly_pad_half, x + half, y + row.poly_pad_half};
+    }
     Rect contact_square(int column, int track) const {
         Coord x = row.column_x(column), y = row.track_y(track);
         return {x - row.contact / 2, y - row.contact / 2, x + row.contact / 2, y + row.contact / 2};
@@ -323,8 +329,8 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     m.net_count = static_cast<int>(m.nets.size());
     m.pins = cell.inputs;
     m.pins.insert(m.pins.end(), cell.outputs.begin(), cell.outputs.end());
-    // The VDDL of an island takes a Metal1 pad until it has its Metal2 pin.
-    if (std::count(cell.ports.begin(), cell.ports.end(), cell.island_power)) m.pins.push_back(cell.island_power);
+    // The VDDL of an island takes a pad for the Via1 under its Metal2 pin.
+    if (std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power)) m.pins.push_back(cell.island_power);
     m.columns = geometry.width_units;
     const int tracks = row.tracks;
     const int items = static_cast<int>(cell.items.size());
@@ -616,6 +622,27 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                     if (closer_than(square, other, row.contact_space)) m.add(!pc, column.item);  // Cnt.b
                 }
         }
+    // WIDE CONTACT PADS
+    // Where the contact pad is wider than the poly of its column, it keeps
+    // Gat.b from other poly and Gat.d from Activ by itself.
+    for (int g : m.gate_columns)
+        for (int j = 1; j < tracks; ++j) {
+            Rect wide = m.contact_pad(g, j);
+            if (wide.x1 - wide.x0 <= m.poly_pad(g, j).x1 - m.poly_pad(g, j).x0) continue;
+            z3::expr pc = m.contact[g][j];
+            for (auto &gate : geometry.gates)
+                if (gate.column != g && closer_than(wide, gate.poly, row.poly_space)) m.add(!pc, gate.item);
+            for (int other : m.gate_columns) {
+                if (other == g) continue;
+                for (int j2 = 1; j2 < tracks; ++j2)
+                    if (closer_than(wide, m.poly_pad(other, j2), row.poly_space)) m.add(!pc || !m.used_of(m.poly[other][j2]));
+            }
+            for (auto &activ : geometry.activ)
+                if (closer_than(wide, activ.rect, row.poly_activ_space)) m.add(!pc, activ.item);
+            for (int j2 = j + 1; j2 < tracks; ++j2)
+                if (closer_than(wide, m.contact_pad(g, j2), row.poly_space)) m.add(!pc || !m.contact[g][j2]);
+        }
+
     // POLY NODES APART (Gat.b) AND POLY CONTACTS APART (Cnt.b)
     for (size_t a = 0; a < m.gate_columns.size(); ++a)
         for (size_t b = a; b < m.gate_columns.size(); ++b) {
@@ -737,6 +764,24 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         if (pads.empty()) throw SolveError(cell.name + ": pin " + pin + " has no node for its pad");
         m.add(z3::atleast(pads, 1));
         m.add(z3::atmost(pads, 1));
+    }
+
+    // METAL2 TRACK OF VDDL
+    // The column of the VDDL pad is the Metal2 track of its pin, so no signal
+    // pad may stand there, where a block could not reach it on Metal2.
+    if (std::count(m.pins.begin(), m.pins.end(), cell.island_power)) {
+        int island = m.index(cell.island_power);
+        for (int c = 1; c < m.columns; ++c) {
+            z3::expr here = context.bool_val(false);
+            for (int j = 1; j < tracks; ++j) here = here || m.pin[c][j][island];
+            if (here.simplify().is_false()) continue;
+            for (auto &pin : m.pins) {
+                int net = m.index(pin);
+                if (net == island) continue;
+                for (int j = 1; j < tracks; ++j)
+                    if (!m.pin[c][j][net].is_false()) m.add(!here || !m.pin[c][j][net]);
+            }
+        }
     }
 
     // FEASIBILITY WITH CAUSES
@@ -876,6 +921,30 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         return -1;
     };
 
+    // LOOSE PIECES
+    // A piece of a net that joins none of its terminals is dropped, because
+    // the model asks only that the terminals be joined.
+    std::vector<bool> kept(graph.vertices.size(), false);
+    for (int net = 0; net < m.net_count; ++net) {
+        std::vector<int> stack;
+        for (auto &terminal : graph.terminals[net]) stack.push_back(terminal.vertex);
+        while (!stack.empty()) {
+            int v = stack.back();
+            stack.pop_back();
+            if (kept[v]) continue;
+            z3::expr literal = vertex_literal(m, geometry, graph.vertices[v], net);
+            if (literal.is_false() || !solution.eval(literal, true).is_true()) continue;
+            kept[v] = true;
+            for (auto &[next, condition] : graph.edges[v])
+                if (!kept[next] && solution.eval(condition, true).is_true()) stack.push_back(next);
+        }
+    }
+    std::map<std::tuple<bool, int, int>, bool> joined;
+    for (size_t v = 0; v < graph.vertices.size(); ++v) {
+        auto &vertex = graph.vertices[v];
+        if (vertex.gate < 0) joined[{vertex.poly, vertex.column, vertex.track}] = kept[v];
+    }
+
     result.status = RouteStatus::routed;
     result.routing.nets = m.nets;
     for (int c = 1; c < m.columns; ++c)
@@ -885,13 +954,15 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                     result.routing.pins[m.nets[k]] = {c, j};
     result.routing.metal.assign(m.columns, std::vector<int>(tracks + 1, -1));
     for (int c = 1; c < m.columns; ++c)
-        for (int j = 0; j <= tracks; ++j) result.routing.metal[c][j] = net_of(m.metal[c][j]);
+        for (int j = 0; j <= tracks; ++j)
+            result.routing.metal[c][j] = joined[{false, c, j}] ? net_of(m.metal[c][j]) : -1;
     for (int g : m.gate_columns) {
         auto &poly = result.routing.poly[g];
         auto &contacts = result.routing.poly_contact[g];
         for (int j = 0; j <= tracks; ++j) {
-            poly.push_back(net_of(m.poly[g][j]));
-            contacts.push_back(solution.eval(m.contact[g][j], true).is_true());
+            bool here = joined[{true, g, j}];
+            poly.push_back(here ? net_of(m.poly[g][j]) : -1);
+            contacts.push_back(here && solution.eval(m.contact[g][j], true).is_true());
         }
     }
     return result;

@@ -1,5 +1,6 @@
 #include "template/row_template.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -93,8 +94,36 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     row.nwell_side = std::max<Coord>(0, rules.nm("NW_c1") - edge_margin);
     row.tgo_margin = ceil_to(rules.nm("TGO_e") / 2, grid);
 
+    // THIN REGION
+    // The hole keeps the reach of a neighbour's ThickGateOx, and half of
+    // TGO.f, from every edge, so that the oxide between two holes of abutted
+    // or mirrored cells keeps its width. It is as tall as the island, so any
+    // nMOS that may stand above the island may also stand above the hole.
+    row.nwell_space_thin = rules.nm("NW_d");
+    row.hole_width = rules.nm("TGO_e");
+    row.hole_side = std::max(row.tgo_margin, ceil_to(rules.nm("TGO_f") / 2, grid));
+    row.hole_low = row.hole_side;
+    row.hole_high = row.island_high;
+    row.thick_activ_enclosure = rules.nm("TGO_a");
+    row.thin_activ_space = rules.nm("TGO_b");
+    row.thick_gate_enclosure = rules.nm("TGO_c");
+    row.thin_gate_space = rules.nm("TGO_d");
+    row.hole_units = static_cast<int>(
+        ceil_div(row.thick_activ_enclosure + row.thin_activ_space + 2 * row.contact_reach, row.unit));
+    // Thin gates span their Activ in y, so TGO.d holds the band inside the hole.
+    row.thin_nmos = {"thin_nmos", row.hole_low + row.thin_gate_space, row.hole_high - row.thin_gate_space, true};
+
+    // METAL2 PIN
+    row.via = rules.nm("V1_a");
+    row.metal2_half = ceil_to(std::max(rules.nm("Mn_a"), row.via + 2 * rules.nm("Mn_c")) / 2, grid);
+    row.metal2_end = ceil_to(rules.nm("Mn_b") / 2, grid);
+
     if (row.nmos.high - row.nmos.low < 2 * row.contact_reach || row.pmos.high - row.pmos.low < 2 * row.contact_reach)
         throw RuleError("row template leaves no room for a contacted Activ in a band");
+    if (row.island.low < row.thin_nmos.low || row.island.high > row.thin_nmos.high)
+        throw RuleError("row template leaves the island's Activ closer than TGO.d to the ThickGateOx hole edge");
+    if (row.thin_nmos.high - row.thin_nmos.low < 2 * row.contact_reach || row.hole_high - row.hole_low < row.hole_width)
+        throw RuleError("row template leaves no room for a contacted thin Activ in the ThickGateOx hole");
     if (row.psd_low < row.nmos.high + rules.nm("pSD_j1"))
         throw RuleError("row template puts the pSD band within pSD.j1 of the nMOS band");
     return row;

@@ -69,8 +69,25 @@ struct RowTemplate {
     Coord island_side = 0;   // island NWell from a cell side
     Coord nwell_space_n = 0;     // NW.d1, to N+ Activ outside
     Coord nwell_space_tie = 0;   // NW.f1, to a substrate tie
+    Coord nwell_space_thin = 0;  // NW.d, to thin N+ Activ outside
 
-    Band nmos, pmos, island;
+    // THIN REGION
+    Coord hole_low = 0;          // ThickGateOx hole, from the VSS edge
+    Coord hole_high = 0;
+    Coord hole_side = 0;         // least hole distance from a cell side
+    Coord hole_width = 0;        // TGO.e
+    Coord thin_activ_space = 0;  // TGO.b, thin Activ inside the hole edge
+    Coord thin_gate_space = 0;   // TGO.d, thin gate over Activ inside the hole edge
+    Coord thick_activ_enclosure = 0; // TGO.a, hv Activ outside the hole edge
+    Coord thick_gate_enclosure = 0;  // TGO.c, hv gate over Activ outside the hole edge
+    int hole_units = 0;          // least distance of a thin and an hv contacted Activ column
+
+    // METAL2 PIN
+    Coord via = 0;               // V1.a
+    Coord metal2_half = 0;       // half width of the VDDL Metal2 pin
+    Coord metal2_end = 0;        // pin ends short of the top and bottom edges
+
+    Band nmos, pmos, island, thin_nmos;
 
     Coord track_y(int track) const { return track * track_pitch; }
     Coord column_x(int column) const { return column * unit; }

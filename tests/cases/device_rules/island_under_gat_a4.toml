@@ -1,4 +1,5 @@
 name = "island_under_gat_a4"
+supplies = ["VDDH", "VSS", "VDDL"]
 inputs = ["A"]
 outputs = ["Y"]
 

@@ -1,4 +1,5 @@
 name = "island_pmos"
+supplies = ["VDDH", "VSS", "VDDL"]
 inputs = ["A"]
 outputs = ["Y"]
 

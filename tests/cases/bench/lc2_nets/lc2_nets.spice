@@ -1,7 +1,7 @@
-* lc2_nets: nets of the LC2 limited-contention level converter built from hv devices only, Y follows A, for the generator benchmark
-.subckt lc2_nets A Y VKEEP VDDH VSS
-XMNI AN A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
-XMPI AN A VDDH VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
+* lc2_nets: nets of the LC2 limited-contention level converter with its thin input inverter on VDDL, Y follows A, for the generator benchmark
+.subckt lc2_nets A Y VKEEP VDDL VDDH VSS
+XMNI AN A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMPI AN A VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=2
 
 * PULL-DOWNS
 XMN1 n1 A VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=1

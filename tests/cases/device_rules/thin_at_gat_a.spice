@@ -1,0 +1,5 @@
+* thin inverter on VDDL whose gates are exactly at Gat.a
+.subckt thin_at_gat_a A Y VDDL VDDH VSS
+XMP Y A VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends

@@ -28,6 +28,8 @@ make bench    # the generator benchmark of doc/generator.md, not part of CI
 
 The project needs the `signoff` tool on PATH. `make check` ends with `signoff run signoff/ovshift.toml`, which judges the cells in the kit's DRC and LVS, after extraction, in abutment and against their views. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing check is listed in signoff/pending with its reason, and that file also lists each cell, figure and fault of the plan that is not built yet.
 
+The thin region and the VDDL Metal2 pin are proven on two case cells from tests/cases, thin_input (the LC2 input stage) and island_pmos, before any converter is drawn. A second configuration, signoff/cases.toml, judges them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef`, alone and abutted with the library cells. ctest runs it (test signoff_cases), and `make cases` builds their GDS and LEF under build/cases/.
+
 CI runs .ci/run, which installs what it uses, builds, runs `make check` and prints signoff/pending.
 
 ## Layout

@@ -4,7 +4,7 @@
 
 ## Width search
 
-The width is searched in sites. A lower bound is counted first, from the same side margins, pair gaps, shared Activ columns and stack pitches that the placement model adds (src/geometry). The pMOS band is one region and the lower half another, where an nMOS that may sit above a VDDL island is left out of the region, because it need not stand beside the island. In a region of n items the bound is the two side margins plus every span plus the gaps between neighbours, counted in two ways of which the larger is taken:
+The width is searched in sites. A lower bound is counted first, from the same side margins, pair gaps, shared Activ columns and stack pitches that the placement model adds (src/geometry). The pMOS band, the hv nMOS band and the thin nMOS band are each a region, and so is the lower half as a whole, where an nMOS that may stand above a VDDL island or the ThickGateOx hole is left out, because it need not stand beside them. In a region of n items the bound is the two side margins plus every span plus the gaps between neighbours, counted in two ways of which the larger is taken:
 - for each item the least gap to any other item, less the largest of those gaps, because the last item has no neighbour to its right;
 - the stack overlaps, plus the least gap of the region for every neighbouring pair beyond the stacks and beyond half of the free ends that another item could share, because sharing a column takes one end of each of the two items.
 
@@ -30,7 +30,9 @@ Each call of the placer or router is given the smaller of its own count and what
 
 Each placement starts from a guess in schematic order, where each item abuts, shares with or stacks on the last one of its half of the row, a transistor moves under a gate of its own gate net in the other half, and gates of the two halves share a column or keep Gat.b1 apart. The guess is checked under assumptions. Where it fails, the latest item that the unsat core names is moved one column further and the guess is tried again, up to four times as many guesses as there are items, before the model is checked alone. Wire length is then shortened within the count of the trial placement.
 
-Two transistors joined by a net that touches only their two diffusions, with equal finger widths, form a series stack. They share one Activ with no contact on the inner node, and their gates are L / 2 + L / 2 + Gat.b1 apart, which is 3 columns for two gates of 0.45 um against 4 with a contact.
+Thin devices stand in one ThickGateOx hole, which the model holds as an interval in x (two integers in nm). Each thin item keeps TGO.b from its edges with its Activ and TGO.d with its gates, each hv item of the lower half that cannot stand above the hole keeps TGO.a and TGO.c outside it, a tie takes either side, and the hole keeps its distance from the sides and TGO.e of width. A thin and an hv gate never share a column. The hole that is drawn is the one found, shrunk to the thin Activ and gates, and the same rules are checked again on it before the layout is written (doc/row_template.md, section Thin region).
+
+Two transistors joined by a net that touches only their two diffusions, with equal finger widths and the same oxide, form a series stack. They share one Activ with no contact on the inner node, and their gates are L / 2 + L / 2 + Gat.b1 apart, which is 3 columns for two gates of 0.45 um against 4 with a contact.
 
 ## Routing
 
@@ -38,6 +40,8 @@ Metal1 is drawn at M1.a between contact end caps and pin pads, as set out in the
 - each signal net stays within two sites of the columns of its terminals;
 - each rail contact column runs straight to its rail;
 - a first, spread try keeps a free track between different nets.
+
+The model asks only that the terminals of each net be joined, so a piece of a net that joins none of them is dropped from the routing before the layout is drawn. A VDDL pad for the Via1 under the Metal2 pin is placed like a signal pin pad, and no signal pad may share its column.
 
 The spread try has few routings to choose from and is fast where one exists. It takes at most half of the call's count, and neighbouring tracks are opened only where it is proven to fail or ends on its half. The first two rules hold in both tries, so a routing outside them is never sought. An unroutable placement names the items in the unsat core of the open try, and that part of the placement is excluded at that width.
 

@@ -22,7 +22,7 @@ Metal1 is routed on a grid of nodes, one at every column and track. A wire is M1
 | pin pads two columns apart on one track | 0.48 - 0.29 = 0.19 | M1.b kept |
 | wires on neighbouring columns of one track | 0.24 - 0.16 = 0.08 | M1.b broken, never used |
 
-Nodes of one net that touch are drawn joined. A pin pad next to a wire of its own net that turns at the next column would leave a notch of 0.24 - 0.145 - 0.08 = 0.015, under M1.b, so the router does not build it. A lone piece of Metal1 must meet M1.d (0.09 um2). Two wire nodes on neighbouring tracks give (0.42 + 0.16) x 0.16 = 0.093 and three along a track (0.48 + 0.16) x 0.16 = 0.102, so every node lies in such a run or beside a node that lies in a vertical one.
+Nodes of one net that touch are drawn joined, and four of them at the corners of one square are drawn filled, because the ring would leave a hole of 0.08 by 0.26. A pin pad next to a wire of its own net that turns at the next column would leave a notch of 0.24 - 0.145 - 0.08 = 0.015, under M1.b, so the router does not build it. A lone piece of Metal1 must meet M1.d (0.09 um2). Two wire nodes on neighbouring tracks give (0.42 + 0.16) x 0.16 = 0.093 and three along a track (0.48 + 0.16) x 0.16 = 0.102, so every node lies in such a run or beside a node that lies in a vertical one.
 
 The router first looks for a routing whose nodes of different nets keep the distance of two 0.26 contacts, which leaves a free track between them. That try has far fewer routings to choose from, so it is fast where it succeeds, and neighbouring tracks are opened only where it is proven to fail. The track capacity of the placer counts one track for each net that crosses a column.
 
@@ -63,13 +63,47 @@ The pSD band spans the width of every cell that has a pMOS in the pMOS band. It 
 
 The NWell reaches 0.29 past both side edges, which is what NW.c1 needs beyond the outermost pMOS Activ (0.33 from the side). Neighbouring NWells therefore merge. The island NWell encloses its Activ by NW.c1 and keeps half of NW.b1 from each side edge. An nMOS whose Activ stays NW.d1 above the island NWell (NW.f1 for a substrate tie) may sit above it. A taller one must stand beside the island, with NW.c1 and NW.d1 between the two Activ.
 
-ThickGateOx covers the whole cell and reaches 0.43 past every edge, half of TGO.e (0.86), so that abutting cells merge. The thin region (a ThickGateOx hole in the lower half for thin-oxide devices, R3) is not drawn by the generator yet. Its hole will be at least TGO.e wide, with thin Activ TGO.b (0.27) and thin gates TGO.d (0.34) inside its edge, and thin N+ Activ NW.d (0.31) from the island.
+ThickGateOx covers the whole cell and reaches 0.43 past every edge, half of TGO.e (0.86), so that abutting cells merge. A cell with thin-oxide devices has one hole in it, the thin region below.
+
+## Thin region
+
+Thin devices (sg13_lv_nmos and sg13_lv_pmos) stand in one ThickGateOx hole in the lower half (review item R3). The thin pMOS sits in a VDDL island with the island's own bands and enclosures, and the thin nMOS in PWell beside it, in a band of its own. The hole is as tall as the island, so any hv nMOS that may stand above the island may also stand above the hole.
+
+| item | from | to | derivation |
+|---|---|---|---|
+| hole | 0.43 | 2.45 | the larger of the oxide reach of a neighbour (0.43) and TGO.f / 2 (0.43) above the VSS edge, to the island top |
+| thin nMOS band | 0.77 | 2.11 | TGO.d (0.34) inside the hole, because a thin gate spans its Activ in y; devices are aligned to the top |
+| island Activ band | 1.53 | 1.83 | as for hv devices, and TGO.d inside the hole |
+
+In x the hole is drawn round the thin Activ, and round any tie that stands inside it, by TGO.b (0.27), and round their gates by TGO.d. It keeps 0.43 from each side edge, so the oxide that a neighbour reaches into the cell never falls into the hole, and two holes of abutted or mirrored cells keep 0.86 of oxide between them (TGO.f). It is at least TGO.e (0.86) wide, which any thin transistor exceeds.
+
+| pair or margin | columns | derivation |
+|---|---|---|
+| thin Activ column from a side | 4 (0.96) | 0.43 + TGO.b + 0.15 = 0.85 |
+| thin and hv Activ columns apart | 4 (0.96) | TGO.b + TGO.a (0.27) + 2 x 0.15 = 0.84, across the hole edge |
+| thin nMOS and island Activ columns apart | 6 (1.44) | NW.c1 (0.62) + NW.d (0.31) + 2 x 0.15 = 1.23 |
+| hv nMOS standing over the hole | Activ from 2.79 | the hole top plus TGO.c (0.34), so fingers up to 0.84 wide; a tie needs TGO.a only |
+
+A tie may stand inside the hole, if its Activ keeps TGO.b from the hole top and bottom, or outside it with TGO.a. A thin and an hv gate never share a gate column, because the poly of that column would be as wide as the hv gate over the thin channel. A poly contact on a thin gate gets its own pad of Cnt.a / 2 + Cnt.d (0.15) each way, wider than the gate, and two such pads on neighbouring tracks would leave 0.12 between them, under Gat.b, so the router never puts them there.
+
+The placer takes the hole as one interval in x with its own constraints, each named by its rule. Thin items stand inside it and hv items of the lower half outside it, unless they stand over it. The width bound counts the thin nMOS band as a region of its own and the whole lower half as one set. After the placement is solved the hole is shrunk to the thin Activ and gates, and the same rules are checked again on the hole that is drawn. A thin pMOS whose bulk is not VDDL, or a thin gate under Gat.a (0.13), is refused before placement.
 
 ## Pins
 
 A signal pin is the pad described under Metal1, on an even column (x on the 0.48 Metal2 grid) and on a Metal1 track, so that the router of a block can land a Via1 on it from either layer. Every port is labelled on Metal1 (8/25) at its pad or rail in the top cell, and all Metal1 of a signal net carries the pin purpose (8/2).
 
-The VDDL pin of a converter will be a Metal2 pin on its own vertical track, kept half of Mn.b (0.105) clear of the top and bottom edges and spanning the row's mid-height, so that a Metal3 VDDL strap at mid-height crosses it in both orientations (R4). The generator draws Metal1 only so far, so this pin is not built yet.
+## VDDL pin
+
+A cell that lists VDDL among the `supplies` of its description takes VDDL on a Metal2 pin (review item R4). The router gives the VDDL net one Metal1 pad for a Via1 on an even column, as it does a signal pin, and keeps every signal pad off that column, so the column is the pin's own Metal2 track.
+
+| item | value | derivation |
+|---|---|---|
+| pin width | 0.20 | the larger of Mn.a (0.20) and V1.a + 2 x Mn.c (0.19 + 0.01) |
+| pin in y | 0.105 to 7.455 | half of Mn.b (0.21) short of each edge, so mirrored rows keep Mn.b between their pins |
+| Via1 | 0.19 square | V1.a, at the centre of the Metal1 pad |
+| strap landing at mid-height | 3.78 +- 0.145 | Vn.a / 2 + Vn.c1 (0.05), covered in both orientations because the pin spans the row |
+
+The pin carries the Metal2 pin purpose (10/2) and a VDDL text on Metal2 (10/25) at mid-height in the top cell. Its LEF pin is USE POWER on Metal2, and the VDDL Metal1 under it is an obstruction. A supply that is not VDDH, VSS or VDDL, a listed supply that is not a port, a VDDL port left out of the supplies, and a VDDL supply in a cell without an island are all refused.
 
 ## Taps
 
