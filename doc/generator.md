@@ -47,20 +47,24 @@ The spread try has few routings to choose from and is fast where one exists. It 
 
 ## Benchmark
 
-`make bench` generates each case of tests/cases/bench and every library cell with the default counts, one at a time, and prints the table below. The time is wall time on this machine and is given only as a guide.
+`make bench` generates each case of tests/cases/bench, the case cells island_pmos and thin_input, and every library cell, with the default counts, one at a time, and prints the table below. The time is wall time on this machine and is given only as a guide.
 
 | case | devices | sites | bound | proven least | rlimit units | time (s) |
 |---|---|---|---|---|---|---|
-| chain_2 | 4 | 6 | 6 | yes | 8,344,922 | 1.9 |
-| chain_4 | 8 | 12 | 12 | yes | 31,098,985 | 11.0 |
-| chain_8 | 16 | 23 | 23 | yes | 74,795,266 | 38.7 |
-| chain_16 | 32 | 45 | 45 | yes | 125,667,200 | 67.4 |
-| dcvs | 8 | 12 | 12 | yes | 75,499,494 | 24.6 |
-| lc2_nets |  | error |  |  |  | "ovgen: routing of lc2_nets ended without a verdict within its resource limit of 46582987 rlimit units and 4000 connectivity rounds (sat.canceled)" |
+| chain_2 | 4 | 6 | 6 | yes | 8,344,922 | 3.5 |
+| chain_4 | 8 | 12 | 12 | yes | 31,098,985 | 16.1 |
+| chain_8 | 16 | 23 | 23 | yes | 74,795,266 | 44.4 |
+| chain_16 | 32 | 45 | 45 | yes | 125,667,200 | 78.8 |
+| dcvs | 8 | 12 | 12 | yes | 75,499,494 | 25.9 |
+| lc2_nets |  | error |  |  |  | "ovgen: routing of lc2_nets ended without a verdict within its resource limit of 7711640 rlimit units and 4000 connectivity rounds (max. resource limit exceeded)" |
+| island_pmos | 2 | 12 | 4 | yes | 28,904,474 | 8.7 |
+| thin_input | 4 | 21 | 16 | yes | 68,715,291 | 29.8 |
 | ovs_inv_1 | 2 | 4 | 4 | yes | 2,567,414 | 0.6 |
 | ovs_tap | 0 | 2 | 2 | yes | 308,431 | 0.1 |
-| ovs_tie | 4 | 6 | 6 | yes | 9,004,348 | 2.3 |
+| ovs_tie | 4 | 6 | 6 | yes | 9,004,348 | 2.5 |
 
-Run: `make bench` on 2026-12-22 at commit 6be8dd7, z3 4.13.3, seed 1, one ovgen at a time on four cores of the 8-core development machine. The lc2_nets row quotes the first line of its error.
+Run: `make bench` on 2026-12-22 at commit 1255830, z3 4.13.3, seed 1, one ovgen at a time on two cores of the 8-core development machine while other jobs ran on the rest. The lc2_nets row quotes the first line of its error. The rlimit units and widths of every case that is all hv are the same as in the run at 6be8dd7, so the thin region and the pin leave hv-only cells unchanged.
 
-The targets of the generator are that the chain of 16, the DCVS-shaped case and the 30-device case each lay out within the count, at most one site over their bound or proven least. The chain of 16 and the DCVS-shaped case meet them at their bound. The 30-device case does not lay out: at its first width of 51 sites every placement tried was unroutable, with causes that named most of its items, until a routing check ended on its count. Its long nets (n1, n2, D1 and D2) must cross the cell in the three tracks between the bands, because the rail drops close the tracks under the devices. This miss stands in signoff/pending.
+The targets of the generator are that the chain of 16, the DCVS-shaped case and the 30-device case each lay out within the count, at most one site over their bound or proven least. The chain of 16 and the DCVS-shaped case meet them at their bound. The 30-device case, now with its thin input inverter on VDDL, does not lay out. Its first width is 65 sites, against 51 with an hv input inverter, because the island and the hole add their margins and gaps to the lower half. A run of the same commit with `--trace` shows every placement tried there unroutable, at 65 and then 66 sites, until a routing check ended on its count. Its long nets (n1, n2, D1 and D2) must cross the cell in the three tracks between the bands, because the rail drops close the tracks under the devices. This miss stands in signoff/pending.
+
+The case cells lay out well over their bounds (12 against 4 and 21 against 16 sites), and each width is proven least. The bound counts the lower half as a set of items that keep pair gaps, but not that a VDDL island keeps half of NW.b1 from both cell sides whichever item stands next to the side, nor that the hole takes every thin item into one interval.
