@@ -14,9 +14,8 @@ MACRO ovs_tie
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.400 4.960 0.560 5.540 ;
-            RECT 0.350 4.960 0.610 5.120 ;
-            RECT 0.335 5.355 0.625 5.565 ;
+            RECT 0.400 4.540 0.560 5.120 ;
+            RECT 0.335 4.935 0.625 5.145 ;
         END
     END HI
     PIN LO
@@ -24,7 +23,7 @@ MACRO ovs_tie
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 2.320 2.860 2.480 3.440 ;
+            RECT 2.320 3.280 2.480 3.860 ;
             RECT 2.255 3.255 2.545 3.465 ;
         END
     END LO
@@ -52,12 +51,14 @@ MACRO ovs_tie
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 0.350 3.280 0.800 3.440 ;
-        RECT 0.640 3.360 0.800 4.280 ;
-        RECT 0.720 4.120 1.090 4.280 ;
-        RECT 1.840 4.540 2.000 5.120 ;
-        RECT 1.920 4.960 2.530 5.120 ;
-        RECT 1.790 4.540 2.050 4.700 ;
+        RECT 0.400 3.280 0.560 3.860 ;
+        RECT 0.480 3.700 1.040 3.860 ;
+        RECT 0.880 3.780 1.040 4.280 ;
+        RECT 1.790 4.540 2.480 4.700 ;
+        RECT 2.320 4.620 2.480 5.120 ;
+        RECT 0.350 3.280 0.610 3.440 ;
+        RECT 2.270 4.960 2.530 5.120 ;
+        RECT 0.830 4.120 1.090 4.280 ;
     END
 END ovs_tie
 

@@ -45,7 +45,7 @@ def read_shapes(path):
     return shapes, labels
 
 
-def read_gds(path):
+def open_gds(path):
     try:
         import klayout.db as db
     except ImportError as error:
@@ -57,6 +57,11 @@ def read_gds(path):
         layout.read(path)
     except RuntimeError as error:
         raise UnusableInput(f"cannot read GDS file {path}: {error}")
+    return layout
+
+
+def read_gds(path):
+    layout = open_gds(path)
     if layout.cells() != 1:
         raise UnusableInput(f"{path} holds {layout.cells()} cells, where one flat cell is expected")
     cell = layout.top_cell()

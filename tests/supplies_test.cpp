@@ -13,7 +13,7 @@ int main(int argc, char **argv) {
                      read("unknown_supply"));
         EXPECT_ERROR(NetlistError, "a listed supply that the schematic lacks", "supply VDDL is not a port",
                      read("supply_not_port"));
-        EXPECT_ERROR(NetlistError, "a VDDL port left out of the supplies", "port VDDL is neither a supply",
+        EXPECT_ERROR(NetlistError, "a VDDL port left out of the supplies", "port VDDL is missing from supplies",
                      read("unlisted_vddl"));
 
         // ISLAND AND PIN TOGETHER

@@ -5,16 +5,14 @@ import os
 import re
 import sys
 
+from gds_readback import UnusableInput, open_gds
+
 PASS, FAIL, UNUSABLE = 0, 1, 2
 METAL2, PIN_PURPOSE, METAL2_TEXT, VIA1, OUTLINE = (10, 0), (10, 2), (10, 25), (19, 0), (189, 4)
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 SITE_LEF = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lef", "ovs_hv.lef")
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-
-
-class UnusableInput(Exception):
-    pass
 
 
 # KIT AND SITE
@@ -92,17 +90,7 @@ def read_row_height(path):
 
 # LAYOUT
 def read_layout(path):
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        raise UnusableInput(f"the klayout module cannot be imported by {sys.executable}: {error}")
-    if not os.path.isfile(path):
-        raise UnusableInput(f"cannot read GDS file {path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise UnusableInput(f"cannot read GDS file {path}: {error}")
+    layout = open_gds(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise UnusableInput(f"{path} holds {len(tops)} top cells, where one is expected")

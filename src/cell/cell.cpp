@@ -95,6 +95,9 @@ CellSpec read_cell(const std::string &description_path) {
         bool known = std::count(cell.supplies.begin(), cell.supplies.end(), port) ||
                      std::count(cell.inputs.begin(), cell.inputs.end(), port) ||
                      std::count(cell.outputs.begin(), cell.outputs.end(), port);
+        if (!known && port == cell.island_power)
+            throw NetlistError(description_path + ": port " + port +
+                               " is missing from supplies, which must list it to give it the Metal2 pin");
         if (!known) throw NetlistError(description_path + ": port " + port + " is neither a supply, an input nor an output");
     }
     for (auto &pin : cell.inputs)

@@ -130,11 +130,6 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
                 add(layout, layers::metal1, {x - wire, y, x + wire, row.track_y(static_cast<int>(j + 1))}, nets[net]);
             if (!rail_node && c + 1 < metal.size() && metal[c + 1][j] == net)
                 add(layout, layers::metal1, {x, y - wire, row.column_x(static_cast<int>(c + 1)), y + wire}, nets[net]);
-            // Four nodes of one net in a square would leave a hole under M1.b, so it is filled.
-            if (c + 1 < metal.size() && j + 1 < metal[c].size() && metal[c + 1][j] == net && metal[c][j + 1] == net &&
-                metal[c + 1][j + 1] == net)
-                add(layout, layers::metal1, {x, y, row.column_x(static_cast<int>(c + 1)), row.track_y(static_cast<int>(j + 1))},
-                    nets[net]);
         }
 
     // CONTACT END CAPS AND PIN PADS

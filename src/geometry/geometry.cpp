@@ -76,6 +76,16 @@ int gate_pitch(const RowTemplate &row, Coord length_a, Coord length_b) {
     return static_cast<int>(ceil_div(length_a / 2 + length_b / 2 + row.hv_poly_space, row.unit));
 }
 
+int island_gap(const RowTemplate &row, const Item &item) {
+    if (item.band == BandKind::island || item.band == BandKind::pmos) return 0;
+    Coord space = item.p_type ? row.nwell_space_tie : item.thin ? row.nwell_space_thin : row.nwell_space_n;
+    if (activ_span(row, item).first >= row.island_high + space) return 0;
+    Coord island_enclosure = row.island.low - row.island_low;
+    return static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit));
+}
+
+const char *island_rule(const Item &item) { return item.p_type ? "NW.f1" : item.thin ? "NW.d" : "NW.d1"; }
+
 PairSpacing pair_spacing(const RowTemplate &row, const Item &a, const Item &b) {
     PairSpacing spacing;
     bool same_band = a.band == b.band;
@@ -106,12 +116,10 @@ PairSpacing pair_spacing(const RowTemplate &row, const Item &a, const Item &b) {
     // and that space between the two Activ.
     bool island_pair = (a.band == BandKind::island) != (b.band == BandKind::island);
     if (!same_band && island_pair) {
-        auto &upper = a.band == BandKind::island ? b : a;
-        Coord space = upper.p_type ? row.nwell_space_tie : upper.thin ? row.nwell_space_thin : row.nwell_space_n;
-        if (activ_span(row, upper).first < row.island_high + space) {
-            Coord island_enclosure = row.island.low - row.island_low;
+        int gap = island_gap(row, a.band == BandKind::island ? b : a);
+        if (gap > 0) {
             spacing.constrained = true;
-            spacing.gap = std::max(spacing.gap, static_cast<int>(ceil_div(island_enclosure + space + 2 * row.contact_reach, row.unit)));
+            spacing.gap = std::max(spacing.gap, gap);
         }
     }
 

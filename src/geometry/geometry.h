@@ -57,6 +57,12 @@ bool stands_above_hole(const RowTemplate &row, const Item &item);
 // stand on either side of the hole edge.
 bool fits_in_hole(const RowTemplate &row, const Item &item);
 
+// Columns between the Activ of a VDDL island and a lower-half item beside
+// it, NW.c1 inside the island and NW.d1, NW.d or NW.f1 outside; 0 where the
+// item may stand above the island, or is in the island or the pMOS band.
+int island_gap(const RowTemplate &row, const Item &item);
+const char *island_rule(const Item &item);
+
 // Columns between the centres of two thick-oxide gates that keep Gat.b1.
 int gate_pitch(const RowTemplate &row, Coord length_a, Coord length_b);
 

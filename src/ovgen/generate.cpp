@@ -167,12 +167,12 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
     }
     if (!final_layout) final_layout = hand;
 
-    // The hole is drawn from the placement, so its rules are checked again there.
-    auto refusals = hole_refusals(row, cell, final_layout->placement);
+    // The hole and the island are drawn from the placement, so their rules are checked again there.
+    auto refusals = region_refusals(row, cell, final_layout->placement);
     if (!refusals.empty()) {
         std::string text;
         for (auto &refusal : refusals) text += (text.empty() ? "" : "; ") + refusal;
-        throw SolveError(cell.name + ": the thin region refuses the placement: " + text);
+        throw SolveError(cell.name + ": the hole or the island refuses the placement: " + text);
     }
 
     result.layout = build_layout(row, cell, final_layout->geometry, final_layout->routing);

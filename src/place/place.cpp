@@ -144,19 +144,20 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
     return seed;
 }
 
-// THIN REGION
-// Rules of the ThickGateOx hole, each with the item that it binds (-1 for
-// the hole itself). Thin items stand inside the hole and hv items of the
-// lower half outside it, unless they stand above it; a tie may take either side.
-struct HoleRule {
+// REGIONS
+// Rules of the ThickGateOx hole and the VDDL island, each with the item that
+// it binds (-1 for the hole itself).
+struct RegionRule {
     int item;
     std::string rule;
     z3::expr holds;
 };
 
-std::vector<HoleRule> hole_rules(z3::context &context, const RowTemplate &row, const CellSpec &cell, int width_units,
+// Thin items stand inside the hole and hv items of the lower half outside
+// it, unless they stand above it; a tie may take either side.
+std::vector<RegionRule> hole_rules(z3::context &context, const RowTemplate &row, const CellSpec &cell, int width_units,
                                  const std::vector<z3::expr> &start, const z3::expr &left, const z3::expr &right) {
-    std::vector<HoleRule> rules;
+    std::vector<RegionRule> rules;
     auto nm = [&](Coord value) { return context.int_val(static_cast<int64_t>(value)); };
     rules.push_back({-1, "TGO.e", right - left >= nm(row.hole_width)});
     rules.push_back({-1, "TGO.f", left >= nm(row.hole_side) && right <= nm(width_units * row.unit - row.hole_side)});
@@ -193,6 +194,30 @@ std::vector<HoleRule> hole_rules(z3::context &context, const RowTemplate &row, c
     return rules;
 }
 
+// The island is drawn as one NWell from its first to its last Activ, so
+// every lower-half item that may not stand above it keeps its gap outside
+// that interval, in columns.
+std::vector<RegionRule> island_rules(const RowTemplate &row, const CellSpec &cell, const std::vector<z3::expr> &start,
+                                     const z3::expr &left, const z3::expr &right) {
+    std::vector<RegionRule> rules;
+    for (size_t i = 0; i < cell.items.size(); ++i) {
+        auto &item = cell.items[i];
+        const int index = static_cast<int>(i);
+        if (item.band == BandKind::island) {
+            rules.push_back({index, "the island", left <= start[i] && start[i] + item.span_units() <= right});
+            continue;
+        }
+        int gap = island_gap(row, item);
+        if (gap == 0) continue;
+        rules.push_back({index, island_rule(item), start[i] + item.span_units() + gap <= left || start[i] >= right + gap});
+    }
+    return rules;
+}
+
+bool has_island(const CellSpec &cell) {
+    return std::any_of(cell.items.begin(), cell.items.end(), [](const Item &item) { return item.band == BandKind::island; });
+}
+
 bool has_thin(const CellSpec &cell) {
     return std::any_of(cell.items.begin(), cell.items.end(), [](const Item &item) { return item.thin; });
 }
@@ -203,11 +228,12 @@ Hole tight_hole(const RowTemplate &row, const CellSpec &cell, const Placement &p
     Hole hole{found.right, found.left};
     for (size_t i = 0; i < cell.items.size(); ++i) {
         auto &item = cell.items[i];
-        if (item.band == BandKind::pmos) continue;
+        if (item.band == BandKind::pmos || stands_above_hole(row, item)) continue;
         int start = placement.items[i].start;
         Coord x0 = start * row.unit - row.contact_reach;
         Coord x1 = (start + item.span_units()) * row.unit + row.contact_reach;
-        if (!item.thin && !(item.kind == ItemKind::tie && x0 >= found.left && x1 <= found.right)) continue;
+        bool tie_inside = fits_in_hole(row, item) && x0 >= found.left && x1 <= found.right;
+        if (!item.thin && !tie_inside) continue;
         hole.left = std::min(hole.left, x0 - row.thin_activ_space);
         hole.right = std::max(hole.right, x1 + row.thin_activ_space);
         if (item.kind == ItemKind::mos) {
@@ -228,7 +254,8 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
     // REGIONS
     // Items of one set keep a gap to every other item of the set, so they
     // stand in one order. The hv nMOS, island and thin nMOS form the lower
-    // half, but an nMOS that may sit above the island leaves its set.
+    // half, which items that may stand above the island or the hole leave,
+    // the one with the most partners that it need not keep a gap to first.
     std::vector<int> upper, lower_band, thin_band, lower;
     for (int i = 0; i < count; ++i) {
         auto &item = cell.items[i];
@@ -236,14 +263,23 @@ WidthCount count_width(const RowTemplate &row, const CellSpec &cell) {
         if (item.band == BandKind::nmos) lower_band.push_back(i);
         if (item.band == BandKind::thin_nmos) thin_band.push_back(i);
     }
-    for (int i = 0; i < count; ++i) {
-        auto &item = cell.items[i];
-        if (item.band == BandKind::pmos) continue;
-        bool ordered = true;
-        for (int j = 0; j < count; ++j)
-            if (j != i && cell.items[j].band != BandKind::pmos && !pair_spacing(row, item, cell.items[j]).constrained)
-                ordered = false;
-        if (ordered) lower.push_back(i);
+    for (int i = 0; i < count; ++i)
+        if (cell.items[i].band != BandKind::pmos) lower.push_back(i);
+    // Of two with as many such partners, an hv item leaves first.
+    for (;;) {
+        int leaving = -1, most = 0;
+        for (int i : lower) {
+            int free = 0;
+            for (int j : lower)
+                if (j != i && !pair_spacing(row, cell.items[i], cell.items[j]).constrained) ++free;
+            int score = 2 * free + (free > 0 && cell.items[i].band == BandKind::nmos ? 1 : 0);
+            if (score > most) {
+                leaving = i;
+                most = score;
+            }
+        }
+        if (leaving < 0) break;
+        lower.erase(std::find(lower.begin(), lower.end(), leaving));
     }
 
     WidthCount width;
@@ -456,10 +492,34 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         }
     }
 
+    // RAIL DROPS OVER THE ISLAND AND THE HOLE
+    // A VSS contact of an nMOS-band item that stands above them drops
+    // straight to the rail, so no contact of another net below it may stand
+    // within one column (M1.b).
+    const int ground = net_index(cell.ground);
+    for (int a = 0; a < count; ++a) {
+        auto &upper = cell.items[a];
+        if (upper.band != BandKind::nmos || (island_gap(row, upper) > 0 && !stands_above_hole(row, upper))) continue;
+        for (int b = 0; b < count; ++b) {
+            auto &below = cell.items[b];
+            if (below.band != BandKind::island && below.band != BandKind::thin_nmos) continue;
+            for (auto &drop : terminals[a])
+                for (auto &other : terminals[b])
+                    if (drop.tracks && other.tracks)
+                        model.add(z3::implies(drop.net == ground && other.net != ground,
+                                              drop.column - other.column >= 2 || other.column - drop.column >= 2));
+        }
+    }
+
     // THIN REGION (TGO.a to TGO.f)
     z3::expr hole_left = context.int_const("hole_left"), hole_right = context.int_const("hole_right");
     if (has_thin(cell))
         for (auto &rule : hole_rules(context, row, cell, width_units, start, hole_left, hole_right)) model.add(rule.holds);
+
+    // ISLAND (NW.d1, NW.d and NW.f1 outside its interval)
+    z3::expr island_left = context.int_const("island_left"), island_right = context.int_const("island_right");
+    if (has_island(cell))
+        for (auto &rule : island_rules(row, cell, start, island_left, island_right)) model.add(rule.holds);
 
     // TRACK CAPACITY
     // A net that crosses a column takes a Metal1 node in it, and a contact
@@ -604,15 +664,26 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
     return result;
 }
 
-std::vector<std::string> hole_refusals(const RowTemplate &row, const CellSpec &cell, const Placement &placement) {
+std::vector<std::string> region_refusals(const RowTemplate &row, const CellSpec &cell, const Placement &placement) {
     std::vector<std::string> refusals;
-    if (!has_thin(cell) && placement.hole.empty()) return refusals;
     z3::context context;
     std::vector<z3::expr> start;
     for (auto &place : placement.items) start.push_back(context.int_val(place.start));
-    auto rules = hole_rules(context, row, cell, placement.width_units, start,
-                            context.int_val(static_cast<int64_t>(placement.hole.left)),
-                            context.int_val(static_cast<int64_t>(placement.hole.right)));
+    std::vector<RegionRule> rules;
+    if (has_thin(cell) || !placement.hole.empty())
+        rules = hole_rules(context, row, cell, placement.width_units, start,
+                           context.int_val(static_cast<int64_t>(placement.hole.left)),
+                           context.int_val(static_cast<int64_t>(placement.hole.right)));
+    if (has_island(cell)) {
+        int left = 1 << 20, right = -1;
+        for (size_t i = 0; i < cell.items.size(); ++i) {
+            if (cell.items[i].band != BandKind::island) continue;
+            left = std::min(left, placement.items[i].start);
+            right = std::max(right, placement.items[i].start + cell.items[i].span_units());
+        }
+        auto island = island_rules(row, cell, start, context.int_val(left), context.int_val(right));
+        rules.insert(rules.end(), island.begin(), island.end());
+    }
     for (auto &rule : rules) {
         if (rule.holds.simplify().is_true()) continue;
         std::string who = rule.item < 0 ? std::string("the ThickGateOx hole") : cell.items[rule.item].name;

@@ -40,8 +40,9 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                        const std::vector<Exclusion> &exclusions, const SolverLimits &limits,
                        PlaceGoal goal = PlaceGoal::any);
 
-// Items that the thin-region rules of the placement model refuse, with the
-// placement's hole, each as "NAME breaks RULE".
-std::vector<std::string> hole_refusals(const RowTemplate &row, const CellSpec &cell, const Placement &placement);
+// Items that the rules of the placement model for the ThickGateOx hole and
+// the VDDL island refuse, with the placement's hole and the island drawn
+// round its items, each as "NAME breaks RULE".
+std::vector<std::string> region_refusals(const RowTemplate &row, const CellSpec &cell, const Placement &placement);
 
 }  // namespace ovs

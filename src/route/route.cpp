@@ -419,6 +419,19 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     for (int g : m.gate_columns)
         for (int j = 1; j < tracks; ++j) one_net(m.poly[g][j]);
 
+    // NO SQUARES
+    // Four nodes of one net at the corners of a square leave a hole under
+    // M1.b in the Metal1, and filled they would be wide metal under M1.e.
+    for (int c = 1; c + 1 < m.columns; ++c)
+        for (int j = 0; j < tracks; ++j)
+            for (int k = 0; k < m.net_count; ++k) {
+                z3::expr corners[] = {m.metal[c][j].net[k], m.metal[c + 1][j].net[k], m.metal[c][j + 1].net[k],
+                                      m.metal[c + 1][j + 1].net[k]};
+                if (std::any_of(std::begin(corners), std::end(corners), [](const z3::expr &e) { return e.is_false(); }))
+                    continue;
+                m.add(!(corners[0] && corners[1] && corners[2] && corners[3]));
+            }
+
     // DIFFUSION CONTACTS
     std::set<std::pair<int, int>> contact_nodes;
     for (auto &column : geometry.contacts) {
