@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
+The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The reviewer judged three departures from the plan sound: trial placements start
 Cases found by the kit's checks on the first case cells
 --------------------------------------------------------
 
-The first runs of the case-cell configuration (signoff/cases.toml) on thin_input and island_pmos failed in drc and lef, and one more fault was found by reading the generator while mending them. These were found by running the checks, not by a review. Each was mended in the generator before the case cells passed.
+The first runs of the case-cell configuration (signoff/cases.toml) on thin_input and island_pmos failed in drc and lef (C1 to C3). One more fault was found by reading the generator while mending them (C4), and another by a run of island_pmos after the fixes of the review below (C5). None of these was found by a review. Each was mended in the generator.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,8 @@ The first runs of the case-cell configuration (signoff/cases.toml) on thin_input
    * - C2
      - Four nodes of one net at the corners of a square left a hole of 0.08 by 0.26 um in the Metal1 (M1.b notch), where the wiring was not shortened.
      - high
-     - The square is drawn filled. The filled shape lies inside the outline of the four wires, so no spacing changes.
-     - ctest signoff_cases (drc of both case cells).
+     - First mended by filling the square, which the review showed to break M1.e (V2). The router now forbids the square.
+     - ctest thin_region (a routing of thin_input holds no square; with the constraint removed it held 21); ctest signoff_cases (drc of both case cells).
    * - C3
      - A piece of Metal1 that the router gave a pin net but that joined none of its terminals stood under the LEF pin, off its net.
      - high
@@ -184,3 +184,55 @@ The first runs of the case-cell configuration (signoff/cases.toml) on thin_input
      - medium
      - The placer and its first guess never put a thin and an hv gate on one column.
      - Read in src/place/place.cpp; no test plants such a placement.
+   * - C5
+     - After the fix of V3 below, island_pmos started at a narrower width, where its hv nMOS stood exactly over the island pMOS. Its VSS contact could not drop straight to the rail past the pMOS contacts, so every placement tried was unroutable until the count of solves ran out. Found by our own run of island_pmos after that fix.
+     - medium
+     - The VSS contacts of an nMOS-band item standing above the island or the hole keep one column clear of every contact of another net below. island_pmos lays out at its bound of 12 sites.
+     - ctest gds_readback_island_pmos and signoff_cases (island_pmos generates); ``make bench``.
+
+Review of the thin region and the VDDL pin (V1 to V6)
+------------------------------------------------------
+
+One reviewer with no part in the change was given the issue, the plan and the commit that built the thin region and the pin. The reviewer built ovgen, placed and routed cells of their own through its functions, ran the kit's DRC on them alone and in 84 abutments and mirrored rows, and ran the kit's KLayout LVS extraction. Each finding below was then checked against the sources and mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - V1
+     - The placer could put a thin nMOS (or an hv nMOS) between two items of one VDDL island, which is drawn as one NWell from its first to its last Activ. thin_split placed as XMPI, XMNI, tie, XMN1 keeps every pair gap and the hole, passes the kit's DRC, and shorts AN, VDDL and VSS in LVS. thin_input took such a placement at 25 sites.
+     - high
+     - The island is an interval of columns in the placement model, and every lower-half item that may not stand above it keeps its gap (NW.d1, NW.d or NW.f1) outside it. The check after placement holds the same rules.
+     - ctest thin_region (that placement of thin_split is refused as "XMNI breaks NW.d" and nothing else; the model's placements of thin_input and thin_split at six widths each pass the check).
+   * - V2
+     - The fill of C2 made Metal1 wider than M1.e_w. On tracks 1 and 17 it ran beside a rail at 0.195 um for more than 1 um, under M1.e (0.22 um).
+     - medium
+     - The router forbids four nodes of one net on the corners of a square, and nothing is filled.
+     - ctest thin_region (no square in a routing of thin_input); ctest signoff_cases (drc).
+   * - V3
+     - The bound lost the thin region: an item standing above the hole has no gap to a thin nMOS, and the lower-half set dropped every item with such a partner, thin nMOS included. thin_nand was bounded at 24 columns and lays out at no less than 42.
+     - medium
+     - Items leave the lower-half set one at a time, the one with the most such partners first and hv before thin, so the thin nMOS and island stay. thin_nand is now bounded at 27 columns, which is still well under its width.
+     - ctest thin_region (the bound of thin_nand is no less than that of the same cell without its hv pull-downs).
+   * - V4
+     - Shrinking the hole took in any tie inside the solver's hole, a substrate tie standing above the hole included, so the check after placement could refuse a legal placement.
+     - low
+     - The hole is shrunk round the thin items and the ties that fit in it, with the same test as the model's rules.
+     - Read in src/place/place.cpp; no test places a substrate tie over the hole.
+   * - V5
+     - A VDDL port left out of the supplies was refused as neither a supply, an input nor an output, which does not say what to do.
+     - low
+     - The error now says that supplies must list VDDL.
+     - ctest supplies.
+   * - V6
+     - The diff given to the reviewer held no 30-device case with the thin input inverter.
+     - low
+     - None needed. The case is tests/cases/bench/lc2_nets, changed in the same commit outside the part of the diff given.
+     - ``make bench``; pending row plan:generator:lc2_nets.
+
+Checked and found sound by the reviewer: the hole's height and its distance from every edge in mirrored rows (exactly TGO.f of oxide between two holes); the column counts of the thin region; abutment with every case and library cell in both flips and mirrored rows, where only LU.a and LU.b appear in cells without taps; NW.d, NW.d1, NW.e and NW.f to neighbours, and pSD round the island; the thin gates, their contact pads and Gat.b between them; the Metal2 pin, its Via1 and pad, its clearance in mirrored rows, a Via2 at mid-height in both orientations, and a block wire on the next track; the LEF pin and OBS; and the supply errors.

@@ -1,12 +1,12 @@
 # Cells
 
-All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in `make views` at commit 42d8e39, with z3 4.13.3, seed 1 and the default count of 200,000,000 rlimit units for each cell. The rlimit count covers every placement and routing check of the cell, shortening and wiring included. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
+All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in `make views` at commit 24517be, with z3 4.13.3, seed 1 and the default count of 200,000,000 rlimit units for each cell. The rlimit count covers every placement and routing check of the cell, shortening and wiring included. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
 
 | cell | function | devices | sites | width (um) | area (um2) | bound (sites) | least width | placement solves | rlimit used |
 |---|---|---|---|---|---|---|---|---|---|
-| ovs_inv_1 | hv inverter, Y = !A | nMOS 1.0/0.45, pMOS 2.0/0.45 | 4 | 1.92 | 14.52 | 4 | proven | 3 | 2,567,414 |
-| ovs_tap | NWell tie to VDDH, substrate tie to VSS | ntap and ptap, 1.0 um each | 2 | 0.96 | 7.26 | 2 | proven | 3 | 308,431 |
-| ovs_tie | tie-high HI and tie-low LO | four devices 0.6/0.45 | 6 | 2.88 | 21.77 | 6 | proven | 4 | 9,004,348 |
+| ovs_inv_1 | hv inverter, Y = !A | nMOS 1.0/0.45, pMOS 2.0/0.45 | 4 | 1.92 | 14.52 | 4 | proven | 3 | 2,166,693 |
+| ovs_tap | NWell tie to VDDH, substrate tie to VSS | ntap and ptap, 1.0 um each | 2 | 0.96 | 7.26 | 2 | proven | 3 | 325,807 |
+| ovs_tie | tie-high HI and tie-low LO | four devices 0.6/0.45 | 6 | 2.88 | 21.77 | 6 | proven | 4 | 7,205,239 |
 
 Device sizes are W/L in um. The bound is the least width counted from the placement model's own margins and gaps, as described in doc/generator.md. Each cell keeps the width it had before the width search changed, and each width equals its bound.
 

@@ -22,7 +22,7 @@ Metal1 is routed on a grid of nodes, one at every column and track. A wire is M1
 | pin pads two columns apart on one track | 0.48 - 0.29 = 0.19 | M1.b kept |
 | wires on neighbouring columns of one track | 0.24 - 0.16 = 0.08 | M1.b broken, never used |
 
-Nodes of one net that touch are drawn joined, and four of them at the corners of one square are drawn filled, because the ring would leave a hole of 0.08 by 0.26. A pin pad next to a wire of its own net that turns at the next column would leave a notch of 0.24 - 0.145 - 0.08 = 0.015, under M1.b, so the router does not build it. A lone piece of Metal1 must meet M1.d (0.09 um2). Two wire nodes on neighbouring tracks give (0.42 + 0.16) x 0.16 = 0.093 and three along a track (0.48 + 0.16) x 0.16 = 0.102, so every node lies in such a run or beside a node that lies in a vertical one.
+Nodes of one net that touch are drawn joined. Four of them at the corners of one square would leave a hole of 0.08 by 0.26 (M1.b), and drawn filled they would be wider than M1.e_w (0.30) and run beside a rail at 0.195, under M1.e (0.22), so the router never uses such a square. A pin pad next to a wire of its own net that turns at the next column would leave a notch of 0.24 - 0.145 - 0.08 = 0.015, under M1.b, so the router does not build it. A lone piece of Metal1 must meet M1.d (0.09 um2). Two wire nodes on neighbouring tracks give (0.42 + 0.16) x 0.16 = 0.093 and three along a track (0.48 + 0.16) x 0.16 = 0.102, so every node lies in such a run or beside a node that lies in a vertical one.
 
 The router first looks for a routing whose nodes of different nets keep the distance of two 0.26 contacts, which leaves a free track between them. That try has far fewer routings to choose from, so it is fast where it succeeds, and neighbouring tracks are opened only where it is proven to fail. The track capacity of the placer counts one track for each net that crosses a column.
 
@@ -61,7 +61,7 @@ The NWell edge height comes from the VDDL island that the down-converter needs (
 
 The pSD band spans the width of every cell that has a pMOS in the pMOS band. It stops half of pSD.b short of the VDDH edge, because a mirrored row can meet it with a cell that has no pSD there, and two bands that touch only at a corner break pSD.a and pSD.b. Between the pSD band and the nMOS band there is more than pSD.j1 (0.40). A VDDH ntap has no room beside a pMOS in the same cell, so the generator refuses that combination.
 
-The NWell reaches 0.29 past both side edges, which is what NW.c1 needs beyond the outermost pMOS Activ (0.33 from the side). Neighbouring NWells therefore merge. The island NWell encloses its Activ by NW.c1 and keeps half of NW.b1 from each side edge. An nMOS whose Activ stays NW.d1 above the island NWell (NW.f1 for a substrate tie) may sit above it. A taller one must stand beside the island, with NW.c1 and NW.d1 between the two Activ.
+The NWell reaches 0.29 past both side edges, which is what NW.c1 needs beyond the outermost pMOS Activ (0.33 from the side). Neighbouring NWells therefore merge. The island NWell is drawn from the first to the last Activ of the island, encloses its Activ by NW.c1 and keeps half of NW.b1 from each side edge. An nMOS whose Activ stays NW.d1 above the island NWell (NW.f1 for a substrate tie) may sit above it. A taller one must stand beside the island, outside its whole interval, with NW.c1 and NW.d1 between the two Activ, because an nMOS between two items of one island would stand in its NWell. The VSS contacts of an nMOS that stands above the island or the hole drop straight to the rail past the devices below, so no contact of another net below stands within one column of them.
 
 ThickGateOx covers the whole cell and reaches 0.43 past every edge, half of TGO.e (0.86), so that abutting cells merge. A cell with thin-oxide devices has one hole in it, the thin region below.
 
