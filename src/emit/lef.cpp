@@ -42,7 +42,10 @@ void write_lef(const CellLayout &layout, const std::string &site, const std::str
     for (auto &pin : layout.pins) {
         out << "    PIN " << pin.name << "\n        DIRECTION " << pin.direction << " ;\n        USE " << pin.use << " ;\n";
         if (pin.use != "SIGNAL" && same_layer(pin.layer, layers::metal1)) out << "        SHAPE ABUTMENT ;\n";
-        const char *name = same_layer(pin.layer, layers::metal2) ? "Metal2" : "Metal1";
+        const char *name = "";
+        for (auto &metal : metals)
+            if (same_layer(metal.layer, pin.layer)) name = metal.name;
+        if (!*name) throw SolveError("pin " + pin.name + " of " + layout.name + " is on no metal that the LEF writer knows");
         out << "        PORT\n        LAYER " << name << " ;\n";
         for (size_t k = 0; k < layout.shapes.size(); ++k) {
             auto &shape = layout.shapes[k];

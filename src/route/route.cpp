@@ -172,6 +172,38 @@ Graph build_graph(Model &m, const Geometry &geometry) {
     return graph;
 }
 
+// Pieces of one net in a solution: each vertex holds the piece grown from
+// the first seed that reaches it through the net's own nodes, or -1.
+struct NetPieces {
+    const Graph &graph;
+    const z3::model &solution;
+    std::vector<bool> member;
+    std::vector<int> piece;
+    int count = 0;
+
+    NetPieces(Model &m, const Geometry &geometry, const Graph &g, const z3::model &s, int net)
+        : graph(g), solution(s), member(g.vertices.size()), piece(g.vertices.size(), -1) {
+        for (size_t v = 0; v < g.vertices.size(); ++v) {
+            z3::expr literal = vertex_literal(m, geometry, g.vertices[v], net);
+            member[v] = !literal.is_false() && s.eval(literal, true).is_true();
+        }
+    }
+    void grow(int seed) {
+        std::vector<int> stack{seed};
+        piece[seed] = count;
+        while (!stack.empty()) {
+            int v = stack.back();
+            stack.pop_back();
+            for (auto &[next, condition] : graph.edges[v])
+                if (member[next] && piece[next] < 0 && solution.eval(condition, true).is_true()) {
+                    piece[next] = count;
+                    stack.push_back(next);
+                }
+        }
+        ++count;
+    }
+};
+
 // Cuts for every piece of a net that holds a terminal but not all of them,
 // or that holds no pin node where the net has a pin: a wiring that joins
 // the piece to what it lacks must use a node of every ring around it.
@@ -183,30 +215,11 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
         auto &terminals = graph.terminals[net];
         bool pin = graph.pin_net[net];
         if (terminals.empty() || (terminals.size() < 2 && !pin)) continue;
-        std::vector<bool> member(count);
-        for (int v = 0; v < count; ++v) {
-            z3::expr literal = vertex_literal(m, geometry, graph.vertices[v], net);
-            member[v] = !literal.is_false() && solution.eval(literal, true).is_true();
-        }
-        std::vector<int> piece(count, -1);
-        int pieces = 0;
-        auto grow = [&](int seed) {
-            std::vector<int> stack{seed};
-            piece[seed] = pieces;
-            while (!stack.empty()) {
-                int v = stack.back();
-                stack.pop_back();
-                for (auto &[next, condition] : graph.edges[v])
-                    if (member[next] && piece[next] < 0 && solution.eval(condition, true).is_true()) {
-                        piece[next] = pieces;
-                        stack.push_back(next);
-                    }
-            }
-            ++pieces;
-        };
+        NetPieces pieces(m, geometry, graph, solution, net);
+        auto &piece = pieces.piece;
         for (auto &terminal : terminals)
-            if (piece[terminal.vertex] < 0) grow(terminal.vertex);
-        const int terminal_pieces = pieces;
+            if (piece[terminal.vertex] < 0) pieces.grow(terminal.vertex);
+        const int terminal_pieces = pieces.count;
 
         // The pin pad, where it stands apart from every terminal.
         int pad = -1;
@@ -216,7 +229,7 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
                 z3::expr literal = pin_literal(m, graph.vertices[v], net);
                 if (!literal.is_false() && solution.eval(literal, true).is_true()) pad = v;
             }
-        if (pad >= 0 && piece[pad] < 0) grow(pad);
+        if (pad >= 0 && piece[pad] < 0) pieces.grow(pad);
 
         // Every ring around piece p holds a node of the net, unless extra.
         auto cut_toward = [&](int p, const std::vector<bool> &target, const z3::expr &guard, const z3::expr &extra) {
@@ -939,23 +952,11 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     // the model asks only that the terminals be joined.
     std::vector<bool> kept(graph.vertices.size(), false);
     for (int net = 0; net < m.net_count; ++net) {
-        std::vector<int> stack;
-        for (auto &terminal : graph.terminals[net]) stack.push_back(terminal.vertex);
-        while (!stack.empty()) {
-            int v = stack.back();
-            stack.pop_back();
-            if (kept[v]) continue;
-            z3::expr literal = vertex_literal(m, geometry, graph.vertices[v], net);
-            if (literal.is_false() || !solution.eval(literal, true).is_true()) continue;
-            kept[v] = true;
-            for (auto &[next, condition] : graph.edges[v])
-                if (!kept[next] && solution.eval(condition, true).is_true()) stack.push_back(next);
-        }
-    }
-    std::map<std::tuple<bool, int, int>, bool> joined;
-    for (size_t v = 0; v < graph.vertices.size(); ++v) {
-        auto &vertex = graph.vertices[v];
-        if (vertex.gate < 0) joined[{vertex.poly, vertex.column, vertex.track}] = kept[v];
+        NetPieces pieces(m, geometry, graph, solution, net);
+        for (auto &terminal : graph.terminals[net])
+            if (pieces.piece[terminal.vertex] < 0) pieces.grow(terminal.vertex);
+        for (size_t v = 0; v < kept.size(); ++v)
+            if (pieces.piece[v] >= 0) kept[v] = true;
     }
 
     result.status = RouteStatus::routed;
@@ -967,16 +968,24 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                     result.routing.pins[m.nets[k]] = {c, j};
     result.routing.metal.assign(m.columns, std::vector<int>(tracks + 1, -1));
     for (int c = 1; c < m.columns; ++c)
-        for (int j = 0; j <= tracks; ++j)
-            result.routing.metal[c][j] = joined[{false, c, j}] ? net_of(m.metal[c][j]) : -1;
+        for (int j = 0; j <= tracks; ++j) result.routing.metal[c][j] = net_of(m.metal[c][j]);
     for (int g : m.gate_columns) {
         auto &poly = result.routing.poly[g];
         auto &contacts = result.routing.poly_contact[g];
         for (int j = 0; j <= tracks; ++j) {
-            bool here = joined[{true, g, j}];
-            poly.push_back(here ? net_of(m.poly[g][j]) : -1);
-            contacts.push_back(here && solution.eval(m.contact[g][j], true).is_true());
+            poly.push_back(net_of(m.poly[g][j]));
+            contacts.push_back(solution.eval(m.contact[g][j], true).is_true());
         }
+    }
+    for (size_t v = 0; v < kept.size(); ++v) {
+        auto &vertex = graph.vertices[v];
+        if (kept[v] || vertex.gate >= 0) continue;
+        if (!vertex.poly) {
+            result.routing.metal[vertex.column][vertex.track] = -1;
+            continue;
+        }
+        result.routing.poly[vertex.column][vertex.track] = -1;
+        result.routing.poly_contact[vertex.column][vertex.track] = false;
     }
     return result;
 }
