@@ -1,4 +1,4 @@
-CELLS := ovs_inv_1 ovs_tap ovs_tie
+CELLS := ovs_inv_1 ovs_tap ovs_tie ovs_keepbias
 CASES := island_pmos thin_input
 KIT := ihp-sg13g2
 BUILD := build

@@ -22,10 +22,11 @@ struct Item {
     int fingers = 1;             // gate fingers, or contact columns of a tie (0: the least for Act.d)
     Coord finger_width = 0;      // Activ height
     Coord length = 0;            // gate length
+    int gate_units = 2;          // columns from a contacted Activ column to the gate beside it
     std::string drain, gate, source;
     std::string tie_net;
 
-    int span_units() const { return kind == ItemKind::tie ? 2 * (fingers - 1) : 4 * fingers; }
+    int span_units() const { return kind == ItemKind::tie ? 2 * (fingers - 1) : 2 * gate_units * fingers; }
 };
 
 struct CellSpec {

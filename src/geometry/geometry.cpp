@@ -42,10 +42,12 @@ std::vector<Column> item_columns(const Item &item, const ItemPlace &place) {
         for (int k = 0; k < item.fingers; ++k) columns.push_back({place.start + 2 * k, item.tie_net, false, k});
         return columns;
     }
+    const int pitch = 2 * item.gate_units;
     for (int finger = 0; finger <= item.fingers; ++finger) {
         bool source_side = (finger % 2 == 0) != place.flipped;
-        columns.push_back({place.start + 4 * finger, source_side ? item.source : item.drain, false, finger});
-        if (finger < item.fingers) columns.push_back({place.start + 4 * finger + 2, item.gate, true, finger});
+        columns.push_back({place.start + pitch * finger, source_side ? item.source : item.drain, false, finger});
+        if (finger < item.fingers)
+            columns.push_back({place.start + pitch * finger + item.gate_units, item.gate, true, finger});
     }
     return columns;
 }
@@ -187,6 +189,15 @@ CellSpec with_tie_columns(const RowTemplate &row, CellSpec cell) {
         if (item.kind != ItemKind::tie || item.fingers > 0) continue;
         Coord width = ceil_div(row.activ_area, item.finger_width);
         item.fingers = 1 + static_cast<int>(std::max<Coord>(0, ceil_div(width - 2 * row.contact_reach, 2 * row.unit)));
+    }
+    return cell;
+}
+
+CellSpec with_gate_columns(const RowTemplate &row, CellSpec cell) {
+    for (auto &item : cell.items) {
+        if (item.kind != ItemKind::mos) continue;
+        Coord reach = item.length - item.length / 2 + row.contact_poly_space + row.contact / 2;
+        item.gate_units = std::max(2, static_cast<int>(ceil_div(reach, row.unit)));
     }
     return cell;
 }

@@ -135,6 +135,9 @@ Coord psd_space_n(const RowTemplate &row, BandKind band);
 // The cell with every tie given the fewest contact columns whose Activ
 // meets Act.d, where its description leaves the count out.
 CellSpec with_tie_columns(const RowTemplate &row, CellSpec cell);
+// The cell with the contact columns of every transistor moved out from its
+// gates until they keep Cnt.f; only a long gate moves them past 2 columns.
+CellSpec with_gate_columns(const RowTemplate &row, CellSpec cell);
 
 std::pair<Coord, Coord> activ_span(const RowTemplate &row, const Item &item);
 std::vector<int> contact_tracks(const RowTemplate &row, const Item &item);

@@ -20,7 +20,7 @@ enum class Outcome { routed, infeasible, undecided };
 }  // namespace
 
 GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description, const GenerateLimits &limits) {
-    const CellSpec cell = with_tie_columns(row, description);
+    const CellSpec cell = with_gate_columns(row, with_tie_columns(row, description));
     GenerateResult result;
     auto width = count_width(row, cell);
     result.bound_sites = static_cast<int>(ceil_div(width.bound, 2));

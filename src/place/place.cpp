@@ -106,8 +106,9 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
             } else {
                 start += delay[i];
                 auto other = gate_column[1 - half].find({item.gate, item.thin});
-                if (item.kind == ItemKind::mos && other != gate_column[1 - half].end() && other->second - 2 >= start)
-                    start = other->second - 2;
+                if (item.kind == ItemKind::mos && other != gate_column[1 - half].end() &&
+                    other->second - item.gate_units >= start)
+                    start = other->second - item.gate_units;
                 while (clashes(item, {start, flipped}, half)) ++start;
             }
             bool shares = std::count(next_nets.begin(), next_nets.end(), columns.back().net) > 0;
@@ -137,7 +138,7 @@ std::vector<ItemPlace> seed_placement(const RowTemplate &row, const CellSpec &ce
         seed[i] = best;
         last[half] = i;
         if (item.kind != ItemKind::mos) continue;
-        gate_column[half].emplace(std::make_pair(item.gate, item.thin), best.start + 2);
+        gate_column[half].emplace(std::make_pair(item.gate, item.thin), best.start + item.gate_units);
         for (auto &column : item_columns(item, best))
             if (column.gate) gates[half].push_back({column.x, item.length, item.thin});
     }
@@ -181,8 +182,8 @@ std::vector<RegionRule> hole_rules(z3::context &context, const RowTemplate &row,
             rules.push_back({index, fits_in_hole(row, item) ? "TGO.a or TGO.b" : "TGO.a", either});
             continue;
         }
-        z3::expr gate0 = (start[i] + 2) * unit - nm(item.length / 2);
-        z3::expr gate1 = (start[i] + item.span_units() - 2) * unit + nm(item.length - item.length / 2);
+        z3::expr gate0 = (start[i] + item.gate_units) * unit - nm(item.length / 2);
+        z3::expr gate1 = (start[i] + item.span_units() - item.gate_units) * unit + nm(item.length - item.length / 2);
         if (item.thin) {
             rules.push_back({index, "TGO.b", inside(x0, x1, row.thin_activ_space)});
             rules.push_back({index, "TGO.d", inside(gate0, gate1, row.thin_gate_space)});
@@ -237,9 +238,10 @@ Hole tight_hole(const RowTemplate &row, const CellSpec &cell, const Placement &p
         hole.left = std::min(hole.left, x0 - row.thin_activ_space);
         hole.right = std::max(hole.right, x1 + row.thin_activ_space);
         if (item.kind == ItemKind::mos) {
-            hole.left = std::min(hole.left, (start + 2) * row.unit - item.length / 2 - row.thin_gate_space);
-            hole.right = std::max(hole.right, (start + item.span_units() - 2) * row.unit + item.length - item.length / 2 +
-                                                  row.thin_gate_space);
+            Coord first_gate = (start + item.gate_units) * row.unit;
+            Coord last_gate = (start + item.span_units() - item.gate_units) * row.unit;
+            hole.left = std::min(hole.left, first_gate - item.length / 2 - row.thin_gate_space);
+            hole.right = std::max(hole.right, last_gate + item.length - item.length / 2 + row.thin_gate_space);
         }
     }
     return hole;

@@ -1,0 +1,3 @@
+name = "long_gate"
+inputs = ["A"]
+outputs = ["Y"]

@@ -7,8 +7,9 @@ All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the sc
 | ovs_inv_1 | hv inverter, Y = !A | nMOS 1.0/0.45, pMOS 2.0/0.45 | 4 | 1.92 | 14.52 | 4 | proven | 3 | 2,166,693 |
 | ovs_tap | NWell tie to VDDH, substrate tie to VSS | ntap and ptap, 1.0 um each | 2 | 0.96 | 7.26 | 2 | proven | 3 | 325,807 |
 | ovs_tie | tie-high HI and tie-low LO | four devices 0.6/0.45 | 6 | 2.88 | 21.77 | 6 | proven | 4 | 7,205,239 |
+| ovs_keepbias | keeper bias VKEEP for LC2 converters | diode pMOS 0.3/4.0, off nMOS 20/0.45, pMOS capacitor 10/3.0 | 67 | 32.16 | 243.13 | 54 | proven | 13 | 78,347,341 |
 
-Device sizes are W/L in um. The bound is the least width counted from the placement model's own margins and gaps, as described in doc/generator.md. Each cell keeps the width it had before the width search changed, and each width equals its bound.
+Device sizes are W/L in um. The bound is the least width counted from the placement model's own margins and gaps, as described in doc/generator.md. Each cell of the first three keeps the width it had before the width search changed, and each of their widths equals its bound. The ovs_keepbias row comes from `make views` on 2026-12-23 at the commit that adds the cell.
 
 ## ovs_inv_1
 
@@ -21,3 +22,8 @@ The tap has no devices. Its ntap sits in the pMOS band on VDDH and its ptap in t
 ## ovs_tie
 
 Each output gate has its own diode-connected device, so that no output depends on a state held only by leakage. A diode-connected nMOS holds the gate of the tie-high pMOS at VSS, and a diode-connected pMOS holds the gate of the tie-low nMOS at VDDH. A cross-coupled pair of two devices would be narrower, but it has a second state with both devices off, which only junction leakage resolves.
+
+## ovs_keepbias
+
+The keepers of every LC2 converter in a group mirror the diode-connected pMOS XMD. Its current is the off current of the 20 um nMOS XML, whose gate is on VSS, and the pMOS XMC decouples VKEEP to VDDH (doc/lc2.md, section Keeper bias). The long gates of XMD and XMC make the cell 32 um wide, so a block places an ovs_tap on each side of it to keep every device within 20 um of a tie. VKEEP is an analog level, and the Verilog model leaves it undriven.
+

@@ -62,11 +62,14 @@ The spread try has few routings to choose from and is fast where one exists. It 
 | ovs_inv_1 | 2 | 4 | 4 | yes | 2,166,693 | 0.5 |
 | ovs_tap | 0 | 2 | 2 | yes | 325,807 | 0.1 |
 | ovs_tie | 4 | 6 | 6 | yes | 7,205,239 | 2.2 |
+| ovs_keepbias | 3 | 67 | 54 | yes | 78,347,341 | 39.5 |
 
-Run: `make bench` on 2026-12-22 at commit 24517be, z3 4.13.3, seed 1, one ovgen at a time on two cores of the 8-core development machine while other jobs ran on the rest. The lc2_nets row quotes the first line of its error.
+Run: `make bench` on 2026-12-22 at commit 24517be, z3 4.13.3, seed 1, one ovgen at a time on two cores of the 8-core development machine while other jobs ran on the rest. The lc2_nets row quotes the first line of its error. The ovs_keepbias row comes from `make bench` on 2026-12-23 with the long-gate change of the commit that adds that cell, in which every other row gave exactly the sites, bound and rlimit units above.
 
 Against the run at 6be8dd7, every width is the same or narrower. The router's ban on squares of one net (review item V2) moves the counts: DCVS takes 31% fewer units, the chains of 8 and 16 take 7% and 8% more, and ovs_inv_1 and ovs_tie take other routings, with some pin pads on other tracks. At commit 1255830, before that ban, the hv-only cases gave exactly the counts of 6be8dd7.
 
 The targets of the generator are that the chain of 16, the DCVS-shaped case and the 30-device case each lay out within the count, at most one site over their bound or proven least. The chain of 16 and the DCVS-shaped case meet them at their bound. The 30-device case, now with its thin input inverter on VDDL, does not lay out. Its first width is 65 sites, against 51 with an hv input inverter, because the island and the hole add their margins and gaps to the lower half. A run of the same commit with `--trace` shows six placements tried at 65 sites, each unroutable, until a routing check ended on its count. Its long nets (n1, n2, D1 and D2) must cross the cell in the three tracks between the bands, because the rail drops close the tracks under the devices. This miss stands in signoff/pending.
+
+ovs_keepbias lays out 13 sites over its bound, and that width is proven least. Its diode has a gate of 4.0 um and its capacitor gates of 3.0 um, and a contact column then stands as many columns from a gate as Cnt.f needs (doc/row_template.md). The bound does not count that a gate of the other half must share a column with such a long gate or keep its half-length and Gat.b1 from it, so the wide off nMOS must stand beside the pMOS devices. In that cell the shortening of wire length spends its count of 20,000,000 units on VSS, the first net, and VDDH and VKEEP keep their first routing, with 33 fF of wiring.
 
 island_pmos lays out at its bound. thin_input lays out 5 sites over its bound, and that width is proven least. The bound counts the lower half as a set of items that keep pair gaps, but not that a VDDL island keeps half of NW.b1 from both cell sides whichever item stands next to the side, nor that the hole takes every thin item into one interval.

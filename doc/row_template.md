@@ -38,6 +38,7 @@ VSS runs along the bottom edge and VDDH along the top edge, in Metal1, centred o
 | first contact column from a side | 2 columns (0.48) | Activ at least Act.b / 2 (0.105) from the side, so abutting cells keep Act.b |
 | unshared Activ columns apart | 3 columns | Act.b (0.21) between the two Activ edges |
 | P+ beside N+ in one band | from pSD.d (0.18) or pSD.d1 (0.03) | P+ Activ, the pSD drawn round it, and the space to N+ |
+| contact column to gate | 2 columns, more for a long gate | L / 2 + Cnt.f (0.11 for thick oxide) + Cnt.a / 2 from the contact column's centre to the gate's centre; 0.70 for a gate of 0.45, so 2 columns serve every gate up to 0.58 and a longer gate takes as many columns as it needs on both sides |
 | series stack | 3 columns between the two gates | L / 2 + L / 2 + Gat.b1, for two thick-oxide gates of 0.45 (0.70) with no contact between |
 | least Activ | 0.122 um2 | Act.d; a tie gets the fewest contact columns (0.48 apart) that meet it, unless its description gives a count, and a smaller device Activ is refused |
 | hv gate length | at least 0.45 nMOS, 0.40 pMOS | Gat.a3, Gat.a4; a shorter gate, or a finger under Act.a (0.15), is refused before placement |
