@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
+The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - The keeper beats the pull-down at VDDH 3.6 V with a slow nMOS and a low VDDL, a point that no corner of the table combines.
      - high
      - Keeper-margin and lowest-VDDL rows at vdd 3.0 and 3.6 V and at -40 and 125 C, at tt and ss, from the first release. The claim is the highest result.
-     - Not built yet. The rows come with ovs_lc2_1 (pending rows plan:figure:keeper_margin and plan:figure:lowest_vddl).
+     - ``signoff run``: spec rows lc2_keep_over_off, lc2_on_over_keep and lc2_lowest_vddl with their ``at`` lists, held on the schematic until the layout exists (items ROW/schematic pass; least keeper over off current 12.99, least on over keeper 16.1, highest lowest VDDL 0.499 V against 0.50 V). The twelve points of doc/lc2.md, section Keeper margin and lowest VDDL (``benches/lc2_compare.py margins``). The layout rows stay pending.
    * - R2
      - ovs_lsdn_1 could not be drawn, because a mid-height NWell edge left no room for a VDDL island holding an hv pMOS of 0.30 um.
      - high
@@ -50,28 +50,28 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
    * - R8
      - ``bias`` named only VDDL, so VDDH got no supply and VKEEP was driven as a logic input.
      - low
-     - Every cell names all its supplies in ``bias``. The three row cells have ``bias = {VDDH = "vdd"}``; converters will add VDDL and VKEEP.
-     - ``signoff run`` logic check on ovs_inv_1 and ovs_tie (CI). The converter part comes with ovs_lc2_1.
+     - Every cell names all its supplies in ``bias``. The row cells have ``bias = {VDDH = "vdd"}``, and ovs_lc2_1 has ``bias = {VDDH = "vdd", VDDL = "vddl", VKEEP = "open"}`` with a fixture that places ovs_keepbias on VKEEP.
+     - ``signoff run`` logic check on ovs_inv_1 and ovs_tie (CI). The logic check of ovs_lc2_1 with its fixture needs its layout (pending row ovshift:logic:ovs_lc2_1/*). The LC2 spec benches place ovs_keepbias on VKEEP themselves (benches/lc2.py).
    * - S1
      - LC2 can stick with n1 and n2 both low after VDDH ramps with A high, or after a short low pulse on A, because D2 is the inverse of D1 and not of n2. VDDH current then flows until A next falls while Y looks right.
      - high
      - D2 must come from n2 through its own delay chain. A row must limit the settled VDDH current after a VDDH ramp with A high and after short low pulses on A swept in width.
-     - Not built yet (pending row plan:review5:case1). The case held for the plan as written.
+     - D2 comes from n2 through its own chain in cells/ovs_lc2_1/ovs_lc2_1.spice, and no run left n1 and n2 both low. ``benches/lc2_timing.py ramp`` and ``pulses`` (doc/lc2.md, section Settled current) show the case in another form: the rising node is disarmed in mid-rail at ss and -40 C after a ramp (13.8 uA 1 ms after) and at tt after low runts of 0.20 to 0.28 ns. Open (pending row plan:review5:case1), with the spec row.
    * - S2
      - The shared VKEEP net is never tested with its group. About 0.1 V of coupling from a 3.3 V neighbour uses up one decade of keeper margin.
      - high
      - The keeper-margin and lowest-VDDL rows must run with the stated group, the longest allowed VKEEP wire and switching 3.3 V neighbours. VKEEP is shielded or its length limited in the block to match.
-     - Not built yet (pending row plan:review5:case2). The case held for the plan as written.
+     - ``benches/lc2_group.py`` (doc/lc2.md, section Keeper bias and group): beside switching 3.3 V signals no length passes, and with a VDDH track on each side 2000 um passes with 8 converters at ss and ff, 125 C. We state 8 converters and 2000 um with VDDH shields. The run at ss, -40 C gave no result, and the spec rows run with one converter (pending row plan:review5:case2).
    * - S3
      - Keeper hold is never simulated with a fast nMOS at 125 C, where the pull-down leaks most.
      - medium
      - Keeper-margin rows at fs and ff, 125 C, VDDH 3.0 and 3.6 V, from the first release, with a long hold and A at a stated maximum low level.
-     - Not built yet (pending row plan:review5:case3). The case held for the plan as written.
+     - ``benches/lc2_compare.py margins`` and ``hold`` at fs and ff, 125 C, 3.0 and 3.6 V, with A at its stated maximum low level of 0.12 V (doc/lc2.md, sections Keeper margin and Keeper hold): keeper over off current at least 39.2, every node within 2 mV of VDDH over holds of 200 us and longer. The spec rows run at tt and ss only, because fs and ff are corners of the next release (pending row plan:review5:case3).
    * - S4
      - Liberty has no minimum pulse width, so timing analysis accepts pulses on A shorter than the LC2 re-arm time.
      - medium
      - Measure the shortest high and low pulses on A that keep the Liberty delay at each corner, and write them as min_pulse_width in Liberty and $width in Verilog.
-     - Not built yet (pending row plan:review5:case4). The case held for the plan as written.
+     - ``benches/lc2_timing.py rearm`` gives 1.42 and 1.64 ns at tt and 2.53 and 2.76 ns at ss, 125 C (doc/lc2.md, section Timing). The Liberty and Verilog attributes come with the characterisation (pending row plan:review5:case4).
    * - S5
      - The Liberty rule gives every converter input VDDL as its related power pin, which is wrong for A of ovs_lsdn_1 and EN of ovs_lc2iso_1.
      - medium
@@ -234,5 +234,40 @@ One reviewer with no part in the change was given the issue, the plan and the co
      - low
      - None needed. The case is tests/cases/bench/lc2_nets, changed in the same commit outside the part of the diff given.
      - ``make bench``; pending row plan:generator:lc2_nets.
+   * - L1
+     - A runt on A of 0.2 to 0.5 ns, or a VDDH ramp with A high, leaves the rising node in mid-rail with the opposite pulsed pull-up on against its pull-down, 30 to 180 uA for tens of us at tt and tens of ms at ss and -40 C, while every bench judged only clean edges.
+     - high
+     - Not mended. Four inverters in each chain mend the ramp at tt, not at -40 C. A chain threshold above the opposite pull-up's turn-on arms a falling node's pull-up against its weak pull-down at low VDDL. The ramp and pulse benches now show the case.
+     - ``benches/lc2_timing.py ramp`` and ``pulses`` (doc/lc2.md, section Settled current); pending rows plan:review5:case1 and plan:study:lc2_runt.
+   * - L2
+     - Two inverters of 0.3/1.0 in each chain disarmed the rising node before it completed at every corner tried (n1 at 3.04 V of 3.3 V when D1 rose at tt).
+     - medium
+     - Four inverters in each chain. Every margin at ss is positive but that of the falling n2 at -40 C and VDDL 1.08 V (-0.17 ns), which XMN2 finishes statically.
+     - ``benches/lc2_timing.py edges`` at ss (doc/lc2.md, section Timing); pending row plan:study:lc2_chain_margin.
+   * - L3
+     - The keeper bench takes the keeper current with n1 at VDDH/2, where drain-induced barrier lowering gives about 1.6 times the current at VDDH - 0.1 V, so the hold margin at -40 C is 8.6 to 8.9 and not 13 to 14.
+     - medium
+     - Not mended. The long hold at 125 C holds every node within 2 mV of VDDH, and at -40 C the off current is femtoamperes. The row is to be taken at 0.9 VDDH.
+     - pending row plan:study:keeper_at_hold.
+   * - L4
+     - The keeper bench holds n1, n2, D1 and D2 with sources. A source on a net that an extraction does not label makes a lone node with no warning, and holding D1 hides a chain fault.
+     - medium
+     - Not mended. The rows are held on the schematic until the layout exists, and the layout must label n1, n2, D1 and D2 or the bench must check that each source carries current.
+     - pending row ovshift:spec:lc2_keep_over_off and plan:study:keeper_forced_nodes.
+   * - L5
+     - The decoupling pMOS sits in depletion at Vgs of about -0.3 V and gives 52 fF against 136 fF at -2 V, so VKEEP follows a VDDH step with a gain of about 0.9. The keeper mirror ratio spreads 4.3 times over the corners because the diode is 0.3/4.0 and the keepers 1.0/0.45.
+     - low
+     - Not mended. Both are within the keeper margins at every point of the rows and of the study.
+     - ``benches/lc2_compare.py margins``; ``benches/keepbias_study.py``.
+   * - L6
+     - The row keepbias_keeper_vddh_ratio runs at 25 and 125 C only, keepbias_vkeep_drop allows about four decades of keeper current, and benches/keepbias.sp repeats the keeper sizes of ovs_lc2_1.
+     - low
+     - Not mended in the rows. The study covers -40 C (ratio at most 1.56), and ctest keeper_current_check reads the keeper sizes from the schematic of ovs_lc2_1 and fails when the bench differs from them.
+     - ctest keeper_current_check; ``benches/keepbias_study.py``.
+   * - L7
+     - The lowest-VDDL search assumes that conversion is monotonic in VDDL and simulates only the points it bisects. The first option set (trap) rang in one run on a static supply current.
+     - low
+     - Not mended. Every value reported was simulated, and the figures of current and energy come from lc2_compare.py, whose check against known answers passes.
+     - ctest lc2_bench_selftest and lc2_compare_check.
 
 Checked and found sound by the reviewer: the hole's height and its distance from every edge in mirrored rows (exactly TGO.f of oxide between two holes); the column counts of the thin region; abutment with every case and library cell in both flips and mirrored rows, where only LU.a and LU.b appear in cells without taps; NW.d, NW.d1, NW.e and NW.f to neighbours, and pSD round the island; the thin gates, their contact pads and Gat.b between them; the Metal2 pin, its Via1 and pad, its clearance in mirrored rows, a Via2 at mid-height in both orientations, and a block wire on the next track; the LEF pin and OBS; and the supply errors.

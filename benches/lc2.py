@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""Keeper margin and lowest VDDL of ovs_lc2_1, beside the kit's sg13g2_LevelUp."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ovbench  # noqa: E402
+from ovbench import BenchError, Point, number  # noqa: E402
+
+# CLAIMS
+A_LOW_MAX = 0.12        # highest low level on A that the keeper must hold against (V)
+SETTLE_TIME = 10e-6     # Y within 10% of its rail this long after an A edge (s)
+VDDL_CLAIM = 0.50       # lowest VDDL that we claim (V)
+VDDL_RANGE = (0.30, 1.32)
+VDDL_STEP = 0.010
+OPTIONS = ("method=trap reltol=1e-4", "method=gear reltol=1e-5", "method=gear reltol=1e-4",
+           "method=gear reltol=1e-6", "method=trap reltol=1e-4 trtol=1", "method=gear reltol=1e-5 trtol=1",
+           "method=trap reltol=1e-6")
+LOAD = 10e-15           # output load of both converters (F)
+SLEW = 100e-12          # A edge, 0 to 100% (s)
+
+
+# FIXTURES
+def converter(kind, bias_supply=False):
+    """Supplies, the converter on a and y, its load and, for LC2, the shared bias cell.
+
+    With bias_supply the bias cell has its own VDDH source (VKB), so that the converter's
+    supply current can be told from the chain's.
+    """
+    common = ["VDDH vddh 0 {vh}", "VDDL vddl 0 {vl}", f"CL y 0 {number(LOAD)}"]
+    if kind == "lc2":
+        bias = ["VKB vddhb 0 {vh}", "XKB vkeep vddhb 0 ovs_keepbias"] if bias_supply else \
+            ["XKB vkeep vddh 0 ovs_keepbias"]
+        return "\n".join([ovbench.includes("ovs_lc2_1", "ovs_keepbias"), *common, *bias,
+                          "XDUT a y vkeep vddl vddh 0 ovs_lc2_1",
+                          ".nodeset v(xdut.n1)={vh} v(xdut.n2)=0 v(xdut.d1)={vh} v(xdut.d2)=0"])
+    if kind == "levelup":
+        return "\n".join([ovbench.includes(levelup=True), *common,
+                          "XDUT vddl vddh 0 a y sg13g2_LevelUp"])
+    raise BenchError(f"unknown converter {kind!r}")
+
+
+# KEEPER MARGIN
+KEEPER_FIGURES = ("keeper_current", "off_current", "on_current")
+
+
+def keeper_deck(point, vddl_on):
+    """DC currents into n1 of ovs_lc2_1 with its inner nodes held by sources.
+
+    n2 is held low and D1 high, so MK1 is enabled, the n1 pull-up is disarmed and the
+    n1 pulsed pull-down is gated off by n2. The keeper current is what n1 receives at
+    VDDH/2 with A low, the off current what leaves n1 at VDDH with A at its highest low
+    level, and the on current what MN1 adds at VDDH/2 with A at vddl_on.
+    """
+    return "\n".join([
+        "* ovs_lc2_1 keeper against its pull-down",
+        ovbench.header(point),
+        converter("lc2"),
+        "VA a 0 0",
+        "VN1 xdut.n1 0 {vh/2}",
+        "VN2 xdut.n2 0 0",
+        "VD1 xdut.d1 0 {vh}",
+        "VD2 xdut.d2 0 0",
+        ".control",
+        "op",
+        "let low = i(VN1)",
+        ovbench.echo(["low"]),
+        f"alter VA dc={number(vddl_on)}",
+        "op",
+        "let driven = i(VN1)",
+        ovbench.echo(["driven"]),
+        f"alter VA dc={number(A_LOW_MAX)}",
+        f"alter VN1 dc={number(point.vddh)}",
+        "op",
+        "let held = i(VN1)",
+        ovbench.echo(["held"]),
+        ".endc",
+        ".end", ""])
+
+
+def keeper_margin(raw):
+    """Keeper, off and on currents from the three operating points, and their ratios.
+
+    Every current must flow its own way: a keeper that takes charge from n1, or a
+    pull-down that feeds it, is an error and not a small margin.
+    """
+    values = {"keeper_current": raw["low"],
+              "on_current": raw["low"] - raw["driven"],
+              "off_current": -raw["held"]}
+    for key in KEEPER_FIGURES:
+        if values[key] <= 0:
+            raise BenchError(f"{key} is {values[key]:.3g} A, not a current in its own direction")
+    values["keep_over_off"] = values["keeper_current"] / values["off_current"]
+    values["on_over_keep"] = values["on_current"] / values["keeper_current"]
+    return values
+
+
+def keeper(point, folder, vddl_on=VDDL_CLAIM):
+    output = ovbench.run(keeper_deck(point, vddl_on), folder, "keeper")
+    return keeper_margin(ovbench.figures(output, ("low", "driven", "held"), "keeper"))
+
+
+# CONVERSION
+def conversion_deck(kind, point, settle=SETTLE_TIME, options=OPTIONS[0]):
+    """Four A edges, each followed by one settle time and a little more.
+
+    The first rise and fall set the state from any start, and Y is judged after all four:
+    its least value from settle time after each rise to the next fall, and its greatest
+    from settle time after each fall to the next rise.
+    """
+    period = 1.25 * settle
+    edges = [period * (k + 1) for k in range(4)]
+    stop = edges[-1] + period
+    points = ["0 0"]
+    level = 0
+    for time in edges:
+        points.append(f"{number(time)} {'{vl}' if level else 0}")
+        level = 1 - level
+        points.append(f"{number(time + SLEW)} {'{vl}' if level else 0}")
+    source = "VA a 0 PWL(" + " ".join(points) + ")"
+    meas = []
+    for index, time in enumerate(edges):
+        end = edges[index + 1] if index + 1 < len(edges) else stop
+        kind_of = "min" if index % 2 == 0 else "max"
+        meas.append(f"meas tran y{index} {kind_of} v(y) from={number(time + settle)} to={number(end)}")
+    names = [f"y{index}" for index in range(len(edges))]
+    return "\n".join([
+        f"* {kind} conversion of four A edges",
+        ovbench.header(point),
+        converter(kind),
+        source,
+        f".tran {number(settle / 2000)} {number(stop)}",
+        ".control",
+        f"option {options} maxstep={number(settle / 200)}",
+        "run",
+        *meas,
+        ovbench.echo(names),
+        ".endc",
+        ".end", ""]), names
+
+
+def converts(values, vddh):
+    """Y reached 90% of VDDH after each rise and 10% after each fall."""
+    rises = [values[key] for key in sorted(values) if int(key[1:]) % 2 == 0]
+    falls = [values[key] for key in sorted(values) if int(key[1:]) % 2 == 1]
+    if not rises or not falls:
+        raise BenchError("no edge was judged")
+    return min(rises) >= 0.9 * vddh and max(falls) <= 0.1 * vddh
+
+
+def trial(kind, point, folder, settle=SETTLE_TIME):
+    """Whether the converter converts at this point."""
+    name = f"{kind}_{point.vddl:.3f}"
+    _, names = conversion_deck(kind, point, settle)
+    output, _ = ovbench.retried(lambda options, attempt: conversion_deck(kind, point, settle, options)[0],
+                                folder, name, OPTIONS)
+    return converts(ovbench.figures(output, names, name), point.vddh)
+
+
+# LOWEST VDDL
+def lowest_vddl(passes, low=VDDL_RANGE[0], high=VDDL_RANGE[1], step=VDDL_STEP):
+    """Bisection for the lowest VDDL at which passes(vddl) holds, to one step.
+
+    The top of the range must pass, or the search fails. If the bottom passes too, the
+    bottom is returned, which is an upper bound of the true value.
+    """
+    if not low < high:
+        raise BenchError(f"empty range {low:g} to {high:g} V")
+    if not passes(high):
+        raise BenchError(f"no conversion at the top of the range, {high:g} V")
+    if passes(low):
+        return low
+    failing, passing = low, high
+    while passing - failing > step + 1e-9:
+        middle = round((failing + passing) / 2, 6)
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def lowest(kind, point, folder, settle=SETTLE_TIME):
+    def passes(vddl):
+        return trial(kind, Point(point.process, point.temp, point.vddh, vddl), folder, settle)
+    return lowest_vddl(passes)
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=("keeper", "lowest-vddl"))
+    parser.add_argument("--converter", choices=("lc2", "levelup"), default="lc2")
+    parser.add_argument("--process")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vddh", type=float)
+    parser.add_argument("--vddl", type=float)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+
+    point = Point.from_signoff()
+    if point is None:
+        if None in (args.process, args.temp, args.vddh, args.vddl):
+            parser.error("outside signoff, give --process, --temp, --vddh and --vddl")
+        point = Point(args.process, args.temp, args.vddh, args.vddl)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/lc2")
+
+    try:
+        if args.bench == "keeper":
+            if args.converter != "lc2":
+                parser.error("the keeper bench is for ovs_lc2_1")
+            values = keeper(point, folder)
+        else:
+            values = {"lowest_vddl": lowest(args.converter, point, folder)}
+    except BenchError as error:
+        print(f"{args.bench}: {error} at {point}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
