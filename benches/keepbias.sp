@@ -5,8 +5,8 @@ XKB vkeep vddh 0 ovs_keepbias
 * KEEPER OF OVS_LC2_1
 * The keeper and its enable, as sized in ovs_lc2_1, feed a node held at half of VDDH.
 VN n 0 {vdd/2}
-XMK k vkeep vddh vddh sg13_hv_pmos w=1.0u l=0.45u ng=1
-XME n 0 k vddh sg13_hv_pmos w=1.0u l=0.45u ng=1
+XMK k vkeep vddh vddh sg13_hv_pmos w=1.2u l=0.45u ng=1
+XME n 0 k vddh sg13_hv_pmos w=1.2u l=0.45u ng=1
 
 .control
 op

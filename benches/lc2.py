@@ -16,7 +16,7 @@ SETTLE_TIME = 10e-6     # Y within 10% of its rail this long after an A edge (s)
 VDDL_CLAIM = 0.50       # lowest VDDL that we claim (V)
 VDDL_RANGE = (0.30, 1.32)
 VDDL_STEP = 0.010
-OPTIONS = ("method=trap reltol=1e-4", "method=gear reltol=1e-5", "method=gear reltol=1e-4",
+OPTIONS = ("method=gear reltol=1e-5", "method=trap reltol=1e-4", "method=gear reltol=1e-4",
            "method=gear reltol=1e-6", "method=trap reltol=1e-4 trtol=1", "method=gear reltol=1e-5 trtol=1",
            "method=trap reltol=1e-6")
 LOAD = 10e-15           # output load of both converters (F)
@@ -44,16 +44,16 @@ def converter(kind, bias_supply=False):
 
 
 # KEEPER MARGIN
-KEEPER_FIGURES = ("keeper_current", "off_current", "on_current")
+KEEPER_FIGURES = ("keeper_current", "on_current", "hold_keeper_current", "off_current")
 
 
 def keeper_deck(point, vddl_on):
     """DC currents into n1 of ovs_lc2_1 with its inner nodes held by sources.
 
     n2 is held low and D1 high, so MK1 is enabled, the n1 pull-up is disarmed and the
-    n1 pulsed pull-down is gated off by n2. The keeper current is what n1 receives at
-    VDDH/2 with A low, the off current what leaves n1 at VDDH with A at its highest low
-    level, and the on current what MN1 adds at VDDH/2 with A at vddl_on.
+    n1 pulsed pull-down is gated off by n2. n1 is held at VDDH/2 with A low (low) and
+    with A at vddl_on (driven), and at 90% and all of VDDH with A at its highest low
+    level (sagged, held).
     """
     return "\n".join([
         "* ovs_lc2_1 keeper against its pull-down",
@@ -67,12 +67,19 @@ def keeper_deck(point, vddl_on):
         ".control",
         "op",
         "let low = i(VN1)",
-        ovbench.echo(["low"]),
+        "let n2 = i(VN2)",
+        "let d1 = i(VD1)",
+        "let d2 = i(VD2)",
+        ovbench.echo(["low", "n2", "d1", "d2"]),
         f"alter VA dc={number(vddl_on)}",
         "op",
         "let driven = i(VN1)",
         ovbench.echo(["driven"]),
         f"alter VA dc={number(A_LOW_MAX)}",
+        f"alter VN1 dc={number(0.9 * point.vddh)}",
+        "op",
+        "let sagged = i(VN1)",
+        ovbench.echo(["sagged"]),
         f"alter VN1 dc={number(point.vddh)}",
         "op",
         "let held = i(VN1)",
@@ -81,26 +88,37 @@ def keeper_deck(point, vddl_on):
         ".end", ""])
 
 
-def keeper_margin(raw):
-    """Keeper, off and on currents from the three operating points, and their ratios.
+KEEPER_RAW = ("low", "driven", "sagged", "held", "n2", "d1", "d2")
 
-    Every current must flow its own way: a keeper that takes charge from n1, or a
-    pull-down that feeds it, is an error and not a small margin.
+
+def keeper_margin(raw):
+    """Keeper, off and on currents from the four operating points, and their ratios.
+
+    The keeper is taken at VDDH/2 against the on current, where it fights hardest, and
+    at 90% of VDDH against the off current, where a node that has sagged by the 10% of
+    the criterion must still be restored. Every current must flow its own way: a keeper
+    that takes charge from n1, or a pull-down that feeds it, is an error and not a small
+    margin. A source on a node that the netlist does not hold carries no current at all,
+    which is an error too.
     """
+    for node in ("n2", "d1", "d2"):
+        if raw[node] == 0:
+            raise BenchError(f"the source on {node} carries no current, so the netlist has no such node")
     values = {"keeper_current": raw["low"],
               "on_current": raw["low"] - raw["driven"],
+              "hold_keeper_current": raw["sagged"] - raw["held"],
               "off_current": -raw["held"]}
     for key in KEEPER_FIGURES:
         if values[key] <= 0:
             raise BenchError(f"{key} is {values[key]:.3g} A, not a current in its own direction")
-    values["keep_over_off"] = values["keeper_current"] / values["off_current"]
+    values["keep_over_off"] = values["hold_keeper_current"] / values["off_current"]
     values["on_over_keep"] = values["on_current"] / values["keeper_current"]
     return values
 
 
 def keeper(point, folder, vddl_on=VDDL_CLAIM):
     output = ovbench.run(keeper_deck(point, vddl_on), folder, "keeper")
-    return keeper_margin(ovbench.figures(output, ("low", "driven", "held"), "keeper"))
+    return keeper_margin(ovbench.figures(output, KEEPER_RAW, "keeper"))
 
 
 # CONVERSION

@@ -497,14 +497,16 @@ def where(row):
 
 
 def margin_table(rows):
-    header = ["process", "temp (C)", "VDDH (V)", "VDDL (V)", "keeper (nA)", "off (nA)",
+    header = ["process", "temp (C)", "VDDH (V)", "VDDL (V)", "keeper at VDDH/2 (nA)",
+              "keeper at 0.9 VDDH (nA)", "off (nA)",
               f"on at {lc2.VDDL_CLAIM:.2f} V (uA)", "keeper/off", "on/keeper",
               "LC2 lowest VDDL (V)", "LevelUp lowest VDDL (V)", "criteria"]
     body = []
     for row in rows:
         keeper = row["keeper"]
         body.append(where(row) + [
-            scaled(keeper, "keeper_current", 1e9), scaled(keeper, "off_current", 1e9),
+            scaled(keeper, "keeper_current", 1e9), scaled(keeper, "hold_keeper_current", 1e9),
+            scaled(keeper, "off_current", 1e9),
             scaled(keeper, "on_current", 1e6), scaled(keeper, "keep_over_off"),
             scaled(keeper, "on_over_keep"), lowest_entry(row["lc2"]), lowest_entry(row["levelup"]),
             "met" if not margin_checks(row) else "missed"])

@@ -294,25 +294,27 @@ def held_keeper_deck(point, vkeep):
 
 
 def held_margins(raw):
-    """Keeper ratios from the three operating points of the keeper deck.
+    """Keeper ratios from the operating points of the keeper deck.
 
     With VKEEP pushed above its rest value the leakage of MN1 can exceed the keeper, so
-    the net current into n1 turns negative. That is a measured keep/off below zero here,
-    where lc2.keeper_margin would call it an error. Off and on currents in the wrong
-    direction are still errors.
+    the keeper current at 90% of VDDH turns negative. That is a measured keep/off below
+    zero here, where lc2.keeper_margin would call it an error. Off and on currents in the
+    wrong direction are still errors.
     """
-    if raw["low"] > 0:
+    hold = raw["sagged"] - raw["held"]
+    if raw["low"] > 0 and hold > 0:
         return lc2.keeper_margin(raw)
     off, on = -raw["held"], raw["low"] - raw["driven"]
     if off <= 0 or on <= 0:
         raise BenchError(f"off current {off:.3g} A and on current {on:.3g} A")
-    return {"keeper_current": raw["low"], "off_current": off, "on_current": on,
-            "keep_over_off": raw["low"] / off, "on_over_keep": math.inf}
+    return {"keeper_current": raw["low"], "hold_keeper_current": hold, "off_current": off,
+            "on_current": on, "keep_over_off": hold / off,
+            "on_over_keep": on / raw["low"] if raw["low"] > 0 else math.inf}
 
 
 def held_keeper(point, vkeep, folder, name):
     output = ovbench.run(held_keeper_deck(point, vkeep), folder, name)
-    return held_margins(ovbench.figures(output, ("low", "driven", "held"), name))
+    return held_margins(ovbench.figures(output, lc2.KEEPER_RAW, name))
 
 
 def transient(point, count, length, wire, route, folder):

@@ -16,7 +16,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - The keeper beats the pull-down at VDDH 3.6 V with a slow nMOS and a low VDDL, a point that no corner of the table combines.
      - high
      - Keeper-margin and lowest-VDDL rows at vdd 3.0 and 3.6 V and at -40 and 125 C, at tt and ss, from the first release. The claim is the highest result.
-     - ``signoff run``: spec rows lc2_keep_over_off, lc2_on_over_keep and lc2_lowest_vddl with their ``at`` lists, held on the schematic until the layout exists (items ROW/schematic pass; least keeper over off current 12.99, least on over keeper 16.1, highest lowest VDDL 0.499 V against 0.50 V). The twelve points of doc/lc2.md, section Keeper margin and lowest VDDL (``benches/lc2_compare.py margins``). The layout rows stay pending.
+     - ``signoff run``: spec rows lc2_keep_over_off, lc2_on_over_keep and lc2_lowest_vddl with their ``at`` lists, held on the schematic until the layout exists (items ROW/schematic pass; least keeper over off current 11.4, least on over keeper 14.0, highest lowest VDDL 0.499 V against 0.50 V). The twelve points of doc/lc2.md, section Keeper margin and lowest VDDL (``benches/lc2_compare.py margins``). The layout rows stay pending.
    * - R2
      - ovs_lsdn_1 could not be drawn, because a mid-height NWell edge left no room for a VDDL island holding an hv pMOS of 0.30 um.
      - high
@@ -56,12 +56,12 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - LC2 can stick with n1 and n2 both low after VDDH ramps with A high, or after a short low pulse on A, because D2 is the inverse of D1 and not of n2. VDDH current then flows until A next falls while Y looks right.
      - high
      - D2 must come from n2 through its own delay chain. A row must limit the settled VDDH current after a VDDH ramp with A high and after short low pulses on A swept in width.
-     - D2 comes from n2 through its own chain in cells/ovs_lc2_1/ovs_lc2_1.spice, and no run left n1 and n2 both low. ``benches/lc2_timing.py ramp`` and ``pulses`` (doc/lc2.md, section Settled current) show the case in another form: the rising node is disarmed in mid-rail at ss and -40 C after a ramp (13.8 uA 1 ms after) and at tt after low runts of 0.20 to 0.28 ns. Open (pending row plan:review5:case1), with the spec row.
+     - D2 comes from n2 through its own chain in cells/ovs_lc2_1/ovs_lc2_1.spice, and no run left n1 and n2 both low. ``benches/lc2_timing.py ramp`` and ``pulses`` (doc/lc2.md, section Settled current) show the case in another form: the rising node is disarmed in mid-rail at ss and -40 C after a ramp (11.4 and 24.9 uA 1 ms after) and at tt after low runts of 0.20 to 0.28 ns. Open (pending row plan:review5:case1), with the spec row.
    * - S2
      - The shared VKEEP net is never tested with its group. About 0.1 V of coupling from a 3.3 V neighbour uses up one decade of keeper margin.
      - high
      - The keeper-margin and lowest-VDDL rows must run with the stated group, the longest allowed VKEEP wire and switching 3.3 V neighbours. VKEEP is shielded or its length limited in the block to match.
-     - ``benches/lc2_group.py`` (doc/lc2.md, section Keeper bias and group): beside switching 3.3 V signals no length passes, and with a VDDH track on each side 2000 um passes with 8 converters at ss and ff, 125 C. We state 8 converters and 2000 um with VDDH shields. The run at ss, -40 C gave no result, and the spec rows run with one converter (pending row plan:review5:case2).
+     - ``benches/lc2_group.py`` (doc/lc2.md, section Keeper bias and group): beside switching 3.3 V signals no length passes, and with a VDDH track on each side 2000 um with 8 converters keeps the margins within 10% of the undisturbed ones at ss and ff, 125 C (at ff the undisturbed on over keeper already fails). We state 8 converters and 2000 um with VDDH shields. The run at ss, -40 C gave no result, and the spec rows run with one converter (pending row plan:review5:case2).
    * - S3
      - Keeper hold is never simulated with a fast nMOS at 125 C, where the pull-down leaks most.
      - medium
@@ -242,18 +242,18 @@ One reviewer with no part in the change was given the issue, the plan and the co
    * - L2
      - Two inverters of 0.3/1.0 in each chain disarmed the rising node before it completed at every corner tried (n1 at 3.04 V of 3.3 V when D1 rose at tt).
      - medium
-     - Four inverters in each chain. Every margin at ss is positive but that of the falling n2 at -40 C and VDDL 1.08 V (-0.17 ns), which XMN2 finishes statically.
+     - Four inverters in each chain. Every margin at ss is positive but that of the falling n2 at -40 C and VDDL 1.08 V (-0.20 and -0.17 ns), which XMN2 finishes statically.
      - ``benches/lc2_timing.py edges`` at ss (doc/lc2.md, section Timing); pending row plan:study:lc2_chain_margin.
    * - L3
      - The keeper bench takes the keeper current with n1 at VDDH/2, where drain-induced barrier lowering gives about 1.6 times the current at VDDH - 0.1 V, so the hold margin at -40 C is 8.6 to 8.9 and not 13 to 14.
      - medium
-     - Not mended. The long hold at 125 C holds every node within 2 mV of VDDH, and at -40 C the off current is femtoamperes. The row is to be taken at 0.9 VDDH.
-     - pending row plan:study:keeper_at_hold.
+     - The keeper against the off current is now taken with n1 at 90% of VDDH, the limit of the criterion, and the keepers were widened from 1.0 to 1.2 um, because the margin there was 10.0 at tt, -40 C and 3.6 V.
+     - ``signoff run`` spec row lc2_keep_over_off (held on the schematic); ctest lc2_bench_selftest.
    * - L4
      - The keeper bench holds n1, n2, D1 and D2 with sources. A source on a net that an extraction does not label makes a lone node with no warning, and holding D1 hides a chain fault.
      - medium
-     - Not mended. The rows are held on the schematic until the layout exists, and the layout must label n1, n2, D1 and D2 or the bench must check that each source carries current.
-     - pending row ovshift:spec:lc2_keep_over_off and plan:study:keeper_forced_nodes.
+     - The bench now fails when a source on n2, D1 or D2 carries no current at all, which is what a source on a lone node gives. The rows are held on the schematic until the layout exists, and the layout must label n1, n2, D1 and D2.
+     - ctest lc2_bench_selftest; pending rows ovshift:spec:lc2_keep_over_off and plan:study:keeper_forced_nodes.
    * - L5
      - The decoupling pMOS sits in depletion at Vgs of about -0.3 V and gives 52 fF against 136 fF at -2 V, so VKEEP follows a VDDH step with a gain of about 0.9. The keeper mirror ratio spreads 4.3 times over the corners because the diode is 0.3/4.0 and the keepers 1.0/0.45.
      - low
@@ -262,12 +262,12 @@ One reviewer with no part in the change was given the issue, the plan and the co
    * - L6
      - The row keepbias_keeper_vddh_ratio runs at 25 and 125 C only, keepbias_vkeep_drop allows about four decades of keeper current, and benches/keepbias.sp repeats the keeper sizes of ovs_lc2_1.
      - low
-     - Not mended in the rows. The study covers -40 C (ratio at most 1.56), and ctest keeper_current_check reads the keeper sizes from the schematic of ovs_lc2_1 and fails when the bench differs from them.
+     - The ratio row now runs at -40 and 125 C at tt and ss. The VKEEP drop row is kept as a bound on the bias point only. ctest keeper_current_check reads the keeper sizes from the schematic of ovs_lc2_1 and fails when the bench differs from them.
      - ctest keeper_current_check; ``benches/keepbias_study.py``.
    * - L7
      - The lowest-VDDL search assumes that conversion is monotonic in VDDL and simulates only the points it bisects. The first option set (trap) rang in one run on a static supply current.
      - low
-     - Not mended. Every value reported was simulated, and the figures of current and energy come from lc2_compare.py, whose check against known answers passes.
+     - Gear comes first in the fixed list of option sets, so the figures of current and energy are taken under it. Every value reported was simulated. The search still assumes that conversion is monotonic in VDDL.
      - ctest lc2_bench_selftest and lc2_compare_check.
 
 Checked and found sound by the reviewer: the hole's height and its distance from every edge in mirrored rows (exactly TGO.f of oxide between two holes); the column counts of the thin region; abutment with every case and library cell in both flips and mirrored rows, where only LU.a and LU.b appear in cells without taps; NW.d, NW.d1, NW.e and NW.f to neighbours, and pSD round the island; the thin gates, their contact pads and Gat.b between them; the Metal2 pin, its Via1 and pad, its clearance in mirrored rows, a Via2 at mid-height in both orientations, and a block wire on the next track; the LEF pin and OBS; and the supply errors.

@@ -3,6 +3,7 @@ set -u
 source_root=$1
 clean_ovgen=$2
 work=$3
+python=${4:-}
 jobs=${OVS_TEST_BUILD_JOBS:-2}
 patch_file=tests/faults/drop_activ_spacing.patch
 cells="ovs_inv_1 ovs_tap ovs_tie"
@@ -71,3 +72,32 @@ done
 echo "ok: the patch changes the shapes of $changed of 3 cells"
 [ "$narrower" -gt 0 ] || fail "no cell comes out narrower under the patch, so the counted bound does not follow the model"
 echo "ok: $narrower of 3 cells come out narrower under the patch"
+
+# KIT DRC ON OVS_INV_1
+# The planted fault must be one that the kit's deck catches: the clean cell
+# breaks only the tap rules LU.a and LU.b that a lone tapless cell breaks, the
+# patched one breaks more.
+[ -n "$python" ] || fail "no Python with klayout given for the kit DRC"
+drc_script=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+[ -f "$drc_script" ] || fail "no kit DRC script at $drc_script"
+
+other_rules() {
+    local gds=$1 run=$2 status line
+    mkdir -p "$run" || fail "cannot make $run"
+    "$python" "$drc_script" --path="$gds" --run_dir="$run" --no_density > "$run/drc.txt" 2>&1
+    status=$?
+    [ "$status" -le 1 ] || fail "the kit DRC ended with status $status on $gds"
+    line=$(grep -o "Violated rules are : {.*}" "$run/drc.txt")
+    if [ -z "$line" ]; then
+        [ "$status" -eq 0 ] || fail "the kit DRC failed on $gds and named no rule"
+        return
+    fi
+    echo "$line" | sed "s/.*{//; s/}.*//; s/'//g; s/, /\n/g" | grep -v -x -e LU.a -e LU.b || true
+}
+
+clean_rules=$(other_rules "$work/clean/ovs_inv_1.gds" "$work/drc_clean") || exit 1
+[ -z "$clean_rules" ] || fail "the clean ovs_inv_1 breaks $clean_rules"
+patched_rules=$(other_rules "$work/patched/ovs_inv_1.gds" "$work/drc_patched") || exit 1
+[ -n "$patched_rules" ] || fail "the kit DRC finds nothing but LU.a and LU.b in the patched ovs_inv_1"
+echo "ok: the kit DRC finds $(echo "$patched_rules" | tr '\n' ' ')in the patched ovs_inv_1 and only LU.a and LU.b in the clean one"
+

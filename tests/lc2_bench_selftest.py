@@ -122,21 +122,35 @@ class Points(unittest.TestCase):
 
 
 class KeeperMargin(unittest.TestCase):
+    SOURCES = {"n2": -1e-12, "d1": 2e-12, "d2": -3e-12}
+
+    def raw(self, **changes):
+        values = {"low": 2e-9, "driven": -98e-9, "sagged": 1.5e-9, "held": -1e-10, **self.SOURCES}
+        values.update(changes)
+        return values
+
     def test_currents_and_ratios(self):
-        values = lc2.keeper_margin({"low": 2e-9, "driven": -98e-9, "held": -1e-10})
+        values = lc2.keeper_margin(self.raw())
         self.assertAlmostEqual(values["keeper_current"], 2e-9)
         self.assertAlmostEqual(values["on_current"], 100e-9)
+        self.assertAlmostEqual(values["hold_keeper_current"], 1.6e-9)
         self.assertAlmostEqual(values["off_current"], 1e-10)
-        self.assertAlmostEqual(values["keep_over_off"], 20)
+        self.assertAlmostEqual(values["keep_over_off"], 16)
         self.assertAlmostEqual(values["on_over_keep"], 50)
 
     def test_current_the_wrong_way_fails(self):
-        for raw in ({"low": -2e-9, "driven": -98e-9, "held": -1e-10},   # keeper takes charge
-                    {"low": 2e-9, "driven": 3e-9, "held": -1e-10},      # pull-down feeds n1
-                    {"low": 2e-9, "driven": -98e-9, "held": 1e-10},     # off current feeds n1
-                    {"low": 2e-9, "driven": -98e-9, "held": 0.0}):
-            with self.subTest(raw=raw), self.assertRaises(BenchError):
-                lc2.keeper_margin(raw)
+        for change in ({"low": -2e-9},                      # keeper takes charge
+                       {"driven": 3e-9},                    # pull-down feeds n1
+                       {"held": 1e-10},                     # off current feeds n1
+                       {"held": 0.0},
+                       {"sagged": -2e-10}):                 # keeper loses at 90% of VDDH
+            with self.subTest(change=change), self.assertRaises(BenchError):
+                lc2.keeper_margin(self.raw(**change))
+
+    def test_source_on_a_missing_node_fails(self):
+        for node in self.SOURCES:
+            with self.subTest(node=node), self.assertRaisesRegex(BenchError, "no such node"):
+                lc2.keeper_margin(self.raw(**{node: 0.0}))
 
 
 class Conversion(unittest.TestCase):

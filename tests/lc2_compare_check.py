@@ -23,7 +23,7 @@ FALL_RESISTANCE = 100e3  # Y to ground while A is low (ohm)
 INNER_CAP = 10e-15      # on Y beside the fixture's load (F)
 INPUT_RESISTANCE = 50e3
 INPUT_CAP = 20e-15      # charged from VDDL while A is low (F)
-SWITCH = "ron=1 roff=1e15"
+SWITCH = "ron=100 roff=1e14"  # ron=1 with roff=1e15 never closed under gear integration
 LEAKS = {"vddh": 3.3e9, "vddh_a_high": 1.1e9, "vddl": 1.2e9, "bias": 6.6e9}  # ohm to ground
 BIAS_STEP = 1e-9        # drawn from VKB in the transient only (A)
 BIAS_STEP_TIME = 1e-6

@@ -153,7 +153,7 @@ raises("no off current fails", lambda: compare.hold_length(18e-15, 0.0, 3.6), "o
 
 # KEEPER ROWS AND CLAIM
 def margin(keep_over_off=34.0, on_over_keep=150.0, lowest=0.45, process="ss", temp=125.0, vddh=3.6):
-    keeper = {"keeper_current": 7e-9, "off_current": 2e-10, "on_current": 1e-6,
+    keeper = {"keeper_current": 7e-9, "hold_keeper_current": 6.8e-9, "off_current": 2e-10, "on_current": 1e-6,
               "keep_over_off": keep_over_off, "on_over_keep": on_over_keep}
     search = {"value": lowest} if isinstance(lowest, float) else {"error": lowest}
     return {"process": process, "temp": temp, "vddh": vddh, "vddl": 1.08, "keeper": {"value": keeper},

@@ -131,14 +131,17 @@ check("no converter judged fails", not group.verdict({"keep_over_off": 50.0, "on
 
 
 # HELD KEEPER RATIOS
-normal = group.held_margins({"low": 2e-10, "driven": -2e-8, "held": -1e-11})
+SOURCES = {"n2": -1e-12, "d1": 2e-12, "d2": -3e-12}
+normal = group.held_margins({"low": 2e-10, "driven": -2e-8, "sagged": 1.9e-10, "held": -1e-11, **SOURCES})
 check("keeper over off and on over keeper", close(normal["keep_over_off"], 20) and close(normal["on_over_keep"], 101),
       normal)
-beaten = group.held_margins({"low": -1.2e-10, "driven": -2e-8, "held": -1e-10})
+beaten = group.held_margins({"low": -1.2e-10, "driven": -2e-8, "sagged": -1.3e-10, "held": -1e-10, **SOURCES})
 check("a keeper below the leakage is a negative keep/off, not a pass", beaten["keep_over_off"] < 0
       and not group.verdict(group.worst_margins(beaten, normal), [True]), beaten)
-raises("an off current into n1 fails", lambda: group.held_margins({"low": -1e-10, "driven": -2e-8, "held": 1e-11}))
-raises("an on current out of step fails", lambda: group.held_margins({"low": -1e-10, "driven": 1e-9, "held": -1e-11}))
+raises("an off current into n1 fails",
+       lambda: group.held_margins({"low": -1e-10, "driven": -2e-8, "sagged": -1e-10, "held": 1e-11, **SOURCES}))
+raises("an on current out of step fails",
+       lambda: group.held_margins({"low": -1e-10, "driven": 1e-9, "sagged": -1e-10, "held": -1e-11, **SOURCES}))
 
 
 # STATED GROUP, BOTH ORDERS

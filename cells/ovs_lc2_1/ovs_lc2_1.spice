@@ -9,10 +9,10 @@ XMN1 n1 A VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=1
 XMN2 n2 AN VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=1
 
 * KEEPERS
-XMK1 k1 VKEEP VDDH VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
-XME1 n1 n2 k1 VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
-XMK2 k2 VKEEP VDDH VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
-XME2 n2 n1 k2 VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
+XMK1 k1 VKEEP VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+XME1 n1 n2 k1 VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+XMK2 k2 VKEEP VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+XME2 n2 n1 k2 VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
 
 * PULSED PULL-UPS
 * The n1 pull-up is armed while D1 is low, after n1 has been low for a chain delay.
