@@ -56,39 +56,15 @@ class Trace:
 
 
 def read_trace(text, names, stop, name="trace"):
-    """The named vectors of one transient, which must reach its stop time.
-
-    A header that differs, a short or non-numeric row, a time that goes back or an end
-    before the stop time is an error, because each would give a figure from part of a run.
-    """
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError(f"{name}: no data")
-    wanted = ["time", *[key.lower() for key in names]]
-    header = [key.lower() for key in lines[0]]
-    if header != wanted:
-        raise BenchError(f"{name}: columns {lines[0]} and not {wanted}")
-    rows = []
-    for number_of_line, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(wanted):
-            raise BenchError(f"{name}: line {number_of_line} has {len(fields)} fields")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{name}: line {number_of_line} is not numeric: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{name}: line {number_of_line} is not finite: {' '.join(fields)}")
-        if rows and row[0] < rows[-1][0]:
-            raise BenchError(f"{name}: time goes back at line {number_of_line}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BenchError(f"{name}: {len(rows)} time point")
+    """The named vectors of one transient, which must reach its stop time."""
+    columns = ovbench.wrdata(text, names, name)
+    wanted = list(columns)
+    rows = [list(row) for row in zip(*columns.values())]
     if rows[-1][0] < stop * (1 - 1e-9):
         raise BenchError(f"{name}: ends at {rows[-1][0]:.4g} s before the stop at {stop:.4g} s")
     return Trace(wanted, rows)
 
 
-# WAVEFORMS
 def crossing(times, values, level, rising, start, end=math.inf):
     """Time of the first crossing of level in the given direction within start to end."""
     for index in range(1, len(times)):

@@ -184,23 +184,8 @@ def group_deck(point, count, length, wire, route="switching", options=lc2.OPTION
 # POST-PROCESSING
 def read_waveform(text):
     """Time and value columns that wrdata wrote under a header line."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 3 or lines[0][0] != "time" or len(lines[0]) != 2:
-        raise BenchError("the VKEEP waveform has no header or no data")
-    times, values = [], []
-    for fields in lines[1:]:
-        if len(fields) != 2:
-            raise BenchError(f"unreadable waveform line {' '.join(fields)!r}")
-        try:
-            moment, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise BenchError(f"unreadable waveform line {' '.join(fields)!r}") from None
-        if not (math.isfinite(moment) and math.isfinite(value)):
-            raise BenchError(f"waveform holds {' '.join(fields)}")
-        if times and moment < times[-1]:
-            raise BenchError(f"waveform time runs back at {moment:g} s")
-        times.append(moment)
-        values.append(value)
+    columns = ovbench.wrdata(text, label="VKEEP waveform")
+    times, values = columns.values()
     return times, values
 
 
@@ -318,23 +303,23 @@ def held_keeper(point, vkeep, folder, name):
 
 
 def transient(point, count, length, wire, route, folder):
-    """The group transient under each set of integration options in turn, as lc2.trial does."""
-    stops = []
-    for attempt, options in enumerate(lc2.OPTIONS):
-        deck = group_deck(point, count, length, wire, route, options)
-        try:
-            output = ovbench.run(deck, folder, f"group_{attempt}")
-        except BenchError as error:
-            if not ovbench.stopped(error):
-                raise
-            stops.append(f"{options}: {error}")
-            continue
-        values = ovbench.figures(output, output_names(count), "group")
-        path = Path(folder) / "vkeep.txt"
-        if not path.is_file():
-            raise BenchError(f"no VKEEP waveform in {folder}")
-        return values, read_waveform(path.read_text()), options
-    raise BenchError("every group transient stopped: " + "; ".join(stops))
+    """The group transient under each set of integration options in turn, as lc2.trial does.
+
+    The waveform file of an earlier attempt is removed before each run, so that a run
+    that writes none fails.
+    """
+    path = Path(folder) / "vkeep.txt"
+
+    def make_deck(options, attempt):
+        if path.exists():
+            path.unlink()
+        return group_deck(point, count, length, wire, route, options)
+
+    output, attempt = ovbench.retried(make_deck, folder, "group", lc2.OPTIONS)
+    values = ovbench.figures(output, output_names(count), "group")
+    if not path.is_file():
+        raise BenchError(f"no VKEEP waveform in {folder}")
+    return values, read_waveform(path.read_text()), lc2.OPTIONS[attempt]
 
 
 def measure(process, temp, count, length, route, folder, wire):

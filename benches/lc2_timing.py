@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Edge completion, re-arm time and settled VDDH current of ovs_lc2_1.
-
-Run by hand on the schematic, with ovs_keepbias on VKEEP and the 10 fF load of lc2.py.
-"""
+"""Edge completion, re-arm time and settled VDDH current of ovs_lc2_1."""
 
 import argparse
 import math
@@ -92,31 +89,7 @@ def wave_lines(names):
 
 def read_waves(text, names=WAVES):
     """Columns of a wrdata file: time and each name, finite, time never falling."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError("empty waveform file")
-    header = [word.lower() for word in lines[0]]
-    expected = ["time"] + [name.lower() for name in names]
-    if header != expected:
-        raise BenchError(f"waveform columns {lines[0]} are not {expected}")
-    columns = {key: [] for key in expected}
-    for line_number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(expected):
-            raise BenchError(f"waveform line {line_number} has {len(words)} values, not {len(expected)}")
-        for key, word in zip(expected, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise BenchError(f"waveform line {line_number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise BenchError(f"waveform line {line_number}: {key} is {word}")
-            columns[key].append(value)
-    moments = columns["time"]
-    if len(moments) < 2:
-        raise BenchError("waveform has fewer than two points")
-    if any(later < earlier for earlier, later in zip(moments, moments[1:])):
-        raise BenchError("waveform time runs backwards")
-    return columns
+    return ovbench.wrdata(text, names)
 
 
 def crossing(moments, values, level, after, rising, before=math.inf):

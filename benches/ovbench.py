@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 LEVELUP = PDK / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -101,6 +101,8 @@ def run(deck, folder, name):
     Every error that ngspice reports fails the run, so that a figure is never read from
     a run that stopped or did not converge.
     """
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError(f"{name}: PDK_ROOT is not set")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -151,27 +153,15 @@ def stopped(error):
 
 def figures(output, names, name="run"):
     """The figures printed as 'fig NAME = VALUE', each exactly once and finite."""
-    found = {}
+    pairs = []
     for line in output.splitlines():
         if not line.startswith("fig "):
             continue
         match = FIGURE.match(line)
         if not match:
             raise BenchError(f"{name}: unreadable figure line {line!r}")
-        key, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{name}: {key} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name}: {key} is {text}")
-        if key in found:
-            raise BenchError(f"{name}: {key} printed twice")
-        found[key] = value
-    missing = [key for key in names if key not in found]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}")
-    return found
+        pairs.append(match.groups())
+    return checked(pairs, names, f"{name}: ")
 
 
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -179,25 +169,64 @@ PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 
 def figures_as_printed(output, names):
     """Figures that a signoff deck printed as 'NAME = VALUE', each exactly once and finite."""
-    found = {}
+    pairs = []
     for line in output.splitlines():
         match = PRINTED.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        key, text = match.groups()
+        if match and match.group(1) in names:
+            pairs.append(match.groups())
+    return checked(pairs, names)
+
+
+def checked(pairs, names, label=""):
+    found = {}
+    for key, text in pairs:
         try:
             value = float(text)
         except ValueError:
-            raise BenchError(f"{key} is not a number: {text!r}") from None
+            raise BenchError(f"{label}{key} is not a number: {text!r}") from None
         if not math.isfinite(value):
-            raise BenchError(f"{key} is {text}")
+            raise BenchError(f"{label}{key} is {text}")
         if key in found:
-            raise BenchError(f"{key} printed twice")
+            raise BenchError(f"{label}{key} printed twice")
         found[key] = value
     missing = [key for key in names if key not in found]
     if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
+        raise BenchError(f"{label}no value for {', '.join(missing)}")
     return found
+
+
+def wrdata(text, names=None, label="waveform"):
+    """Columns of a file that wrdata wrote with wr_vecnames and wr_singlescale.
+
+    The header must be time and the names (any one vector where names is None). A short
+    or non-numeric line, a value that is not finite or a time that runs backwards is an
+    error, because each would give a figure from part of a run.
+    """
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{label}: no data")
+    header = [word.lower() for word in lines[0]]
+    expected = header if names is None and len(header) == 2 else ["time"] + [name.lower() for name in names or []]
+    if header != expected or header[0] != "time":
+        raise BenchError(f"{label}: columns {lines[0]} are not {expected}")
+    columns = {key: [] for key in expected}
+    for line_number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(expected):
+            raise BenchError(f"{label}: line {line_number} has {len(words)} values, not {len(expected)}")
+        for key, word in zip(expected, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise BenchError(f"{label}: line {line_number}: {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{label}: line {line_number}: {key} is {word}")
+            columns[key].append(value)
+        moments = columns["time"]
+        if len(moments) > 1 and moments[-1] < moments[-2]:
+            raise BenchError(f"{label}: time runs backwards at line {line_number}")
+    if len(columns["time"]) < 2:
+        raise BenchError(f"{label}: fewer than two time points")
+    return columns
 
 
 def echo(names):

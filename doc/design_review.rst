@@ -71,7 +71,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - Liberty has no minimum pulse width, so timing analysis accepts pulses on A shorter than the LC2 re-arm time.
      - medium
      - Measure the shortest high and low pulses on A that keep the Liberty delay at each corner, and write them as min_pulse_width in Liberty and $width in Verilog.
-     - ``benches/lc2_timing.py rearm`` gives 1.42 and 1.64 ns at tt and 2.53 and 2.76 ns at ss, 125 C (doc/lc2.md, section Timing). The Liberty and Verilog attributes come with the characterisation (pending row plan:review5:case4).
+     - ``benches/lc2_timing.py rearm`` gives 1.43 and 1.64 ns at tt and 2.54 and 2.77 ns at ss, 125 C (doc/lc2.md, section Timing). The Liberty and Verilog attributes come with the characterisation (pending row plan:review5:case4).
    * - S5
      - The Liberty rule gives every converter input VDDL as its related power pin, which is wrong for A of ovs_lsdn_1 and EN of ovs_lc2iso_1.
      - medium

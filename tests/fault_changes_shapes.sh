@@ -78,7 +78,8 @@ echo "ok: $narrower of 3 cells come out narrower under the patch"
 # breaks only the tap rules LU.a and LU.b that a lone tapless cell breaks, the
 # patched one breaks more.
 [ -n "$python" ] || fail "no Python with klayout given for the kit DRC"
-drc_script=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+drc_script=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 [ -f "$drc_script" ] || fail "no kit DRC script at $drc_script"
 
 other_rules() {

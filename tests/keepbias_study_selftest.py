@@ -6,36 +6,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import keepbias_study as study  # noqa: E402
 import ovbench  # noqa: E402
-from ovbench import BenchError  # noqa: E402
+from tally import check, raises  # noqa: E402
+import tally  # noqa: E402
 
 CASES = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "tests" / "cases" / "benches" / "keepbias_study"
-
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
 
 
 def result(case):
     output = (CASES / f"{case}.out").read_text()
     return study.chain_result(ovbench.figures(output, study.figure_names(), case))
-
-
-def raises(name, action):
-    try:
-        value = action()
-    except BenchError as error:
-        check(name, True)
-        return str(error)
-    check(name, False, f"gave {value!r}")
-    return ""
 
 
 def row(chain, temp, ratio):
@@ -90,5 +69,4 @@ check("plain chain deck holds five nMOS diodes", deck.count("sg13_hv_nmos") == 5
 check("plain chain deck ends its last diode on VSS", "XMN4 m3 m3 VSS VSS" in deck)
 raises("an unknown chain fails", lambda: study.chain_deck("plain9", ovbench.Point("tt", 25, 3.3, 1.2)))
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(tally.summary())

@@ -8,24 +8,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import ovbench  # noqa: E402
 from ovbench import BenchError, Point  # noqa: E402
+from tally import check  # noqa: E402
+import tally  # noqa: E402
 
 POINT = Point("tt", 25, 3.3, 1.2)
 TOLERANCE = 0.10        # relative; the two estimates share models and temperature
 BENCH = ROOT / "benches" / "keepbias.sp"
 CONVERTER = ROOT / "cells" / "ovs_lc2_1" / "ovs_lc2_1.spice"
 BENCH_KEEPER = re.compile(r"^(XMK k vkeep vddh vddh sg13_hv_pmos w=)(\S+?)u(\s.*)$", re.MULTILINE)
-
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
 
 
 # SIGNOFF DECK
@@ -111,8 +101,7 @@ def main():
                   "fails the comparison", not agree(scaled, lone_scaled), f"ratio {scaled / lone_scaled:.4g}")
     except (BenchError, OSError) as error:
         check("keeper current comparison ran", False, str(error))
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed or not passed else 0
+    return tally.summary()
 
 
 if __name__ == "__main__":

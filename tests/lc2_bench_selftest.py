@@ -89,6 +89,15 @@ class Runs(unittest.TestCase):
         with self.assertRaisesRegex(BenchError, "status 3"):
             self.run_fake("echo 'fig low = 1'\nexit 3\n")
 
+    def test_missing_kit_fails(self):
+        saved = os.environ.pop("PDK_ROOT", None)
+        try:
+            with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(BenchError, "PDK_ROOT"):
+                ovbench.run("* deck\n.end\n", folder, "deck")
+        finally:
+            if saved is not None:
+                os.environ["PDK_ROOT"] = saved
+
     def test_missing_ngspice_fails(self):
         saved = os.environ["PATH"]
         os.environ["PATH"] = "/nonexistent"

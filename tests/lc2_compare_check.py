@@ -2,7 +2,6 @@
 import math
 import sys
 import tempfile
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +10,8 @@ import lc2  # noqa: E402
 import lc2_compare as compare  # noqa: E402
 import ovbench  # noqa: E402
 from ovbench import BenchError, Point, number  # noqa: E402
+from tally import check, converter_replaced, ran  # noqa: E402
+import tally  # noqa: E402
 
 POINT = Point("tt", 25, 3.3, 1.2)
 KIND = "lc2"            # so that the bias supply VKB is measured as well
@@ -28,18 +29,6 @@ LEAKS = {"vddh": 3.3e9, "vddh_a_high": 1.1e9, "vddl": 1.2e9, "bias": 6.6e9}  # o
 BIAS_STEP = 1e-9        # drawn from VKB in the transient only (A)
 BIAS_STEP_TIME = 1e-6
 
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
-
 
 def near(value, expected, tolerance=TOLERANCE):
     return abs(value - expected) <= tolerance * abs(expected)
@@ -56,7 +45,7 @@ def switch(name, plus, minus, closed_with_a):
 
 
 class StandIn:
-    """Switched RC converter whose figures follow by hand.
+    """Switched RC converter whose figures follow from closed formulas.
 
     A at VDDL/2 closes a switch from VDDH through RISE_RESISTANCE onto Y, or one from Y
     through FALL_RESISTANCE to ground. A low charges INPUT_CAP from VDDL, which stands for
@@ -100,15 +89,6 @@ class StandIn:
         return "\n".join(lines)
 
 
-@contextmanager
-def fixture(stand_in):
-    """lc2.converter replaced by the stand-in, so that lc2_compare builds its decks around it."""
-    original = lc2.converter
-    lc2.converter = stand_in.netlist
-    try:
-        yield
-    finally:
-        lc2.converter = original
 
 
 # HAND CALCULATION
@@ -145,7 +125,7 @@ def expected_energy(inner_cap):
 
 # RUNS
 def study_edges(stand_in, folder):
-    with fixture(stand_in):
+    with converter_replaced(stand_in.netlist):
         return compare.edges(KIND, POINT, folder)
 
 
@@ -156,7 +136,7 @@ def swapped_runs(folder):
     """
     stand_in = StandIn(inverted=True)
     outcome = {}
-    with fixture(stand_in):
+    with converter_replaced(stand_in.netlist):
         deck, names = compare.leak_deck(KIND, POINT)
         values = ovbench.figures(ovbench.run(deck, folder, "leak"), names, "leak")
         try:
@@ -180,7 +160,7 @@ def swapped_runs(folder):
 # CHECKS
 def timing_checks(label, figures, inner_cap):
     for key, value in expected_timing(inner_cap).items():
-        check(f"{label}: {key} {figures[key] * 1e12:.1f} ps against {value * 1e12:.1f} ps by hand",
+        check(f"{label}: {key} {figures[key] * 1e12:.1f} ps against {value * 1e12:.1f} ps calculated",
               near(figures[key], value))
 
 
@@ -189,7 +169,7 @@ def energy_checks(label, figures, inner_cap):
     floor = TOLERANCE * min(value for value in expected.values() if value)  # for the figures that should be 0
     for key, value in expected.items():
         good = near(figures[key], value) if value else abs(figures[key]) <= floor
-        check(f"{label}: {key} {figures[key] * 1e15:.4g} fJ against {value * 1e15:.4g} fJ by hand", good)
+        check(f"{label}: {key} {figures[key] * 1e15:.4g} fJ against {value * 1e15:.4g} fJ calculated", good)
     errors = [key for key in figures if key.startswith("energy_error") and not key.endswith("_bias")]
     worst = max(abs(figures[key]) for key in errors)
     check(f"{label}: energy errors of VDDH and VDDL at most {worst * 1e15:.2g} fJ", worst <= floor)
@@ -197,17 +177,10 @@ def energy_checks(label, figures, inner_cap):
 
 def leak_checks(figures):
     for key, value in expected_leaks().items():
-        check(f"{key} {figures[key] * 1e9:.4f} nA against {value * 1e9:.4f} nA by hand",
+        check(f"{key} {figures[key] * 1e9:.4f} nA against {value * 1e9:.4f} nA calculated",
               near(figures[key], value, LEAK_TOLERANCE))
 
 
-def ran(label, function, *args):
-    """The result of one case, or None with a failed check if any of its runs failed."""
-    try:
-        return function(*args)
-    except (BenchError, OSError) as error:
-        check(f"{label} ran", False, str(error))
-        return None
 
 
 def main():
@@ -253,10 +226,9 @@ def main():
               swapped.get("figures_error", f"{figures}"))
         delay = swapped["fall_delay"]
         check(f"inverting stand-in's Y falls {delay * 1e12:.1f} ps after A rises, "
-              f"against {expected['delay_fall'] * 1e12:.1f} ps by hand", near(delay, expected["delay_fall"]))
+              f"against {expected['delay_fall'] * 1e12:.1f} ps calculated", near(delay, expected["delay_fall"]))
 
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed or not passed else 0
+    return tally.summary()
 
 
 if __name__ == "__main__":

@@ -9,34 +9,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lc2  # noqa: E402
 import lc2_compare as compare  # noqa: E402
 import ovbench  # noqa: E402
-from ovbench import BenchError  # noqa: E402
+from tally import check, raises  # noqa: E402
+import tally  # noqa: E402
 
 CASES = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "tests/cases/benches/lc2_compare"
 EDGE_VECTORS = ["v(a)", "v(y)", "i(VDDH)", "i(VDDL)", "i(VKB)"]
 EDGE_STOP = 5 * compare.PERIOD
 VDDH, VDDL = 3.3, 1.2
 TINY = 1e-6
-
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
-
-
-def raises(name, action, fragment):
-    try:
-        result = action()
-    except BenchError as error:
-        check(name, fragment in str(error), f"message {str(error)!r} lacks {fragment!r}")
-        return
-    check(name, False, f"gave {result!r}")
 
 
 def close(value, expected, tolerance=1e-6):
@@ -58,8 +38,8 @@ GOOD_LEAKS = {"leak_a_low_VDDH": 2e-12, "leak_a_low_VDDL": 20e-12, "leak_a_low_b
 trace = edge_trace()
 check("good trace has every vector", len(trace.time) == 42 and len(trace["i(vkb)"]) == 42)
 for case, fragment in (("edges_empty.txt", "no data"), ("edges_columns.txt", "columns"),
-                       ("edges_garbled.txt", "not numeric"), ("edges_nan.txt", "not finite"),
-                       ("edges_ragged.txt", "fields"), ("edges_backwards.txt", "time goes back"),
+                       ("edges_garbled.txt", "is not a number"), ("edges_nan.txt", "is nan"),
+                       ("edges_ragged.txt", "values, not 6"), ("edges_backwards.txt", "time runs backwards"),
                        ("edges_short.txt", "before the stop")):
     raises(f"{case} fails", lambda case=case: edge_trace(case), fragment)
 raises("unknown vector fails", lambda: trace["v(xdut.n1)"], "no vector")
@@ -194,5 +174,4 @@ with tempfile.TemporaryDirectory() as folder:
 check("report gives no claim after a failed search", "Claim: no claim, the search failed at ss -40 C 3.6 V" in report,
       report)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(tally.summary())

@@ -7,32 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lc2_group as group  # noqa: E402
 import ovbench  # noqa: E402
-from ovbench import BenchError, Point  # noqa: E402
+from ovbench import Point  # noqa: E402
+from tally import check, raises  # noqa: E402
+import tally  # noqa: E402
 
 CASES = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "tests" / "cases" / "benches" / "lc2_group"
 EDGES = [1e-6, 2e-6, 3e-6, 4e-6]
 STOP = 5e-6
-
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
-
-
-def raises(name, action):
-    try:
-        value = action()
-    except BenchError:
-        check(name, True)
-        return
-    check(name, False, f"gave {value!r}")
 
 
 def text(case):
@@ -163,5 +144,4 @@ deck = group.held_keeper_deck(Point("ss", 125, 3.6, 0.6), 3.25)
 check("VKEEP held on a source in the keeper deck of lc2.py",
       "VKEEP vkeep 0 3.25" in deck and "XKB vkeep" not in deck)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(tally.summary())

@@ -8,33 +8,14 @@ CASES = HERE / "cases" / "benches" / "lc2_timing"
 sys.path.insert(0, str(HERE.parent / "benches"))
 import lc2_timing  # noqa: E402
 import ovbench  # noqa: E402
-from ovbench import BenchError  # noqa: E402
+from tally import check, raises  # noqa: E402
+import tally  # noqa: E402
 
 NS = 1e-9
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
 
 
 def near(value, expected, tolerance=1e-3 * NS):
     return value is not None and abs(value - expected) <= tolerance
-
-
-def raises(name, action, text=""):
-    try:
-        result = action()
-    except BenchError as error:
-        check(name, text in str(error), f"message {error}")
-        return
-    check(name, False, f"returned {result!r}")
 
 
 def waves(case):
@@ -165,7 +146,7 @@ raises("an ngspice error fails", lambda: ovbench.check_output((CASES / "settled_
 for case, text in (("waves_columns.txt", "columns"), ("waves_short_line.txt", "has 7 values"),
                    ("waves_nan.txt", "i(vdut) is nan"), ("waves_text.txt", "is not a number"),
                    ("waves_backwards.txt", "backwards"), ("waves_header_only.txt", "fewer than two"),
-                   ("waves_empty.txt", "empty")):
+                   ("waves_empty.txt", "no data")):
     raises(f"{case} fails", lambda: waves(case), text)
 
 
@@ -211,5 +192,4 @@ check("ramp fixture starts from nothing", "VDDH vddh 0 PWL(0 0 1e-05 {vh})" in t
       text)
 raises("a changed lc2 fixture", lambda: lc2_timing.fixture(base="VDDH vddh 0 {vh}\n"), "exactly once")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(tally.summary())

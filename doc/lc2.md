@@ -177,11 +177,21 @@ VKEEP is a high-impedance node, held only by about 50 fF of depletion capacitanc
 | 3.3 V signals beside | ff, 125 C | 8 | 5 | 106, 99 | 10.8 | 2.53 | 8 of 8 |
 | VDDH beside | ss, 125 C | 8 | 2000 | 0.1, 6.1 | 34.0 | 18.8 | 8 of 8 |
 | VDDH beside | ff, 125 C | 8 | 2000 | 0.3, 7.0 | 58.7 | 7.5 | 8 of 8 |
-GROUP64
+| VDDH beside | ss, 125 C | 64 | 2000 | 0.8, 40.8 | 33.6 | 9.98 | 64 of 64 |
 
-With a switching 3.3 V signal at minimum spacing on each side (463 aF per um, from the side-wall value of the kit's Magic extraction rules), even 5 um of wire moves VKEEP by more than 0.1 V and the margins fall far below 10, and VKEEP does not recover at ss within the 12.5 us to the next edge. With a VDDH track on each side, 2000 um moves VKEEP by at most 7 mV, and the margins stay within 10% of the undisturbed ones. At ff the on current over the keeper is already under 10 without the wire (section Keeper margin and lowest VDDL).
+With a switching 3.3 V signal at minimum spacing on each side (463 aF per um, from the side-wall value of the kit's Magic extraction rules), even 5 um of wire moves VKEEP by more than 0.1 V and the margins fall far below 10, and VKEEP does not recover at ss within the 12.5 us to the next edge. With a VDDH track on each side and 8 converters, 2000 um moves VKEEP by at most 7 mV, and the margins stay within 10% of the undisturbed ones. At ff the on current over the keeper is already under 10 without the wire (section Keeper margin and lowest VDDL). With 64 converters switching together VKEEP falls by 41 mV, which strengthens every keeper, and the on current over the keeper falls to 9.98 at ss.
 
 We state a group of 8 converters on one ovs_keepbias, over a VKEEP wire of at most 2000 um with a VDDH track on each side. The block step must route VKEEP so. The runs at ss and -40 C, made with the first sizing (1.0 um keepers and two inverters in each chain), did not give a result: the transient started with VKEEP 115 mV below VDDH against 313 mV at its operating point, where the chain carries 5 fA, and several runs stopped on a time step too small. A DC run of ovs_keepbias with 16 and with 64 converters at ss, -40 C and 3.6 V gives 0.320 and 0.313 V below VDDH, so the loading of the keepers is not the cause. This case stays open.
+
+## Checks of the benches
+
+Every kind of figure in this note that signoff does not simulate again is measured once more on a circuit whose answer follows from a closed formula, with the same functions that the study calls, and compared with that calculation:
+- ctest lc2_compare_check: delay, slew, energy per edge and leakage;
+- ctest lc2_timing_check: chain delay, edge completion and margin, shortest pulse, settled current, and the node capacitance, off current and least node of the hold;
+- ctest lc2_group_check: the wire's resistance and capacitance read from the kit's files, and the VKEEP step and recovery;
+- ctest keeper_current_check: the keeper current of benches/keepbias.sp against a lone keeper.
+
+The keeper margins and the lowest VDDL come from the benches that signoff runs at tt and ss.
 
 ## Open cases
 
