@@ -5,6 +5,9 @@ import shutil
 import subprocess
 import sys
 
+import tally
+from tally import check
+
 HEADER = "| case | devices | sites | bound | proven least | rlimit units | time (s) |"
 SEPARATOR = "|---|---|---|---|---|---|---|"
 
@@ -23,19 +26,6 @@ BAD_CASES = [
     ("fails", "ovgen: fails: no routed layout within 40 sites"),
     ("no_report", "no report"),
 ]
-
-passed = failed = 0
-
-
-def check(name, good, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-        print(f"ok: {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}" + (f": {detail}" if detail else ""))
-
 
 def cells(line):
     return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
@@ -95,9 +85,8 @@ def fresh(work, name):
 
 def main():
     if len(sys.argv) != 4:
-        print("usage: bench_selftest.py BENCH STANDINS WORK")
-        print("0 passed, 1 failed")
-        return 1
+        check("usage: bench_selftest.py BENCH STANDINS WORK", False)
+        return tally.summary()
     bench, standins, work = sys.argv[1:]
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
@@ -173,15 +162,13 @@ def main():
         check_error_row("bad_then_good", run.rows[0], "bad", "ovgen: bad: placement solves reached")
         check_good_row("bad_then_good", run.rows[1], ["good", "4", "6", "6", "yes", "1,000"])
 
-    print(f"{passed} passed, {failed} failed")
-    return 0 if passed and not failed else 1
+    return tally.summary()
 
 
 if __name__ == "__main__":
     try:
         status = main()
     except Exception as error:
-        print(f"FAIL selftest stopped: {type(error).__name__}: {error}")
-        print(f"{passed} passed, {failed + 1} failed")
-        status = 1
+        check("selftest ran", False, f"{type(error).__name__}: {error}")
+        status = tally.summary()
     sys.exit(status)

@@ -48,13 +48,7 @@ int main(int argc, char **argv) {
             CHECK(item.gate_units == 2, item.name << " keeps its gate 2 columns from its contacts");
 
         // PLACED GEOMETRY
-        SolverLimits limits;
-        PlaceResult placed;
-        int sites = 1;
-        for (; sites <= cell.max_sites; ++sites) {
-            placed = place_cell(row, cell, 2 * sites, {}, limits);
-            if (placed.status == PlaceStatus::placed) break;
-        }
+        auto [placed, sites] = check::narrowest_placement(row, cell);
         CHECK(placed.status == PlaceStatus::placed, "long_gate is placed at " << sites << " sites");
         if (placed.status != PlaceStatus::placed) return;
         auto geometry = realise(row, cell, placed.placement);

@@ -73,13 +73,7 @@ int main(int argc, char **argv) {
         auto row = check::kit_row(rules);
         auto cell = read_cell(cases + "/unshared_pair/unshared_pair.toml");
         CHECK(cell.items.size() == 2, "unshared_pair has two devices");
-        SolverLimits limits;
-        PlaceResult placed;
-        int sites = 1;
-        for (; sites <= cell.max_sites; ++sites) {
-            placed = place_cell(row, cell, 2 * sites, {}, limits);
-            if (placed.status == PlaceStatus::placed) break;
-        }
+        auto [placed, sites] = check::narrowest_placement(row, cell);
         CHECK(placed.status == PlaceStatus::placed, "unshared_pair is placed at " << sites << " sites, the least width");
         if (placed.status != PlaceStatus::placed) return;
 

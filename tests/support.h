@@ -8,7 +8,9 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
+#include "place/place.h"
 #include "rules/rules.h"
 #include "template/row_template.h"
 
@@ -70,6 +72,19 @@ inline std::string pdk_root() {
 inline ovs::RowTemplate kit_row(const ovs::Rules &rules) {
     auto pitches = ovs::read_tech_lef(ovs::tech_lef_path(pdk_root(), kit));
     return ovs::make_template(rules, pitches.metal2, pitches.metal1);
+}
+
+// The first placement of the cell, widening one site at a time from one site to its
+// most, and the width in sites where it was found.
+inline std::pair<ovs::PlaceResult, int> narrowest_placement(const ovs::RowTemplate &row, const ovs::CellSpec &cell) {
+    ovs::SolverLimits limits;
+    ovs::PlaceResult placed;
+    int sites = 1;
+    for (; sites <= cell.max_sites; ++sites) {
+        placed = ovs::place_cell(row, cell, 2 * sites, {}, limits);
+        if (placed.status == ovs::PlaceStatus::placed) break;
+    }
+    return {placed, sites};
 }
 
 // The folder of test inputs, given as the first argument.
