@@ -1,0 +1,53 @@
+* ovs_lc2_1 limited-contention level converter, VDDL to VDDH, drive 1
+.subckt ovs_lc2_1 A Y VKEEP VDDL VDDH VSS
+* INPUT INVERTER
+XMNI AN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPI AN A VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* PULL-DOWNS
+XMN1 n1 A VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=1
+XMN2 n2 AN VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=1
+
+* KEEPERS
+XMK1 k1 VKEEP VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+XME1 n1 n2 k1 VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+XMK2 k2 VKEEP VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+XME2 n2 n1 k2 VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1
+
+* PULSED PULL-UPS
+* The n1 pull-up is armed while D1 is low, after n1 has been low for a chain delay.
+XMU1 u1 n2 VDDH VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
+XMA1 n1 D1 u1 VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
+XMU2 u2 n1 VDDH VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
+XMA2 n2 D2 u2 VDDH sg13_hv_pmos w=1.0u l=0.45u ng=1
+
+* PULSED PULL-DOWNS
+XMD1 n1 n2 p1 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMB1 p1 D1 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMD2 n2 n1 p2 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMB2 p2 D2 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+
+* DELAY CHAINS
+* D2 follows n2 through its own chain, not the inverse of D1, so that a state
+* with n1 and n2 both low arms the n2 pull-up and settles.
+XMN11 c11 n1 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP11 c11 n1 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN12 c12 c11 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP12 c12 c11 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN13 c13 c12 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP13 c13 c12 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN14 D1 c13 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP14 D1 c13 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN21 c21 n2 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP21 c21 n2 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN22 c22 c21 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP22 c22 c21 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN23 c23 c22 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP23 c23 c22 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+XMN24 D2 c23 VSS VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP24 D2 c23 VDDH VDDH sg13_hv_pmos w=0.3u l=1.0u ng=1
+
+* OUTPUT INVERTER
+XMNO Y n1 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMPO Y n1 VDDH VDDH sg13_hv_pmos w=2.0u l=0.45u ng=1
+.ends
