@@ -15,10 +15,13 @@ A_LOW_MAX = 0.12        # highest low level on A that the keeper must hold again
 SETTLE_TIME = 10e-6     # Y within 10% of its rail this long after an A edge (s)
 VDDL_CLAIM = 0.50       # lowest VDDL that we claim (V)
 VDDL_RANGE = (0.30, 1.32)
-VDDL_STEP = 0.010
+VDDL_STEP = 0.002
+# At -40 C the restore path's nodes carry femtoamperes, and some operating points and
+# edges stop under every other set. The last sets shunt each node by 1e15 ohm, a few
+# femtoamperes, and are kept out of the benches that measure leakage-level currents.
 OPTIONS = ("method=gear reltol=1e-5", "method=trap reltol=1e-4", "method=gear reltol=1e-4",
            "method=gear reltol=1e-6", "method=trap reltol=1e-4 trtol=1", "method=gear reltol=1e-5 trtol=1",
-           "method=trap reltol=1e-6")
+           "method=trap reltol=1e-6", "method=gear reltol=1e-5 rshunt=1e15", "method=gear reltol=1e-4 rshunt=1e15")
 LOAD = 10e-15           # output load of both converters (F)
 SLEW = 100e-12          # A edge, 0 to 100% (s)
 
@@ -44,19 +47,62 @@ def converter(kind, bias_supply=False):
 
 
 # KEEPER MARGIN
-KEEPER_FIGURES = ("keeper_current", "on_current", "hold_keeper_current", "off_current")
+KEEPER_FIGURES = ("keeper_current", "on_current", "opposing_current", "hold_keeper_current", "off_current")
+
+# Operating points of each side: the node under test at VDDH/2 or near VDDH, the
+# opposite node and both chain outputs held by sources. VDDL is the claim while the
+# pull-down is on, and the corner's own while A sits at its highest low level. The
+# opposite chain output is held high except at "edge", which turns off the twin that
+# feeds the restore path into this node. So "keep" and "pull" differ only in the
+# pull-down, "edge" is the state of a switching edge with every opposing path as it
+# is then, and the hold points count the keeper and the idle restore path.
+SIDES = {
+    "1": {"node": "VN1", "other": "VN2",
+          "keep": {"a": "0", "d1": "vh", "d2": "vh"},
+          "pull": {"a": "claim", "d1": "vh", "d2": "vh"},
+          "edge": {"a": "claim", "d1": "vh", "d2": "0"},
+          "rest": {"a": "low", "d1": "vh", "d2": "vh"}},
+    "2": {"node": "VN2", "other": "VN1",
+          "keep": {"a": "claim", "d1": "vh", "d2": "vh"},
+          "pull": {"a": "0", "d1": "vh", "d2": "vh"},
+          "edge": {"a": "0", "d1": "0", "d2": "vh"},
+          "rest": {"a": "vl", "d1": "vh", "d2": "vh"}},
+}
+KEEPER_RAW = tuple(f"{name}{side}" for side in SIDES for name in ("keep", "pull", "edge", "sagged", "held")) + \
+    ("n1", "n2", "d1", "d2")
 
 
 def keeper_deck(point, vddl_on):
-    """DC currents into n1 of ovs_lc2_1 with its inner nodes held by sources.
+    """DC currents into n1 and n2 of ovs_lc2_1 with its inner nodes held by sources.
 
-    n2 is held low and D1 high, so MK1 is enabled, the n1 pull-up is disarmed and the
-    n1 pulsed pull-down is gated off by n2. n1 is held at VDDH/2 with A low (low) and
-    with A at vddl_on (driven), and at 90% and all of VDDH with A at its highest low
-    level (sagged, held).
+    Side 1 holds n2 low, so MK1 is enabled and the n1 pulsed pull-down is gated off, and
+    drives n1 down through XMN1 (gate A). Side 2 is its mirror image through XMN2 (gate
+    AN). The pull-up of the node under test is disarmed throughout.
     """
+    levels = {"0": "0", "vh": number(point.vddh), "claim": number(vddl_on), "low": number(A_LOW_MAX),
+              "vl": number(point.vddl)}
+    lines = []
+    for side, plan in SIDES.items():
+        node, other = plan["node"], plan["other"]
+        lines += [f"alter {other} dc=0", f"alter {node} dc={number(point.vddh / 2)}"]
+        for name in ("keep", "pull", "edge"):
+            state = plan[name]
+            lines += [f"alter VDDL dc={number(vddl_on)}", f"alter VA dc={levels[state['a']]}",
+                      f"alter VD1 dc={levels[state['d1']]}", f"alter VD2 dc={levels[state['d2']]}",
+                      "op", f"let {name}{side} = i({node})", ovbench.echo([f"{name}{side}"])]
+            if name == "keep":
+                held = ("n1", "VN1") if side == "2" else ("n2", "VN2")
+                lines += [f"let {held[0]} = i({held[1]})", ovbench.echo([held[0]])]
+                if side == "1":
+                    lines += ["let d1 = i(VD1)", "let d2 = i(VD2)", ovbench.echo(["d1", "d2"])]
+        state = plan["rest"]
+        lines += [f"alter VDDL dc={number(point.vddl)}", f"alter VA dc={levels[state['a']]}",
+                  f"alter VD1 dc={levels[state['d1']]}", f"alter VD2 dc={levels[state['d2']]}"]
+        for name, level in (("sagged", 0.9 * point.vddh), ("held", point.vddh)):
+            lines += [f"alter {node} dc={number(level)}", "op", f"let {name}{side} = i({node})",
+                      ovbench.echo([f"{name}{side}"])]
     return "\n".join([
-        "* ovs_lc2_1 keeper against its pull-down",
+        "* ovs_lc2_1 keepers against their pull-downs",
         ovbench.header(point),
         converter("lc2"),
         "VA a 0 0",
@@ -65,55 +111,53 @@ def keeper_deck(point, vddl_on):
         "VD1 xdut.d1 0 {vh}",
         "VD2 xdut.d2 0 0",
         ".control",
-        "op",
-        "let low = i(VN1)",
-        "let n2 = i(VN2)",
-        "let d1 = i(VD1)",
-        "let d2 = i(VD2)",
-        ovbench.echo(["low", "n2", "d1", "d2"]),
-        f"alter VA dc={number(vddl_on)}",
-        "op",
-        "let driven = i(VN1)",
-        ovbench.echo(["driven"]),
-        f"alter VA dc={number(A_LOW_MAX)}",
-        f"alter VN1 dc={number(0.9 * point.vddh)}",
-        "op",
-        "let sagged = i(VN1)",
-        ovbench.echo(["sagged"]),
-        f"alter VN1 dc={number(point.vddh)}",
-        "op",
-        "let held = i(VN1)",
-        ovbench.echo(["held"]),
+        *lines,
         ".endc",
         ".end", ""])
 
 
-KEEPER_RAW = ("low", "driven", "sagged", "held", "n2", "d1", "d2")
+def side_currents(raw, side):
+    """Keeper, on, opposing, hold and off currents of one side, unchecked.
+
+    The on current is the difference of two points that differ only in the pull-down's
+    gate. The opposing current is what flows into the node at the switching edge besides
+    the pull-down, the keeper's and every restore path's together.
+    """
+    on = raw[f"keep{side}"] - raw[f"pull{side}"]
+    return {"keeper_current": raw[f"keep{side}"], "on_current": on,
+            "opposing_current": raw[f"edge{side}"] + on,
+            "hold_keeper_current": raw[f"sagged{side}"] - raw[f"held{side}"],
+            "off_current": -raw[f"held{side}"]}
 
 
 def keeper_margin(raw):
-    """Keeper, off and on currents from the four operating points, and their ratios.
+    """Keeper ratios of both sides and the side with the least of each.
 
     The keeper is taken at VDDH/2 against the on current, where it fights hardest, and
     at 90% of VDDH against the off current, where a node that has sagged by the 10% of
     the criterion must still be restored. Every current must flow its own way: a keeper
-    that takes charge from n1, or a pull-down that feeds it, is an error and not a small
-    margin. A source on a node that the netlist does not hold carries no current at all,
-    which is an error too.
+    that takes charge from the node, or a pull-down that feeds it, is an error and not a
+    small margin. A source on a node that the netlist does not hold carries no current
+    at all, which is an error too.
     """
-    for node in ("n2", "d1", "d2"):
+    for node in ("n1", "n2", "d1", "d2"):
         if raw[node] == 0:
             raise BenchError(f"the source on {node} carries no current, so the netlist has no such node")
-    values = {"keeper_current": raw["low"],
-              "on_current": raw["low"] - raw["driven"],
-              "hold_keeper_current": raw["sagged"] - raw["held"],
-              "off_current": -raw["held"]}
-    for key in KEEPER_FIGURES:
-        if values[key] <= 0:
-            raise BenchError(f"{key} is {values[key]:.3g} A, not a current in its own direction")
-    values["keep_over_off"] = values["hold_keeper_current"] / values["off_current"]
-    values["on_over_keep"] = values["on_current"] / values["keeper_current"]
-    return values
+    sides = {}
+    for side in SIDES:
+        values = side_currents(raw, side)
+        for key in KEEPER_FIGURES:
+            if values[key] <= 0:
+                raise BenchError(f"n{side} {key} is {values[key]:.3g} A, not a current in its own direction")
+        values["keep_over_off"] = values["hold_keeper_current"] / values["off_current"]
+        values["on_over_keep"] = values["on_current"] / values["opposing_current"]
+        sides[side] = values
+    hold = min(sides, key=lambda side: sides[side]["keep_over_off"])
+    fight = min(sides, key=lambda side: sides[side]["on_over_keep"])
+    result = {key: sides[fight][key] for key in ("keeper_current", "on_current", "opposing_current", "on_over_keep")}
+    result.update({key: sides[hold][key] for key in ("hold_keeper_current", "off_current", "keep_over_off")})
+    result.update(hold_side=int(hold), fight_side=int(fight))
+    return result
 
 
 def keeper(point, folder, vddl_on=VDDL_CLAIM):
@@ -170,11 +214,21 @@ def converts(values, vddh):
 
 
 def trial(kind, point, folder, settle=SETTLE_TIME):
-    """Whether the converter converts at this point."""
+    """Whether the converter converts at this point.
+
+    Near its lowest VDDL at -40 C the latch of LC2 can flip so fast that every set of
+    options stops on a time step too small. Such a trial counts as no conversion and is
+    said on stderr, so a bisection can only end higher than it would have, never lower.
+    """
     name = f"{kind}_{point.vddl:.3f}"
     _, names = conversion_deck(kind, point, settle)
-    output, _ = ovbench.retried(lambda options, attempt: conversion_deck(kind, point, settle, options)[0],
-                                folder, name, OPTIONS)
+    try:
+        output, _ = ovbench.retried(lambda options, attempt: conversion_deck(kind, point, settle, options)[0],
+                                    folder, name, OPTIONS)
+    except ovbench.Stopped:
+        # signoff takes an ngspice error in the printed output as a failed run, so it stays in the .out files
+        print(f"{name}: no set of options ran to the end, counted as no conversion", file=sys.stderr)
+        return False
     return converts(ovbench.figures(output, names, name), point.vddh)
 
 

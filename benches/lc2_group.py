@@ -279,22 +279,22 @@ def held_keeper_deck(point, vkeep):
 
 
 def held_margins(raw):
-    """Keeper ratios from the operating points of the keeper deck.
+    """Least keeper ratios of both sides from the operating points of the keeper deck.
 
-    With VKEEP pushed above its rest value the leakage of MN1 can exceed the keeper, so
-    the keeper current at 90% of VDDH turns negative. That is a measured keep/off below
-    zero here, where lc2.keeper_margin would call it an error. Off and on currents in the
-    wrong direction are still errors.
+    With VKEEP pushed above its rest value the leakage of a pull-down can exceed the
+    keeper, so the keeper current at 90% of VDDH turns negative. That is a measured
+    keep/off below zero here, where lc2.keeper_margin would call it an error. Off and on
+    currents in the wrong direction are still errors.
     """
-    hold = raw["sagged"] - raw["held"]
-    if raw["low"] > 0 and hold > 0:
-        return lc2.keeper_margin(raw)
-    off, on = -raw["held"], raw["low"] - raw["driven"]
-    if off <= 0 or on <= 0:
-        raise BenchError(f"off current {off:.3g} A and on current {on:.3g} A")
-    return {"keeper_current": raw["low"], "hold_keeper_current": hold, "off_current": off,
-            "on_current": on, "keep_over_off": hold / off,
-            "on_over_keep": on / raw["low"] if raw["low"] > 0 else math.inf}
+    least = {"keep_over_off": math.inf, "on_over_keep": math.inf}
+    for side in lc2.SIDES:
+        currents = lc2.side_currents(raw, side)
+        off, on, opposing = currents["off_current"], currents["on_current"], currents["opposing_current"]
+        if off <= 0 or on <= 0:
+            raise BenchError(f"n{side} off current {off:.3g} A and on current {on:.3g} A")
+        least["keep_over_off"] = min(least["keep_over_off"], currents["hold_keeper_current"] / off)
+        least["on_over_keep"] = min(least["on_over_keep"], on / opposing if opposing > 0 else math.inf)
+    return least
 
 
 def held_keeper(point, vkeep, folder, name):

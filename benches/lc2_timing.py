@@ -32,8 +32,8 @@ MIN_WIDTH = 2 * lc2.SLEW    # shortest pulse on A, a triangle at its edge rate (
 PULSE_FACTORS = (0.1, 0.15, 0.25, 0.35, 0.5, 0.7, 0.85, 0.95, 1.05, 1.2, 1.5, 2.0, 4.0)
 
 # Trap rings point to point on a supply current held at leakage level, so the
-# current runs take the gear sets of lc2.OPTIONS only.
-CURRENT_OPTIONS = tuple(options for options in lc2.OPTIONS if "method=gear" in options)
+# current runs take the gear sets of lc2.OPTIONS only, and none with a node shunt.
+CURRENT_OPTIONS = tuple(options for options in lc2.OPTIONS if "method=gear" in options and "rshunt" not in options)
 
 WAVES = ("v(a)", "v(xdut.n1)", "v(xdut.n2)", "v(xdut.d1)", "v(xdut.d2)", "v(y)", "i(vdut)")
 DUT = "XDUT a y vkeep vddl vddh 0 ovs_lc2_1"
@@ -446,9 +446,9 @@ def low_pulse_deck(point, width, options, wait=AFTER_PULSE):
         ".endc", ".end", ""])
 
 
-def run_figures(deck_for, folder, name, names):
+def run_figures(deck_for, folder, name, names, option_sets=CURRENT_OPTIONS):
     stops = []
-    for attempt, options in enumerate(CURRENT_OPTIONS):
+    for attempt, options in enumerate(option_sets):
         try:
             output = ovbench.run(deck_for(options), Path(folder) / f"{name}_{attempt}", name)
         except BenchError as error:

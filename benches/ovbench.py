@@ -22,6 +22,10 @@ class BenchError(Exception):
     pass
 
 
+class Stopped(BenchError):
+    """Every transient of a run stopped on a time step too small."""
+
+
 # CORNERS
 class Point:
     """A process, temperature and pair of supplies."""
@@ -143,7 +147,7 @@ def retried(make_deck, folder, name, option_sets):
             if not stopped(error):
                 raise
             stops.append(f"{options}: {error}")
-    raise BenchError(f"{name}: every transient stopped: " + "; ".join(stops))
+    raise Stopped(f"{name}: every transient stopped: " + "; ".join(stops))
 
 
 def stopped(error):

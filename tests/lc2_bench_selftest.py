@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the bench library, the LC2 keeper and lowest-VDDL benches and the keeper-bias post."""
 
+import math
 import os
 import stat
 import sys
@@ -131,10 +132,14 @@ class Points(unittest.TestCase):
 
 
 class KeeperMargin(unittest.TestCase):
-    SOURCES = {"n2": -1e-12, "d1": 2e-12, "d2": -3e-12}
+    SOURCES = {"n1": 4e-12, "n2": -1e-12, "d1": 2e-12, "d2": -3e-12}
 
     def raw(self, **changes):
-        values = {"low": 2e-9, "driven": -98e-9, "sagged": 1.5e-9, "held": -1e-10, **self.SOURCES}
+        # Side 1: on 100 nA against 2.5 nA, hold 1.6 nA against 0.1 nA.
+        # Side 2: on 300 nA against 4 nA, hold 2.05 nA against 0.05 nA.
+        values = {"keep1": 2e-9, "pull1": -98e-9, "edge1": -97.5e-9, "sagged1": 1.5e-9, "held1": -1e-10,
+                  "keep2": 3e-9, "pull2": -297e-9, "edge2": -296e-9, "sagged2": 2e-9, "held2": -0.5e-10,
+                  **self.SOURCES}
         values.update(changes)
         return values
 
@@ -142,17 +147,37 @@ class KeeperMargin(unittest.TestCase):
         values = lc2.keeper_margin(self.raw())
         self.assertAlmostEqual(values["keeper_current"], 2e-9)
         self.assertAlmostEqual(values["on_current"], 100e-9)
+        self.assertAlmostEqual(values["opposing_current"], 2.5e-9)
         self.assertAlmostEqual(values["hold_keeper_current"], 1.6e-9)
         self.assertAlmostEqual(values["off_current"], 1e-10)
         self.assertAlmostEqual(values["keep_over_off"], 16)
-        self.assertAlmostEqual(values["on_over_keep"], 50)
+        self.assertAlmostEqual(values["on_over_keep"], 40)
+        self.assertEqual((values["hold_side"], values["fight_side"]), (1, 1))
+
+    def test_restore_current_at_the_edge_counts_against_the_pull_down(self):
+        # 1 nA more into n1 at the edge than with the restore's twin off
+        values = lc2.keeper_margin(self.raw(edge1=-96.5e-9))
+        self.assertAlmostEqual(values["opposing_current"], 3.5e-9)
+        self.assertAlmostEqual(values["on_over_keep"], 100 / 3.5)
+
+    def test_least_side_in_both_orders(self):
+        swapped = self.raw(keep1=3e-9, pull1=-297e-9, edge1=-296e-9, sagged1=2e-9, held1=-0.5e-10,
+                           keep2=2e-9, pull2=-98e-9, edge2=-97.5e-9, sagged2=1.5e-9, held2=-1e-10)
+        values = lc2.keeper_margin(swapped)
+        self.assertAlmostEqual(values["on_over_keep"], 40)
+        self.assertAlmostEqual(values["keep_over_off"], 16)
+        self.assertEqual((values["hold_side"], values["fight_side"]), (2, 2))
+        mixed = lc2.keeper_margin(self.raw(sagged2=0.7e-9))
+        self.assertAlmostEqual(mixed["keep_over_off"], 15)
+        self.assertEqual((mixed["hold_side"], mixed["fight_side"]), (2, 1))
 
     def test_current_the_wrong_way_fails(self):
-        for change in ({"low": -2e-9},                      # keeper takes charge
-                       {"driven": 3e-9},                    # pull-down feeds n1
-                       {"held": 1e-10},                     # off current feeds n1
-                       {"held": 0.0},
-                       {"sagged": -2e-10}):                 # keeper loses at 90% of VDDH
+        for change in ({"keep1": -2e-9},                     # keeper takes charge
+                       {"pull2": 4e-9},                      # pull-down feeds n2
+                       {"edge1": -102e-9},                   # opposing current out of n1
+                       {"held2": 1e-10},                     # off current feeds n2
+                       {"held1": 0.0},
+                       {"sagged1": -2e-10}):                 # keeper loses at 90% of VDDH
             with self.subTest(change=change), self.assertRaises(BenchError):
                 lc2.keeper_margin(self.raw(**change))
 
@@ -160,6 +185,15 @@ class KeeperMargin(unittest.TestCase):
         for node in self.SOURCES:
             with self.subTest(node=node), self.assertRaisesRegex(BenchError, "no such node"):
                 lc2.keeper_margin(self.raw(**{node: 0.0}))
+
+    def test_deck_holds_vddl_at_the_claim_while_a_pull_down_is_on(self):
+        deck = lc2.keeper_deck(Point("ss", -40, 3.6, 1.08), 0.5)
+        self.assertEqual(deck.count("\nop\n"), 10)
+        for side in ("1", "2"):
+            for name in ("pull", "edge"):
+                block = deck[:deck.index(f"let {name}{side} =")]
+                self.assertTrue(block.rstrip().endswith("op"), name)
+                self.assertEqual(block[block.rindex("alter VDDL"):].split("\n")[0], "alter VDDL dc=0.5")
 
 
 class Conversion(unittest.TestCase):
@@ -215,7 +249,8 @@ class LowestVddl(unittest.TestCase):
                 result, tried = self.search(threshold)
                 self.assertGreaterEqual(result, threshold)
                 self.assertLessEqual(result - threshold, lc2.VDDL_STEP + 1e-9)
-                self.assertLessEqual(len(tried), 10)
+                span = lc2.VDDL_RANGE[1] - lc2.VDDL_RANGE[0]
+                self.assertLessEqual(len(tried), 2 + math.ceil(math.log2(span / lc2.VDDL_STEP)))
 
     def test_failure_at_the_top_is_a_failure(self):
         with self.assertRaisesRegex(BenchError, "top of the range"):
@@ -237,6 +272,32 @@ class LowestVddl(unittest.TestCase):
             return True
         with self.assertRaises(BenchError):
             lc2.lowest_vddl(passes)
+
+
+class StoppedTrial(unittest.TestCase):
+    def trial_with(self, error):
+        saved = ovbench.retried
+
+        def retried(*_):
+            raise error
+        ovbench.retried = retried
+        try:
+            return lc2.trial("lc2", Point("tt", -40, 3.6, 0.427), tempfile.gettempdir())
+        finally:
+            ovbench.retried = saved
+
+    def test_every_run_stopped_is_no_conversion(self):
+        self.assertFalse(self.trial_with(ovbench.Stopped("lc2_0.427: every transient stopped")))
+
+    def test_any_other_error_still_fails(self):
+        with self.assertRaisesRegex(BenchError, "could not find"):
+            self.trial_with(BenchError("lc2_0.427: could not find model"))
+
+    def test_stopped_trial_only_raises_the_result(self):
+        def passes(vddl):
+            return vddl >= 0.45 and not 0.5 < vddl < 0.52
+        result = lc2.lowest_vddl(passes)
+        self.assertGreater(result, 0.45)
 
 
 class KeepbiasPost(unittest.TestCase):

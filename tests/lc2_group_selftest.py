@@ -112,17 +112,24 @@ check("no converter judged fails", not group.verdict({"keep_over_off": 50.0, "on
 
 
 # HELD KEEPER RATIOS
-SOURCES = {"n2": -1e-12, "d1": 2e-12, "d2": -3e-12}
-normal = group.held_margins({"low": 2e-10, "driven": -2e-8, "sagged": 1.9e-10, "held": -1e-11, **SOURCES})
+SOURCES = {"n1": 4e-12, "n2": -1e-12, "d1": 2e-12, "d2": -3e-12}
+CALM = {"keep2": 3e-10, "pull2": -3e-8, "edge2": -3e-8, "sagged2": 4e-10, "held2": -1e-11}
+
+
+def held(**side_one):
+    return group.held_margins({**side_one, **CALM, **SOURCES})
+
+
+normal = held(keep1=2e-10, pull1=-2e-8, edge1=-2e-8, sagged1=1.9e-10, held1=-1e-11)
 check("keeper over off and on over keeper", close(normal["keep_over_off"], 20) and close(normal["on_over_keep"], 101),
       normal)
-beaten = group.held_margins({"low": -1.2e-10, "driven": -2e-8, "sagged": -1.3e-10, "held": -1e-10, **SOURCES})
+beaten = held(keep1=-1.2e-10, pull1=-2e-8, edge1=-2e-8, sagged1=-1.3e-10, held1=-1e-10)
 check("a keeper below the leakage is a negative keep/off, not a pass", beaten["keep_over_off"] < 0
       and not group.verdict(group.worst_margins(beaten, normal), [True]), beaten)
 raises("an off current into n1 fails",
-       lambda: group.held_margins({"low": -1e-10, "driven": -2e-8, "sagged": -1e-10, "held": 1e-11, **SOURCES}))
+       lambda: held(keep1=-1e-10, pull1=-2e-8, edge1=-2e-8, sagged1=-1e-10, held1=1e-11))
 raises("an on current out of step fails",
-       lambda: group.held_margins({"low": -1e-10, "driven": 1e-9, "sagged": -1e-10, "held": -1e-11, **SOURCES}))
+       lambda: held(keep1=-1e-10, pull1=1e-9, edge1=1e-9, sagged1=-1e-10, held1=-1e-11))
 
 
 # STATED GROUP, BOTH ORDERS

@@ -164,7 +164,8 @@ class CurrentStandIn(StandIn):
     A resistor from VDDH draws the test current, from the start (ramp) or once A has been
     low (pulses), through a switch that a latch node closes. A current source can add a
     step that ends part way through the wait. The A conductance is zero at A = 0, so the
-    keeper bench sees the keeper resistor alone at VDDH/2.
+    keeper bench sees the keeper resistor alone at VDDH/2. n2 has a far stronger pull-down
+    on VDDL - A and a leakage, so the n1 side is the one whose keeper the bench reports.
     """
 
     KEEPER = 1.65e9         # ohm, 1 nA at VDDH/2
@@ -185,6 +186,8 @@ class CurrentStandIn(StandIn):
         lines = [f"RK vddh n1 {number(self.KEEPER)}",
                  f"BPD n1 vss I = {gain:.9g} * v(a) * v(n1)",
                  "RN2 vddh n2 100e6",
+                 f"BPD2 n2 vss I = {1000 * gain:.9g} * max(v(vddl) - v(a), 0) * v(n2)",
+                 "RL2 n2 vss 1e12",
                  "RD1 d1 vss 1e9",
                  "RD2 vddh d2 1e9",
                  "RY y vss 1e9"]
