@@ -10,7 +10,7 @@ Ovshift is a small thick-oxide cell kit for IHP SG13G2 that moves fast logic fro
 | ovs_tap | NWell tie to VDDH, substrate tie to VSS | VDDH, VSS | drawn, drawn checks pass |
 | ovs_tie | hv tie-high (HI) and tie-low (LO) outputs | VDDH, VSS | drawn, drawn checks pass |
 | ovs_keepbias | keeper bias for LC2 converters, VKEEP follows VDDH | VDDH, VSS | drawn, drawn checks and its bench rows pass |
-| ovs_lc2_1 | LC2 level converter, VDDL to VDDH, Y = A | VDDL, VDDH, VSS, VKEEP | schematic, sized in doc/lc2.md; layout not drawn yet |
+| ovs_lc2_1 | LC2 level converter, VDDL to VDDH, Y = A | VDDL, VDDH, VSS, VKEEP | schematic with restore paths for stranded nodes, sized in doc/lc2.md and held to its rows on the schematic; layout not drawn yet |
 
 Widths, areas and the least width of each cell are in doc/cells.md, and the generator and its benchmark in doc/generator.md. The LC2 circuit, its keeper bias and the sizing study against the kit's sg13g2_LevelUp are in doc/lc2.md. The other cells of the plan, the Liberty views and the routed block are not built yet. Each has a row in signoff/pending.
 
@@ -41,8 +41,8 @@ CI runs .ci/run, which installs what it uses, builds, runs `make check` and prin
 | src/ | ovgen: rules, netlist, cell, template, geometry, solver, place, route, emit |
 | cells/NAME/ | schematic (NAME.spice), cell description (NAME.toml), Verilog model (NAME.v) |
 | lef/ | committed LEF of each cell and of the site ovs_hv |
-| benches/ | SPICE benches and the Python benches of LC2 and its keeper bias (ovbench.py runs ngspice for them) |
+| benches/ | SPICE benches and the Python benches of LC2 and its keeper bias (ovbench.py runs ngspice for them): keeper margin, lowest VDDL, settled current, turn-off, and the study scripts |
 | signoff/ | ovshift.toml and pending |
 | doc/ | row template, generator, cells, design review |
-| tests/ | unit tests, tests/cases/ (own inputs, with the benchmark cases in tests/cases/bench/), tests/faults/ (planted patches) |
+| tests/ | unit tests, tests/cases/ (own inputs, with the benchmark cases in tests/cases/bench/ and the LC2 schematic before its restore paths in tests/cases/lc2_original/), tests/faults/ (planted patches) |
 | scripts/ | package install, benchmark |
