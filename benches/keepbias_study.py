@@ -13,9 +13,10 @@ from ovbench import BenchError, Point, number  # noqa: E402
 
 VDDH_POINTS = (3.0, 3.3, 3.6)
 TEMPS = (-40.0, 25.0, 125.0)
-PROCESSES = ("tt", "ss")
+PROCESSES = ("tt", "ss", "ff", "fs", "sf")
 RATIO_MAX = 3.0         # keeper current at VDDH 3.6 V over that at 3.0 V, either way
 MATCH_FACTOR = 2.0      # plain chain keeper current against ours at tt, 25 C, 3.3 V
+BIAS_CURRENT_MAX = 100e-9  # VDDH current of the bias cells of one group at tt, 25 C, 3.3 V (A)
 JOBS_MAX = 2
 
 # PLAIN CHAINS
@@ -138,6 +139,29 @@ def worst_ratio(rows):
     return max(rows, key=lambda row: max(row["ratio"], 1 / row["ratio"]))
 
 
+def bias_cost(rows, limit=BIAS_CURRENT_MAX):
+    """Chain current of ovs_keepbias at tt, 25 C, 3.3 V against its limit.
+
+    One ovs_keepbias serves a group, so its chain current is the group's whole bias cost.
+    """
+    typical = [row for row in rows if row["chain"] == "ovs_keepbias" and row["process"] == "tt"
+               and row["temp"] == 25.0]
+    if len(typical) != 1:
+        raise BenchError(f"{len(typical)} rows of ovs_keepbias at tt, 25 C, not one")
+    current = typical[0]["chain_current"][3.3]
+    return {"current": current, "passes": current <= limit}
+
+
+def greatest_chain(rows):
+    """Greatest chain current of ovs_keepbias over every row and VDDH, and where."""
+    found = [(row["chain_current"][vddh], row, vddh) for row in rows if row["chain"] == "ovs_keepbias"
+             for vddh in row["chain_current"]]
+    if not found:
+        raise BenchError("no ovs_keepbias rows")
+    current, row, vddh = max(found, key=lambda entry: entry[0])
+    return {"current": current, "process": row["process"], "temp": row["temp"], "vddh": vddh}
+
+
 def matched(ours, plain, factor=MATCH_FACTOR):
     """Whether a plain chain's keeper current is within the factor of ours."""
     if ours <= 0 or plain <= 0:
@@ -165,14 +189,15 @@ def sweep(folder, chains=CHAINS, processes=PROCESSES, temps=TEMPS, jobs=JOBS_MAX
 
 def table(rows):
     lines = ["| chain | process | temp (C) | keeper 3.0 V (pA) | keeper 3.3 V (pA) | keeper 3.6 V (pA) "
-             "| chain 3.3 V (pA) | VKEEP drop 3.3 V (mV) | ratio 3.6/3.0 | at most 3 |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| chain 3.0 V (pA) | chain 3.3 V (pA) | chain 3.6 V (pA) | VKEEP drop 3.3 V (mV) "
+             "| ratio 3.6/3.0 | at most 3 |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        keeper = row["keeper_current"]
+        keeper, chain = row["keeper_current"], row["chain_current"]
         lines.append(f"| {row['chain']} | {row['process']} | {row['temp']:g} | {keeper[3.0] * 1e12:.4g} "
                      f"| {keeper[3.3] * 1e12:.4g} | {keeper[3.6] * 1e12:.4g} "
-                     f"| {row['chain_current'][3.3] * 1e12:.4g} | {row['drop'][3.3] * 1e3:.1f} "
-                     f"| {row['ratio']:.3g} | {'yes' if row['passes'] else 'no'} |")
+                     f"| {chain[3.0] * 1e12:.4g} | {chain[3.3] * 1e12:.4g} | {chain[3.6] * 1e12:.4g} "
+                     f"| {row['drop'][3.3] * 1e3:.1f} | {row['ratio']:.3g} | {'yes' if row['passes'] else 'no'} |")
     return "\n".join(lines)
 
 
@@ -195,6 +220,19 @@ def main(argv=None):
     for chain in args.chain or CHAINS:
         worst = worst_ratio([row for row in rows if row["chain"] == chain])
         print(f"worst ratio of {chain}: {worst['ratio']:.3g} at {worst['process']} {worst['temp']:g} C")
+
+    # bias cost of one group
+    if any(row["chain"] == "ovs_keepbias" for row in rows):
+        greatest = greatest_chain(rows)
+        print(f"greatest chain current of ovs_keepbias: {greatest['current'] * 1e12:.4g} pA at "
+              f"{greatest['process']} {greatest['temp']:g} C VDDH {greatest['vddh']:g} V")
+        try:
+            cost = bias_cost(rows)
+        except BenchError as error:
+            print(f"bias cost: {error}")
+        else:
+            print(f"bias cost at tt, 25 C, 3.3 V: {cost['current'] * 1e12:.4g} pA, limit "
+                  f"{BIAS_CURRENT_MAX * 1e9:g} nA, {'met' if cost['passes'] else 'missed'}")
 
     # plain chains against ours at tt, 25 C, 3.3 V
     typical = {row["chain"]: row["keeper_current"][3.3] for row in rows

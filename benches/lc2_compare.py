@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,11 +23,16 @@ MARGIN_POINTS = ([(process, temp, vddh) for process in ("tt", "ss")
 HOLD_POINTS = [("fs", 125, 3.0), ("fs", 125, 3.6), ("ff", 125, 3.0), ("ff", 125, 3.6),
                ("ss", 125, 3.6)]
 EDGE_POINTS = [("tt", 25, 3.3, 1.2), ("ss", 125, 3.0, 1.08)]
+STATIC_POINTS = [(process, temp, vddh) for process in ("tt", "ss", "ff", "fs", "sf")
+                 for temp in (-40, 25, 125) for vddh in (3.0, 3.3, 3.6)]
 WORKERS = 3             # ngspice runs at once, each on one thread
 
 # LIMITS
 KEEP_OVER_OFF_MIN = 10
 ON_OVER_KEEP_MIN = 10
+# The claim is taken on the extracted netlist, where the coupling of n1 beside n2
+# raises the lowest VDDL by about 12 mV, so the schematic must stay below this.
+SCHEMATIC_VDDL_MAX = 0.48
 LOW_FRACTION = 0.1      # of VDDH
 HIGH_FRACTION = 0.9
 HOLD_MIN = 200e-6       # s
@@ -151,18 +157,53 @@ def point_label(point):
     return f"{point.process}_{point.temp:g}C_{point.vddh:g}V_{point.vddl:g}V".replace("-", "m")
 
 
-def in_parallel(function, items):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def in_parallel(function, items, workers=WORKERS):
+    if not 1 <= workers <= WORKERS:
+        raise BenchError(f"at most {WORKERS} ngspice runs at once, not {workers}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
 
 
 # KEEPER MARGIN AND LOWEST VDDL
+def stopped_trials(folder, kind, attempts=len(lc2.OPTIONS)):
+    """VDDL of each trial in folder whose last set of options stopped too.
+
+    lc2.trial counts such a trial as no conversion, so a search that holds one gives an
+    upper bound. Its runs are read back from their outputs, named kind_VDDL_attempt.
+    """
+    pattern = re.compile(rf"^{re.escape(kind)}_(\d+\.\d+)_{attempts - 1}\.out$")
+    found = []
+    for path in sorted(Path(folder).glob(f"{kind}_*.out")):
+        match = pattern.match(path.name)
+        if match and ovbench.STOPPED.search(path.read_text()):
+            found.append(float(match.group(1)))
+    return found
+
+
+def search(kind, point, folder):
+    """Lowest VDDL and the trials that stopped under every set of options."""
+    folder = Path(folder)
+    # outputs of an earlier search would pass for stops of this one
+    for old in folder.glob(f"{kind}_*"):
+        old.unlink()
+    lowest = lc2.lowest(kind, point, folder)
+    return {"lowest": lowest, "stopped": stopped_trials(folder, kind)}
+
+
+def searched(result):
+    """A timed search result with its value as the lowest VDDL and the stops beside it."""
+    if "error" in result:
+        return result
+    return {"value": result["value"]["lowest"], "stopped": result["value"]["stopped"],
+            "seconds": result["seconds"]}
+
+
 def margin_row(point, folder):
     folder = Path(folder) / point_label(point)
     row = {"process": point.process, "temp": point.temp, "vddh": point.vddh, "vddl": point.vddl}
     row["keeper"] = timed(lc2.keeper, point, folder / "keeper")
     for kind in ("lc2", "levelup"):
-        row[kind] = timed(lc2.lowest, kind, point, folder / kind)
+        row[kind] = searched(timed(search, kind, point, folder / kind))
     return row
 
 
@@ -178,7 +219,7 @@ def margin_checks(row):
             misses.append(f"{place}: keeper over off current {keeper['value']['keep_over_off']:.3g}, "
                           f"below {KEEP_OVER_OFF_MIN}")
         if keeper["value"]["on_over_keep"] < ON_OVER_KEEP_MIN:
-            misses.append(f"{place}: on current over keeper {keeper['value']['on_over_keep']:.3g}, "
+            misses.append(f"{place}: on current over the opposing current {keeper['value']['on_over_keep']:.3g}, "
                           f"below {ON_OVER_KEEP_MIN}")
     search = row["lc2"]
     if "error" in search:
@@ -186,6 +227,9 @@ def margin_checks(row):
     elif search["value"] > lc2.VDDL_CLAIM + 1e-9:
         misses.append(f"{place}: LC2 lowest VDDL {search['value']:.3f} V, above the claim "
                       f"{lc2.VDDL_CLAIM:.2f} V")
+    elif search["value"] > SCHEMATIC_VDDL_MAX + 1e-9:
+        misses.append(f"{place}: LC2 lowest VDDL {search['value']:.3f} V, above the schematic limit "
+                      f"{SCHEMATIC_VDDL_MAX:.2f} V")
     return misses
 
 
@@ -442,6 +486,31 @@ def edge_row(job, folder):
     return row
 
 
+# STATIC CURRENT
+def static(point, folder):
+    """Supply currents of the converter at its operating points with A low and high."""
+    folder = Path(folder) / point_label(point)
+    deck, names = leak_deck("lc2", point)
+    return leakage(ovbench.figures(ovbench.run(deck, folder, "static"), names, "static"), point.vddh)
+
+
+def static_row(point, folder):
+    row = {"process": point.process, "temp": point.temp, "vddh": point.vddh, "vddl": point.vddl}
+    row["static"] = timed(static, point, folder)
+    return row
+
+
+def greatest_static(rows, key):
+    """The row with the greatest figure key, or None if no row has it."""
+    measured = [row for row in rows if "value" in row["static"]]
+    for row in measured:
+        if not isinstance(row["static"]["value"].get(key), (int, float)):
+            raise BenchError(f"no figure {key} at {row['process']} {row['temp']:g} C {row['vddh']:g} V")
+    if not measured:
+        return None
+    return max(measured, key=lambda row: row["static"]["value"][key])
+
+
 # TABLES
 def cell(text):
     return str(text).replace("|", "\\|").replace("\n", " ")
@@ -457,7 +526,9 @@ def scaled(result, key=None, scale=1.0, digits=3):
     """A figure in the table's unit, or the failure in its place."""
     if "error" in result:
         return f"failed: {result['error']}"
-    value = result["value"] if key is None else result["value"][key]
+    value = result["value"] if key is None else result["value"].get(key)
+    if not isinstance(value, (int, float)):
+        raise BenchError(f"no figure {key} in {result['value']}")
     return f"{value * scale:.{digits}g}"
 
 
@@ -472,19 +543,48 @@ def where(row):
     return [row["process"], f"{row['temp']:g}", f"{row['vddh']:g}", f"{row['vddl']:g}"]
 
 
+def side_entry(result, key):
+    if "error" in result:
+        return ""
+    side = result["value"].get(key)
+    if side not in (1, 2):
+        raise BenchError(f"no side {key} in {result['value']}")
+    return f"n{side}"
+
+
+def stops_entry(result):
+    if "error" in result:
+        return ""
+    stops = result.get("stopped")
+    if not isinstance(stops, list):
+        raise BenchError(f"no list of stopped trials in {result}")
+    return ", ".join(f"{vddl:.3f}" for vddl in stops)
+
+
+def headroom_entry(result):
+    """Room below the schematic limit (mV), negative above it."""
+    if "error" in result:
+        return ""
+    return f"{(SCHEMATIC_VDDL_MAX - result['value']) * 1e3:+.0f}"
+
+
 def margin_table(rows):
+    """Each least ratio beside the currents that made it, and the side that gave it."""
     header = ["process", "temp (C)", "VDDH (V)", "VDDL (V)", "keeper at VDDH/2 (nA)",
-              "keeper at 0.9 VDDH (nA)", "off (nA)",
-              f"on at {lc2.VDDL_CLAIM:.2f} V (uA)", "keeper/off", "on/keeper",
-              "LC2 lowest VDDL (V)", "LevelUp lowest VDDL (V)", "criteria"]
+              "opposing at the edge (nA)", f"on at {lc2.VDDL_CLAIM:.2f} V (uA)", "on/opposing", "side",
+              "keeper at 0.9 VDDH (nA)", "off (nA)", "keeper/off", "side",
+              "LC2 lowest VDDL (V)", f"below {SCHEMATIC_VDDL_MAX:.2f} V (mV)", "LC2 trials stopped at (V)",
+              "LevelUp lowest VDDL (V)", "criteria"]
     body = []
     for row in rows:
         keeper = row["keeper"]
         body.append(where(row) + [
-            scaled(keeper, "keeper_current", 1e9), scaled(keeper, "hold_keeper_current", 1e9),
-            scaled(keeper, "off_current", 1e9),
-            scaled(keeper, "on_current", 1e6), scaled(keeper, "keep_over_off"),
-            scaled(keeper, "on_over_keep"), lowest_entry(row["lc2"]), lowest_entry(row["levelup"]),
+            scaled(keeper, "keeper_current", 1e9), scaled(keeper, "opposing_current", 1e9),
+            scaled(keeper, "on_current", 1e6), scaled(keeper, "on_over_keep"), side_entry(keeper, "fight_side"),
+            scaled(keeper, "hold_keeper_current", 1e9), scaled(keeper, "off_current", 1e9),
+            scaled(keeper, "keep_over_off"), side_entry(keeper, "hold_side"),
+            lowest_entry(row["lc2"]), headroom_entry(row["lc2"]), stops_entry(row["lc2"]),
+            lowest_entry(row["levelup"]),
             "met" if not margin_checks(row) else "missed"])
     return table(header, body)
 
@@ -514,6 +614,25 @@ def hold_table(rows):
         figures = [scaled(result, key, scale, 5 if scale == 1 else 4) for key, scale in keys]
         held = "failed" if "error" in result else ("yes" if result["value"]["held"] else "no")
         body.append(where(row) + [a_level, f"n{row['side']}", *figures, held])
+    return table(header, body)
+
+
+def static_table(rows):
+    """Converter VDDH current in pA, one row per process and temperature, A low then A high."""
+    levels = sorted({row["vddh"] for row in rows})
+    header = ["process", "temp (C)", "VDDL (V)"] + [f"A {state}, {vddh:g} V (pA)"
+                                                   for state in ("low", "high") for vddh in levels]
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["process"], row["temp"], row["vddl"]), {})[row["vddh"]] = row["static"]
+    body = []
+    for (process, temp, vddl), results in groups.items():
+        entries = []
+        for state in ("low", "high"):
+            for vddh in levels:
+                result = results.get(vddh)
+                entries.append("not run" if result is None else scaled(result, f"leak_a_{state}_VDDH", 1e12))
+        body.append([process, f"{temp:g}", f"{vddl:g}", *entries])
     return table(header, body)
 
 
@@ -564,13 +683,27 @@ def report(folder):
             lines.append(f"Claim: {highest['error']}.")
         else:
             lines.append(f"Claim: {highest['value']:.3f} V, the highest LC2 result, at "
-                         f"{' and '.join(highest['where'])}.")
+                         f"{' and '.join(highest['where'])}, "
+                         f"{(SCHEMATIC_VDDL_MAX - highest['value']) * 1e3:+.0f} mV from the schematic limit "
+                         f"of {SCHEMATIC_VDDL_MAX:.2f} V.")
         lines += [""] + [f"- {miss}" for row in rows for miss in margin_checks(row)] + [""]
     holds = Path(folder) / "hold.json"
     if holds.is_file():
         command, seconds, rows = load(holds)
         lines += ["## Keeper hold", "", f"`{command}` ({seconds:g} s)", "", *hold_table(rows), ""]
         lines += [f"- {miss}" for row in rows for miss in hold_checks(row)] + [""]
+    statics = Path(folder) / "static.json"
+    if statics.is_file():
+        command, seconds, rows = load(statics)
+        lines += ["## Static VDDH current of the converter", "", f"`{command}` ({seconds:g} s)", "",
+                  *static_table(rows), ""]
+        for state in ("low", "high"):
+            worst = greatest_static(rows, f"leak_a_{state}_VDDH")
+            if worst is not None:
+                lines.append(f"Greatest with A {state}: {worst['static']['value'][f'leak_a_{state}_VDDH'] * 1e12:.4g} pA "
+                             f"at {worst['process']} {worst['temp']:g} C VDDH {worst['vddh']:g} V.")
+        lines += [f"- {row['process']} {row['temp']:g} C {row['vddh']:g} V: {row['static']['error']}"
+                  for row in rows if "error" in row["static"]] + [""]
     edge_file = Path(folder) / "edges.json"
     if edge_file.is_file():
         command, seconds, rows = load(edge_file)
@@ -584,9 +717,12 @@ def report(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("part", choices=("margins", "hold", "edges", "report"))
+    parser.add_argument("part", choices=("margins", "hold", "edges", "static", "report"))
     parser.add_argument("--folder", default="/tmp/study/compare")
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
+    if not 1 <= args.workers <= WORKERS:
+        parser.error(f"--workers must be 1 to {WORKERS}")
     folder = Path(args.folder)
     command = " ".join(["python3", "benches/lc2_compare.py", *(argv if argv is not None else sys.argv[1:])])
     begin = time.monotonic()
@@ -601,17 +737,24 @@ def main(argv=None):
 
     if args.part == "margins":
         points = [Point(process, temp, vddh, CORNER_VDDL[process]) for process, temp, vddh in MARGIN_POINTS]
-        rows = in_parallel(lambda point: margin_row(point, folder / "margins"), points)
+        rows = in_parallel(lambda point: margin_row(point, folder / "margins"), points, args.workers)
     elif args.part == "hold":
         jobs = [(Point(process, temp, vddh, CORNER_VDDL[process]), side)
                 for process, temp, vddh in HOLD_POINTS for side in (1, 2)]
-        rows = in_parallel(lambda job: hold_row(job, folder / "hold"), jobs)
+        rows = in_parallel(lambda job: hold_row(job, folder / "hold"), jobs, args.workers)
+    elif args.part == "static":
+        points = [Point(process, temp, vddh, CORNER_VDDL[process]) for process, temp, vddh in STATIC_POINTS]
+        rows = in_parallel(lambda point: static_row(point, folder / "static"), points, args.workers)
     else:
         jobs = [(Point(*point), kind) for point in EDGE_POINTS for kind in ("lc2", "levelup")]
-        rows = in_parallel(lambda job: edge_row(job, folder / "edges"), jobs)
+        rows = in_parallel(lambda job: edge_row(job, folder / "edges"), jobs, args.workers)
 
     save(folder / f"{args.part}.json", command, time.monotonic() - begin, rows)
-    print(report(folder))
+    try:
+        print(report(folder))
+    except BenchError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

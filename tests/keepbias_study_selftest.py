@@ -54,6 +54,39 @@ raises("a garbled drop figure fails", lambda: result("garbled"))
 raises("an empty output fails", lambda: result("empty"))
 raises("a keeper current out of the held node fails", lambda: result("negative_keeper"))
 
+# BIAS COST
+def biased(chain, process, temp, currents):
+    return {"chain": chain, "process": process, "temp": temp, "chain_current": dict(zip((3.0, 3.3, 3.6), currents))}
+
+
+limit = study.BIAS_CURRENT_MAX
+check("bias cost just under 100 nA met", study.bias_cost([biased("ovs_keepbias", "tt", 25.0, (1, limit * 0.999, 1))])["passes"])
+check("bias cost just over 100 nA missed",
+      not study.bias_cost([biased("ovs_keepbias", "tt", 25.0, (1, limit * 1.001, 1))])["passes"])
+plain = biased("plain5", "tt", 25.0, (1, 1e-12, 1))
+check("bias cost is taken from ovs_keepbias, not a plain chain",
+      study.bias_cost([plain, biased("ovs_keepbias", "tt", 25.0, (1, 2e-12, 1))])["current"] == 2e-12)
+raises("bias cost without a tt, 25 C row fails", lambda: study.bias_cost([biased("ovs_keepbias", "ss", 25.0, (1, 1, 1))]),
+       "0 rows")
+raises("bias cost with two tt, 25 C rows fails",
+       lambda: study.bias_cost([biased("ovs_keepbias", "tt", 25.0, (1, 1, 1))] * 2), "2 rows")
+
+# GREATEST CHAIN CURRENT, BOTH ORDERS
+cold = biased("ovs_keepbias", "ss", -40.0, (1e-15, 2e-15, 3e-15))
+hot = biased("ovs_keepbias", "ff", 125.0, (4e-10, 3e-10, 2e-10))
+larger_plain = biased("plain3", "ff", 125.0, (1e-6, 1e-6, 1e-6))
+for order in ([cold, hot, larger_plain], [larger_plain, hot, cold]):
+    greatest = study.greatest_chain(order)
+    check(f"greatest chain current of ovs_keepbias in order {[row['process'] for row in order]}",
+          greatest == {"current": 4e-10, "process": "ff", "temp": 125.0, "vddh": 3.0}, greatest)
+raises("greatest chain current with no ovs_keepbias rows fails", lambda: study.greatest_chain([larger_plain]),
+       "no ovs_keepbias")
+
+# TABLE
+good_row = dict(good, chain="ovs_keepbias", process="tt", temp=25.0)
+line = study.table([good_row]).splitlines()[2]
+check("table gives the chain current at every VDDH", "| 1.9 | 2.007 | 2.1 |" in line, line)
+
 # KEEPER SIZES
 sizes = study.keeper_sizes((CASES / "converter.spice").read_text())
 check("keeper and enable sizes from the schematic",

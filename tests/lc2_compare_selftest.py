@@ -133,9 +133,10 @@ raises("no off current fails", lambda: compare.hold_length(18e-15, 0.0, 3.6), "o
 
 # KEEPER ROWS AND CLAIM
 def margin(keep_over_off=34.0, on_over_keep=150.0, lowest=0.45, process="ss", temp=125.0, vddh=3.6):
-    keeper = {"keeper_current": 7e-9, "hold_keeper_current": 6.8e-9, "off_current": 2e-10, "on_current": 1e-6,
-              "keep_over_off": keep_over_off, "on_over_keep": on_over_keep}
-    search = {"value": lowest} if isinstance(lowest, float) else {"error": lowest}
+    keeper = {"keeper_current": 7e-9, "opposing_current": 7e-9, "hold_keeper_current": 6.8e-9, "off_current": 2e-10,
+              "on_current": 1e-6, "keep_over_off": keep_over_off, "on_over_keep": on_over_keep,
+              "hold_side": 1, "fight_side": 2}
+    search = {"value": lowest, "stopped": []} if isinstance(lowest, float) else {"error": lowest}
     return {"process": process, "temp": temp, "vddh": vddh, "vddl": 1.08, "keeper": {"value": keeper},
             "lc2": search, "levelup": {"value": 0.8}}
 
@@ -145,8 +146,15 @@ check("keeper over off just above 10 met", compare.margin_checks(margin(keep_ove
 check("keeper over off just below 10 missed", len(compare.margin_checks(margin(keep_over_off=10 - TINY))) == 1)
 check("on over keeper just above 10 met", compare.margin_checks(margin(on_over_keep=10 + TINY)) == [])
 check("on over keeper just below 10 missed", len(compare.margin_checks(margin(on_over_keep=10 - TINY))) == 1)
-check("lowest VDDL at the claim met", compare.margin_checks(margin(lowest=lc2.VDDL_CLAIM)) == [])
-check("lowest VDDL just above the claim missed", len(compare.margin_checks(margin(lowest=lc2.VDDL_CLAIM + 0.01))) == 1)
+check("lowest VDDL at the schematic limit met", compare.margin_checks(margin(lowest=compare.SCHEMATIC_VDDL_MAX)) == [])
+misses = compare.margin_checks(margin(lowest=compare.SCHEMATIC_VDDL_MAX + 0.002))
+check("lowest VDDL one step above the schematic limit missed",
+      len(misses) == 1 and "above the schematic limit 0.48 V" in misses[0], misses)
+misses = compare.margin_checks(margin(lowest=lc2.VDDL_CLAIM))
+check("lowest VDDL at the claim misses the schematic limit", len(misses) == 1 and "schematic" in misses[0], misses)
+misses = compare.margin_checks(margin(lowest=lc2.VDDL_CLAIM + 0.002))
+check("lowest VDDL one step above the claim missed once, as above the claim",
+      len(misses) == 1 and "above the claim 0.50 V" in misses[0], misses)
 check("failed search missed", "search failed" in " ".join(compare.margin_checks(margin(lowest="no conversion"))))
 
 low, high = margin(lowest=0.45, temp=-40.0), margin(lowest=0.52, vddh=3.0)
@@ -164,6 +172,29 @@ lines = compare.margin_table(rows)
 check("failed search is a failure in the table", "failed: no conversion at the top" in lines[3]
       and "missed" in lines[3], lines[3])
 check("passing row keeps its number", "| 0.440 |" in lines[2] and "| met |" in lines[2], lines[2])
+check("passing row gives its room below the schematic limit", "| +40 |" in lines[2], lines[2])
+check("each least names its side", "| 152 | n1 |" in lines[2] and "| 34.5 | n2 |" in lines[2], lines[2])
+check("opposing current in nA", "| 6.9 | 6.9 | 1.05 |" in lines[2], lines[2])
+check("failed search has no room entry", "| failed: no conversion at the top of the range, 1.32 V |  |" in lines[3],
+      lines[3])
+check("room above the schematic limit is negative", compare.headroom_entry({"value": 0.482}) == "-2")
+check("room just below the schematic limit", compare.headroom_entry({"value": 0.478}) == "+2")
+raises("keeper figures without the opposing current fail",
+       lambda: compare.margin_table(compare.load(CASES / "margins_no_opposing.json")[2]), "opposing_current")
+check("stopped trials listed beside the search", "| +40 | 0.427 |" in lines[2], lines[2])
+raises("a search without its list of stops fails", lambda: compare.stops_entry({"value": 0.44}), "no list")
+raises("a garbled list of stops fails", lambda: compare.stops_entry({"value": 0.44, "stopped": "0.427"}), "no list")
+check("stops read back from the last attempt only", compare.stopped_trials(CASES / "stops", "lc2", 9) == [0.427, 0.491],
+      compare.stopped_trials(CASES / "stops", "lc2", 9))
+check("stops of the other converter kept apart", compare.stopped_trials(CASES / "stops", "levelup", 9) == [0.9])
+check("no stops with fewer attempts", compare.stopped_trials(CASES / "stops", "lc2", 4) == [0.443])
+check("no stops in an empty folder", compare.stopped_trials(CASES / "nothing_here", "lc2", 9) == [])
+check("search result carries its stops",
+      compare.searched({"value": {"lowest": 0.47, "stopped": [0.427]}, "seconds": 3.0}) ==
+      {"value": 0.47, "stopped": [0.427], "seconds": 3.0})
+check("failed search passes through", compare.searched({"error": "x", "seconds": 1.0}) == {"error": "x", "seconds": 1.0})
+raises("a side that is neither n1 nor n2 fails", lambda: compare.side_entry({"value": {"hold_side": 3}}, "hold_side"),
+       "no side")
 check("bottom of the range is a bound", compare.lowest_entry({"value": 0.30}) == "<= 0.300")
 check("one step above the bottom is a value", compare.lowest_entry({"value": 0.31}) == "0.310")
 check("failed search is no number", compare.lowest_entry({"error": "stopped"}) == "failed: stopped")
@@ -173,5 +204,55 @@ with tempfile.TemporaryDirectory() as folder:
     report = compare.report(folder)
 check("report gives no claim after a failed search", "Claim: no claim, the search failed at ss -40 C 3.6 V" in report,
       report)
+good = [margin(lowest=0.47, temp=-40.0), margin(lowest=0.45)]
+with tempfile.TemporaryDirectory() as folder:
+    compare.save(Path(folder) / "margins.json", "margins", 1.0, good)
+    report = compare.report(folder)
+check("report gives the claim against the schematic limit",
+      "Claim: 0.470 V, the highest LC2 result, at ss -40 C VDDH 3.6 V, +10 mV from the schematic limit of 0.48 V."
+      in report, report)
+
+
+# STATIC CURRENT
+def static(low, high, temp=25.0, vddh=3.3):
+    return {"process": "tt", "temp": temp, "vddh": vddh, "vddl": 1.2,
+            "static": {"value": {"leak_a_low_VDDH": low, "leak_a_high_VDDH": high}}}
+
+
+small, large = static(1e-12, 3e-12, temp=-40.0), static(2e-12, 1e-12, temp=125.0)
+for order in ([small, large], [large, small]):
+    check(f"greatest with A low, {order[0]['temp']:g} C first", compare.greatest_static(order, "leak_a_low_VDDH") is large)
+    check(f"greatest with A high, {order[0]['temp']:g} C first",
+          compare.greatest_static(order, "leak_a_high_VDDH") is small)
+failed = {"process": "ss", "temp": 25.0, "vddh": 3.3, "vddl": 1.08, "static": {"error": "stopped"}}
+check("failed point is not the greatest", compare.greatest_static([failed, small], "leak_a_low_VDDH") is small)
+check("no measured point has no greatest", compare.greatest_static([failed], "leak_a_low_VDDH") is None)
+raises("greatest of a garbled figure fails",
+       lambda: compare.greatest_static([static("1e-12", 1e-12)], "leak_a_low_VDDH"), "no figure")
+
+command, seconds, rows = compare.load(CASES / "static_good.json")
+lines = compare.static_table(rows)
+check("static table groups VDDH in columns", lines[0] == "| process | temp (C) | VDDL (V) | A low, 3 V (pA) | "
+      "A low, 3.6 V (pA) | A high, 3 V (pA) | A high, 3.6 V (pA) |", lines[0])
+check("static row of tt in pA", lines[2] == "| tt | 25 | 1.2 | 1.5 | 2.5 | 1.2 | 1.3 |", lines[2])
+check("a VDDH not run is marked", lines[3] == "| ss | 125 | 1.08 | 130 | not run | 110 | not run |", lines[3])
+check("a failed point is a failure", "failed: Y is 1.7 V" in lines[4], lines[4])
+with tempfile.TemporaryDirectory() as folder:
+    (Path(folder) / "static.json").write_text(text("static_good.json"))
+    report = compare.report(folder)
+check("report names the greatest static current", "Greatest with A low: 130 pA at ss 125 C VDDH 3 V." in report
+      and "Greatest with A high: 110 pA at ss 125 C VDDH 3 V." in report, report)
+check("report lists the failed point", "- ff 125 C 3 V: Y is 1.7 V" in report, report)
+with tempfile.TemporaryDirectory() as folder:
+    (Path(folder) / "static.json").write_text(text("static_garbled.json"))
+    raises("report of a garbled static file fails", lambda: compare.report(folder), "leak_a_low_VDDH")
+raises("more workers than the limit fail", lambda: compare.in_parallel(abs, [1], compare.WORKERS + 1), "at most")
+for workers in ("0", str(compare.WORKERS + 1), "three"):
+    with tempfile.TemporaryDirectory() as folder:
+        try:
+            code = compare.main(["static", "--workers", workers, "--folder", folder])
+        except SystemExit as stop:
+            code = stop.code
+        check(f"--workers {workers} is refused before any run", code == 2 and not any(Path(folder).iterdir()), code)
 
 sys.exit(tally.summary())
