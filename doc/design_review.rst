@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
+The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). The plan's review of the Metal2 router and the stranded-node mend added M1 to M5, and the built mend was read and simulated once by a reviewer who had no part in it, given the issue, the plan and the change (N rows). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - The keeper beats the pull-down at VDDH 3.6 V with a slow nMOS and a low VDDL, a point that no corner of the table combines.
      - high
      - Keeper-margin and lowest-VDDL rows at vdd 3.0 and 3.6 V and at -40 and 125 C, at tt and ss, from the first release. The claim is the highest result.
-     - ``signoff run``: spec rows lc2_keep_over_off, lc2_on_over_keep and lc2_lowest_vddl with their ``at`` lists, held on the schematic until the layout exists (items ROW/schematic pass; least keeper over off current 11.4, least on over keeper 14.0, highest lowest VDDL 0.499 V against 0.50 V). The twelve points of doc/lc2.md, section Keeper margin and lowest VDDL (``benches/lc2_compare.py margins``). The layout rows stay pending.
+     - ``signoff run``: spec rows lc2_keep_over_off, lc2_on_over_keep and lc2_lowest_vddl with their ``at`` lists, held on the schematic until the layout exists (items ROW/schematic pass on the mended circuit; least keeper over off current 12.8, least on over opposing current 13.9, highest lowest VDDL 0.491 V against 0.50 V). The twelve points of doc/lc2.md, section Keeper margin and lowest VDDL (``benches/lc2_compare.py margins`` on the mended schematic). The layout rows stay pending.
    * - R2
      - ovs_lsdn_1 could not be drawn, because a mid-height NWell edge left no room for a VDDL island holding an hv pMOS of 0.30 um.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - The planted turn-off cut could not be caught, because its bench probed inner nets that a layout fault hides.
      - medium
      - The turn-off row judges at the ports only, with the patch tying the arm gates to VSS.
-     - Not built yet (pending rows plan:figure:lc2_turn_off and plan:fault:lc2_turn_off_cut).
+     - ``benches/lc2_turnoff.py`` and spec rows lc2_turn_off_delay (max 180 ns) and lc2_turn_off_charge (max 0.5 pC), held on the schematic (greatest 122 ns and 0.34 pC at tt). tests/faults/cut_turn_off.patch ties the gates of XMA1 and XMB1 to VSS, and the faults check of ``signoff run`` requires lc2_turn_off_delay to fail (400 ns at tt and at ss, 125 C in the study, doc/lc2.md, section Turn-off). The charge row does not catch the cut (pending row plan:study:lc2_turn_off_charge_cut). ctest lc2_turnoff_selftest and lc2_turnoff_check.
    * - R6
      - The re-route loop had no bound, and a solve that hit its resource limit could be read as unroutable.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - LC2 can stick with n1 and n2 both low after VDDH ramps with A high, or after a short low pulse on A, because D2 is the inverse of D1 and not of n2. VDDH current then flows until A next falls while Y looks right.
      - high
      - D2 must come from n2 through its own delay chain. A row must limit the settled VDDH current after a VDDH ramp with A high and after short low pulses on A swept in width.
-     - D2 comes from n2 through its own chain in cells/ovs_lc2_1/ovs_lc2_1.spice, and no run left n1 and n2 both low. ``benches/lc2_timing.py ramp`` and ``pulses`` (doc/lc2.md, section Settled current) show the case in another form: the rising node is disarmed in mid-rail at ss and -40 C after a ramp (11.4 and 24.9 uA 1 ms after) and at tt after low runts of 0.20 to 0.28 ns. Open (pending row plan:review5:case1), with the spec row.
+     - D2 comes from n2 through its own chain, and no run left n1 and n2 both low. The case in its other form, a rising node disarmed in mid-rail, is mended by the restore paths (see L1). ``benches/lc2_settle.py`` and spec rows lc2_settled_current and lc2_settled_output (tt, 10 us) and lc2_settled_current_cold and lc2_settled_output_cold (ss, -40 C, 1 ms), at 3.0 and 3.6 V, held on the schematic: greatest 0.29 nA and 4.0 pA. The whole sweep of the requirement passes at the four points, and the original circuit fails 9 to 11 of its 20 cases (doc/lc2.md, section Settled current). ctest lc2_settle_selftest, lc2_settle_hand, lc2_settle_original and lc2_settle_mended. The rows on the extracted netlist come with the layout (pending row plan:review5:case1).
    * - S2
      - The shared VKEEP net is never tested with its group. About 0.1 V of coupling from a 3.3 V neighbour uses up one decade of keeper margin.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - The turn-off fault was planned after ovs_lc2_1 entered CI.
      - medium
      - The turn-off row and its fault come with ovs_lc2_1.
-     - Not built yet (pending rows plan:figure:lc2_turn_off and plan:fault:lc2_turn_off_cut).
+     - Built with the schematic of ovs_lc2_1, before its layout: the [[fault]] entry for tests/faults/cut_turn_off.patch names spec:lc2_turn_off_delay, which the schematic item fails under the patch (see R5).
    * - G6
      - The cell's count could be overrun: a failed guess check was followed by a check with the full count, and shortening and wiring took their own counts on top, so a cell could end near 210,000,000 units.
      - medium
@@ -237,13 +237,13 @@ One reviewer with no part in the change was given the issue, the plan and the co
    * - L1
      - A runt on A of 0.2 to 0.5 ns, or a VDDH ramp with A high, leaves the rising node in mid-rail with the opposite pulsed pull-up on against its pull-down, 30 to 180 uA for tens of us at tt and tens of ms at ss and -40 C, while every bench judged only clean edges.
      - high
-     - Not mended. Four inverters in each chain mend the ramp at tt, not at -40 C. A chain threshold above the opposite pull-up's turn-on arms a falling node's pull-up against its weak pull-down at low VDDL. The ramp and pulse benches now show the case.
-     - ``benches/lc2_timing.py ramp`` and ``pulses`` (doc/lc2.md, section Settled current); pending rows plan:review5:case1 and plan:study:lc2_runt.
+     - Mended by a restore path on each node (doc/lc2.md, section Restore paths). A twin of the opposite arm senses the fight, and a mirror whose source is switched by the node's own input copies it into a pull-up on the stranded node. A Schmitt first stage mended nothing, and a high-threshold first stage left runts at ss and -40 C and raised the lowest VDDL to 0.507 V.
+     - Spec rows lc2_settled_* on the schematic, and the whole sweep in doc/lc2.md, section Settled current (``benches/lc2_settle.py --widths study``). Runts of 0.15 and 0.16 ns at ss, -40 C, 3.0 V still leave the high node at 88 to 89% of VDDH after 1 ms with no fight, and longer runts and the ramps leave it at 90.6 to 97% (pending row plan:study:lc2_runt_short_of_rail).
    * - L2
      - Two inverters of 0.3/1.0 in each chain disarmed the rising node before it completed at every corner tried (n1 at 3.04 V of 3.3 V when D1 rose at tt).
      - medium
-     - Four inverters in each chain. Every margin at ss is positive but that of the falling n2 at -40 C and VDDL 1.08 V (-0.20 and -0.17 ns), which XMN2 finishes statically.
-     - ``benches/lc2_timing.py edges`` at ss (doc/lc2.md, section Timing); pending row plan:study:lc2_chain_margin.
+     - Four inverters in each chain. On the original circuit every margin at ss was positive but that of the falling n2 at -40 C and VDDL 1.08 V (-0.20 and -0.17 ns). The restore twins slow each pulsed pull-up, and on the mended circuit 11 of the 16 margins are negative (-0.05 to -0.52 ns), each on the falling node, which its static pull-down finishes without contention.
+     - ``benches/lc2_timing.py edges`` at ss on the mended schematic (doc/lc2.md, section Timing); pending row plan:study:lc2_chain_margin.
    * - L3
      - The keeper bench takes the keeper current with n1 at VDDH/2, where drain-induced barrier lowering gives about 1.6 times the current at VDDH - 0.1 V, so the hold margin at -40 C is 8.6 to 8.9 and not 13 to 14.
      - medium
@@ -252,7 +252,7 @@ One reviewer with no part in the change was given the issue, the plan and the co
    * - L4
      - The keeper bench holds n1, n2, D1 and D2 with sources. A source on a net that an extraction does not label makes a lone node with no warning, and holding D1 hides a chain fault.
      - medium
-     - The bench now fails when a source on n2, D1 or D2 carries no current at all, which is what a source on a lone node gives. The rows are held on the schematic until the layout exists, and the layout must label n1, n2, D1 and D2.
+     - The bench now fails when a source on n2, D1 or D2 carries no current at all, which is what a source on a lone node gives. The rows are held on the schematic until the layout exists, and the layout must label n1, n2, D1 and D2. The settled-current and turn-off benches hold no inner node and judge at the ports.
      - ctest lc2_bench_selftest; pending rows ovshift:spec:lc2_keep_over_off and plan:study:keeper_forced_nodes.
    * - L5
      - The decoupling pMOS sits in depletion at Vgs of about -0.3 V and gives 52 fF against 136 fF at -2 V, so VKEEP follows a VDDH step with a gain of about 0.9. The keeper mirror ratio spreads 4.3 times over the corners because the diode is 0.3/4.0 and the keepers 1.0/0.45.
@@ -271,3 +271,83 @@ One reviewer with no part in the change was given the issue, the plan and the co
      - ctest lc2_bench_selftest and lc2_compare_check.
 
 Checked and found sound by the reviewer: the hole's height and its distance from every edge in mirrored rows (exactly TGO.f of oxide between two holes); the column counts of the thin region; abutment with every case and library cell in both flips and mirrored rows, where only LU.a and LU.b appear in cells without taps; NW.d, NW.d1, NW.e and NW.f to neighbours, and pSD round the island; the thin gates, their contact pads and Gat.b between them; the Metal2 pin, its Via1 and pad, its clearance in mirrored rows, a Via2 at mid-height in both orientations, and a block wire on the next track; the LEF pin and OBS; and the supply errors.
+
+Review of Metal2 routing and the stranded-node mend (M1 to M5)
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - M1
+     - The lowest-VDDL claim had no room for extraction. The bisection stepped by about 8 mV, the worst schematic point read 0.499 V against 0.50 V, and 10 um of n1 beside n2 moves the result by about 12 mV.
+     - high
+     - The bisection resolves to 2 mV. The claim stays 0.50 V and will be taken on the extracted netlist, and the schematic at its worst point must be at 0.48 V or less.
+     - ``signoff run`` spec row lc2_lowest_vddl on the schematic (highest 0.491 V); ``benches/lc2_compare.py margins`` lists the room under 0.48 V at each point. Not met: 0.491 V at ss, -40 C, 3.0 V and 0.481 V at 3.6 V (pending row plan:study:lc2_lowest_vddl_margin). The extracted row comes with the layout.
+   * - M2
+     - VKEEP beside a switching net cuts the keeper margins to 4.5 and 1.93, and no DC row would see it.
+     - high
+     - The cell router keeps VKEEP's neighbour tracks for VDDH or nothing, and the block shields VKEEP.
+     - Not built yet (the Metal2 router, the layout of ovs_lc2_1 and the block; pending rows plan:study:vkeep_unshielded and plan:block:bank).
+   * - M3
+     - A full-height VDDL pin and closed pin columns leave no Metal2 crossing where the placer counts one.
+     - medium
+     - A shorter VDDL pin, pin access within two tracks, and no Metal2 counted across them.
+     - Not built yet (the Metal2 router; pending row plan:generator:lc2_nets).
+   * - M4
+     - The probed restore path, enabled by the opposite node, fed current into a node that its own pull-down was discharging, and no row measured it because the keeper bench held A low.
+     - medium
+     - The mirror of each restore path takes its source through a switch gated by the node's own input (A for the n2 path, AN for the n1 path), so it is off while that node's pull-down is on. The keeper bench counts the keeper and the restore path together as the opposing current at the switching edge, with A at the claimed VDDL and the twin that feeds the node on.
+     - ``signoff run`` spec row lc2_on_over_keep on the schematic (least 13.9); doc/lc2.md, section Keeper margin and lowest VDDL, where the opposing current equals the keeper current at every point. The inverter delay in which the n1 path can still oppose XMN1 after A rises is not measured apart (section Restore paths).
+   * - M5
+     - A Via1 at column 1 breaks M2.b between flipped copies, and M2.c1 is not in the rule table.
+     - medium
+     - Metal2 keeps half of M2.b from each side edge, and M2.c1 is read from the maximal deck.
+     - Not built yet (the Metal2 router).
+
+Review of the stranded-node mend (N1 to N5)
+--------------------------------------------
+
+One reviewer with no part in the mend was given the issue, the plan and the diff of the cell netlist, with mirrors of 1.2 um (XMM1, XMM2), loads of 0.6 um (XMW1, XMW2) and restore pull-ups of 0.3 um (XMQ1, XMQ2). The reviewer ran ngspice on its own decks, with VKEEP set by a source at VDDH less 0.365 V in place of ovs_keepbias, against copies with the restore pull-ups disabled and with the restore paths removed. It ran no lowest-VDDL bisection, no mismatch and no extracted netlist. Each finding was then measured with the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - N1
+     - On every clean edge the twin of the rising node's pull-up conducts from VDDH through XMU, XMT and the diode XMR to VSS until the chain disarms it, 48 to 51 fC per edge at tt, while the mirror that it feeds is switched off. VDDH charge per edge rose by 27% (rise) and 39% (fall) at tt.
+     - medium
+     - Stated, not mended. The reviewer proposed putting the diode's source behind the switch (XMR1 on s1, XMR2 on s2). On a copy it saved only 3% and 8% of the VDDH energy at tt (633 and 634 fJ against 654 and 692 fJ), because the twin then charges r1, s1 and the mirror gate instead, and with the rebalanced mirror of N2 it raised the lowest VDDL at ss, -40 C, 3.0 V to 0.529 V and the settled current at ss, -40 C to 0.39 and 0.46 nA, so it was not taken.
+     - ``benches/lc2_compare.py edges`` (doc/lc2.md, sections Restore paths and Comparison with sg13g2_LevelUp); the probe copies were run with the same benches through SIGNOFF_NETLIST and are not kept.
+   * - N2
+     - Every clean edge, not only a runt, leaves a VDDH current tail that falls as 1/t, because the twin charges r1 or r2 and the diode then discharges it in weak inversion while the mirror copies that current from VDDH. It was 0.28 nA 10 us after an edge at tt, so the settled-current row at tt measures this tail, with a margin of 3 to 4, and extraction adds capacitance on r1, r2 and u.
+     - medium
+     - The gain was moved from the nMOS mirror to the pMOS mirror, as the reviewer proposed: XMM1 and XMM2 at 0.3 um (1:1 with XMR) and XMQ1 and XMQ2 at 0.6 um on loads of 0.3 um (2:1), the same restore gain with less of the decaying current copied from VDDH, because the restore pull-up carries nothing once its node is at VDDH. 10 us after a clean edge at tt the tail fell from 0.25 to 0.39 nA to 0.06 to 0.08 nA, and the greatest settled current over the sweep of the requirement from 0.39 to 0.29 nA. The smaller idle leakage of the mirror leaves runts at ss, -40 C partly restored (see L1). The tail is stated, and leakage is taken at DC operating points.
+     - ``benches/lc2_settle.py --widths study`` and the tail at 10, 20 and 40 us (doc/lc2.md, section Settled current); spec rows lc2_settled_current and lc2_settled_current_cold.
+   * - N3
+     - The restore paths raise the static VDDH current, at ff, 125 C, 3.6 V from 1.34 and 1.26 nA to 2.35 and 2.28 nA, where the enabled branch XMW, XMM, XMS leaks 0.62 nA and the disabled XMQ leaks 0.20 nA into the node that its pull-down holds low.
+     - low
+     - The keeper rows count every current from the restore path into the node as opposing current at the edge, and the hold points count the idle path. The static current is stated at every corner. The mirror of N2 lowered it, at ff, 125 C, 3.6 V to 2.12 nA.
+     - ``benches/lc2_compare.py static`` (doc/lc2.md, section Static current); spec rows lc2_keep_over_off and lc2_on_over_keep.
+   * - N4
+     - With VDDL at 0 V and VDDH up, A and AN are both low, no restore path can act, and a DC operating point settles in a symmetric state with n1 and n2 at 1.32 V that draws 246 uA at tt, 3.3 V (231 uA in the original circuit). Transients from six initial states settled to a logic state, and a VDDH ramp with VDDL at 0 V stopped ngspice in both circuits.
+     - low
+     - None in this cell, whose benches start with VDDL up and the state set by nodesets. The converter with VDDL absent is ovs_lc2iso_1 of the plan, which is not built yet.
+     - Pending row plan:cell:ovs_lc2iso_1; the VDDH ramp with VDDL absent is not run.
+   * - N5
+     - ngspice stops in some runs at VDDL 0.44 to 0.50 V and in VDDH ramps at fs and sf, -40 C, in both circuits, and no option cures every run.
+     - low
+     - None needed in the benches: a settled-current, turn-off or keeper run that stops under every set of options fails the bench, and a lowest-VDDL trial that stops counts as no conversion and is listed, so the result can only read high. The stops stay open because they can hide the true lowest VDDL.
+     - ctest lc2_bench_selftest and lc2_settle_selftest; pending row plan:study:lc2_stopped_trials.
+
+The reviewer found no case in which a restore path opposed a switching pull-down: at tt, at ff at 125 and -40 C and at ss at -40 and 125 C, with input slews of 20 ps, 0.5 ns and 2 ns, the delays equalled those of the copy with the restore pull-ups disabled within 1 ps, and the charge through XMQ against the falling node was at most 0.65 fC per edge. Every case of the settled-current sweep settled under 1 nA within 3.3 us at tt and 13.2 us at ss and -40 C, the mirror was strong enough at ss, -40 C and did not fight transitions at ff, 125 C, and no wrong state or held current was seen.

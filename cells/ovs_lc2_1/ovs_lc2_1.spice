@@ -34,16 +34,16 @@ XMB2 p2 D2 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 * pull-down is off then, and A falls before AN rises.
 XMT1 r1 D1 u1 VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMR1 r1 r1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMM1 m1 r1 s1 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMM1 m1 r1 s1 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMS1 s1 A VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMW1 m1 m1 VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMQ1 n2 m1 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMW1 m1 m1 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMQ1 n2 m1 VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMT2 r2 D2 u2 VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMR2 r2 r2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMM2 m2 r2 s2 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMM2 m2 r2 s2 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMS2 s2 AN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMW2 m2 m2 VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMQ2 n1 m2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMW2 m2 m2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMQ2 n1 m2 VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
 
 * DELAY CHAINS
 * D2 follows n2 through its own chain, not the inverse of D1, so that a state
