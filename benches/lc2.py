@@ -273,11 +273,7 @@ def main(argv=None):
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
 
-    point = Point.from_signoff()
-    if point is None:
-        if None in (args.process, args.temp, args.vddh, args.vddl):
-            parser.error("outside signoff, give --process, --temp, --vddh and --vddl")
-        point = Point(args.process, args.temp, args.vddh, args.vddl)
+    point = Point.from_arguments(parser, args)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/lc2")
 
     try:

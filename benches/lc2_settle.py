@@ -205,12 +205,8 @@ def main(argv=None):
     parser.add_argument("--study", action="store_true", help="study: print n1 and n2 over the last window")
     args = parser.parse_args(argv)
 
-    point = Point.from_signoff()
-    if point is None:
-        if None in (args.process, args.temp, args.vddh, args.vddl):
-            parser.error("outside signoff, give --process, --temp, --vddh and --vddl")
-        point = Point(args.process, args.temp, args.vddh, args.vddl)
-    elif args.widths is not None or args.study:
+    point = Point.from_arguments(parser, args)
+    if Point.from_signoff() is not None and (args.widths is not None or args.study):
         parser.error("under signoff the bench judges its own widths at the ports only")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/lc2_settle")
 

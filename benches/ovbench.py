@@ -52,6 +52,16 @@ class Point:
         except KeyError as missing:
             raise BenchError(f"signoff set no {missing.args[0]}") from None
 
+    @classmethod
+    def from_arguments(cls, parser, args):
+        """The point that signoff sets, or else the one given by --process, --temp, --vddh and --vddl."""
+        point = cls.from_signoff()
+        if point is not None:
+            return point
+        if None in (args.process, args.temp, args.vddh, args.vddl):
+            parser.error("outside signoff, give --process, --temp, --vddh and --vddl")
+        return cls(args.process, args.temp, args.vddh, args.vddl)
+
 
 def header(point):
     """Models, temperature and supplies for one deck.
