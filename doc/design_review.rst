@@ -66,12 +66,12 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - Keeper hold is never simulated with a fast nMOS at 125 C, where the pull-down leaks most.
      - medium
      - Keeper-margin rows at fs and ff, 125 C, VDDH 3.0 and 3.6 V, from the first release, with a long hold and A at a stated maximum low level.
-     - ``benches/lc2_compare.py margins`` and ``hold`` at fs and ff, 125 C, 3.0 and 3.6 V, with A at its stated maximum low level of 0.12 V (doc/lc2.md, sections Keeper margin and Keeper hold): keeper over off current at least 39.2, every node within 2 mV of VDDH over holds of 200 us and longer. The spec rows run at tt and ss only, because fs and ff are corners of the next release (pending row plan:review5:case3).
+     - ``benches/lc2_compare.py margins`` and ``hold`` at fs and ff, 125 C, 3.0 and 3.6 V, with A at its stated maximum low level of 0.12 V (doc/lc2.md, sections Keeper margin and Keeper hold): keeper over off current at least 39.5 on the mended circuit, every node within 2 mV of VDDH over holds of 200 us and longer. The spec rows run at tt and ss only, because fs and ff are corners of the next release (pending row plan:review5:case3).
    * - S4
      - Liberty has no minimum pulse width, so timing analysis accepts pulses on A shorter than the LC2 re-arm time.
      - medium
      - Measure the shortest high and low pulses on A that keep the Liberty delay at each corner, and write them as min_pulse_width in Liberty and $width in Verilog.
-     - ``benches/lc2_timing.py rearm`` gives 1.43 and 1.64 ns at tt and 2.54 and 2.77 ns at ss, 125 C (doc/lc2.md, section Timing). The Liberty and Verilog attributes come with the characterisation (pending row plan:review5:case4).
+     - ``benches/lc2_timing.py rearm`` gives 0.91 and 1.73 ns at tt and 2.44 and 2.91 ns at ss, 125 C on the mended circuit (doc/lc2.md, section Timing). The Liberty and Verilog attributes come with the characterisation (pending row plan:review5:case4).
    * - S5
      - The Liberty rule gives every converter input VDDL as its related power pin, which is wrong for A of ovs_lsdn_1 and EN of ovs_lc2iso_1.
      - medium
