@@ -216,9 +216,9 @@ def converts(values, vddh):
 def trial(kind, point, folder, settle=SETTLE_TIME):
     """Whether the converter converts at this point.
 
-    Near its lowest VDDL at -40 C the latch of LC2 can flip so fast that every set of
-    options stops on a time step too small. Such a trial counts as no conversion and is
-    said on stderr, so a bisection can only end higher than it would have, never lower.
+    Near its lowest VDDL at -40 C every set of options can stop, at the operating point
+    or on a time step too small during an edge. Such a trial counts as no conversion and
+    is said on stderr, so a bisection can only end higher than it would have, never lower.
     """
     name = f"{kind}_{point.vddl:.3f}"
     _, names = conversion_deck(kind, point, settle)
