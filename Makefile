@@ -1,5 +1,5 @@
 CELLS := ovs_inv_1 ovs_tap ovs_tie ovs_keepbias
-CASES := island_pmos thin_input
+CASES := island_pmos thin_input dcvs_thin
 KIT := ihp-sg13g2
 BUILD := build
 OVGEN := $(BUILD)/cmake/ovgen
@@ -67,10 +67,11 @@ clean:
 	rm -rf $(BUILD)
 
 # BENCHMARK
-BENCH_CASES := chain_2 chain_4 chain_8 chain_16 dcvs lc2_nets
+BENCH_CASES := chain_2 chain_4 chain_8 chain_16 dcvs lc2_nets lc2_mended
+BENCH_SIZINGS := $(BENCH_CASES) $(BENCH_CASES:%=%_resized)
 
 bench: $(OVGEN)
 	./scripts/bench --ovgen $(OVGEN) --out $(BUILD)/bench \
-	    $(foreach case,$(BENCH_CASES),tests/cases/bench/$(case)/$(case).toml) \
+	    $(foreach case,$(BENCH_SIZINGS),tests/cases/bench/$(case)/$(case).toml) \
 	    $(foreach case,$(CASES),tests/cases/$(case)/$(case).toml) \
 	    $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)

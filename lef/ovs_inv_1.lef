@@ -14,9 +14,9 @@ MACRO ovs_inv_1
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 0.880 4.120 1.040 4.700 ;
-            RECT 0.830 4.120 1.090 4.280 ;
-            RECT 0.815 4.515 1.105 4.725 ;
+            RECT 0.880 4.540 1.040 5.120 ;
+            RECT 0.830 4.540 1.090 4.700 ;
+            RECT 0.815 4.935 1.105 5.145 ;
         END
     END A
     PIN Y
@@ -29,10 +29,9 @@ MACRO ovs_inv_1
             RECT 1.310 3.280 1.570 3.440 ;
             RECT 1.310 4.960 1.570 5.120 ;
             RECT 1.310 5.380 1.570 5.540 ;
-            RECT 1.310 5.800 1.570 5.960 ;
+            RECT 1.295 5.775 1.585 5.985 ;
             RECT 1.310 6.220 1.570 6.380 ;
             RECT 1.310 6.640 1.570 6.800 ;
-            RECT 1.295 3.675 1.585 3.885 ;
         END
     END Y
     PIN VDDH

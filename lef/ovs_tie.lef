@@ -23,8 +23,9 @@ MACRO ovs_tie
         USE SIGNAL ;
         PORT
         LAYER Metal1 ;
-            RECT 2.320 3.280 2.480 3.860 ;
-            RECT 2.255 3.255 2.545 3.465 ;
+            RECT 2.320 2.860 2.480 3.440 ;
+            RECT 2.270 3.280 2.530 3.440 ;
+            RECT 2.255 2.835 2.545 3.045 ;
         END
     END LO
     PIN VDDH
@@ -51,12 +52,10 @@ MACRO ovs_tie
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 0.400 3.280 0.560 3.860 ;
-        RECT 0.480 3.700 1.040 3.860 ;
-        RECT 0.880 3.780 1.040 4.280 ;
+        RECT 0.350 3.280 1.040 3.440 ;
+        RECT 0.880 3.360 1.040 4.280 ;
         RECT 1.790 4.540 2.480 4.700 ;
         RECT 2.320 4.620 2.480 5.120 ;
-        RECT 0.350 3.280 0.610 3.440 ;
         RECT 2.270 4.960 2.530 5.120 ;
         RECT 0.830 4.120 1.090 4.280 ;
     END

@@ -81,16 +81,24 @@ int main(int argc, char **argv) {
                                          << kept.sites);
 
         // A layout on a total just over what the search needs keeps to it,
-        // shortening and wiring included.
+        // shortening and wiring included. The search alone is a run with no
+        // shortening and no wiring at the final width.
+        GenerateLimits bare = limits;
+        bare.solver.wiring_rlimit = 0;
+        bare.solver.shorten_rlimit = 0;
+        auto searched = generate_cell(row, inverter, bare);
         GenerateLimits small = limits;
-        small.total_rlimit = descended.rlimit_used / 2;
+        small.total_rlimit = searched.rlimit_used * 1.1;
+        CHECK(small.total_rlimit < descended.rlimit_used,
+              "the search alone spends " << static_cast<long long>(searched.rlimit_used) << " units, under the "
+                                         << static_cast<long long>(descended.rlimit_used) << " of the default run");
         try {
             auto within = generate_cell(row, inverter, small);
             CHECK(within.rlimit_used <= small.total_rlimit,
                   "on a total of " << static_cast<long long>(small.total_rlimit) << " units ovs_inv_1 spends "
                                    << static_cast<long long>(within.rlimit_used));
         } catch (const LimitReached &error) {
-            CHECK(false, "half the count of the default run should still lay out ovs_inv_1, but: " << error.what());
+            CHECK(false, "a total just over the search should still lay out ovs_inv_1, but: " << error.what());
         }
 
         GenerateLimits starved = limits;

@@ -3,7 +3,7 @@ set -u
 root=$1
 ovgen=$2
 kit=ihp-sg13g2
-cases="island_pmos thin_input"
+cases="island_pmos thin_input dcvs_thin"
 library="ovs_inv_1 ovs_tap ovs_tie"
 out=build/cases
 export LC_ALL=C

@@ -8,7 +8,7 @@ import sys
 from gds_readback import UnusableInput, open_gds
 
 PASS, FAIL, UNUSABLE = 0, 1, 2
-METAL2, PIN_PURPOSE, METAL2_TEXT, VIA1, OUTLINE = (10, 0), (10, 2), (10, 25), (19, 0), (189, 4)
+METAL1, METAL2, PIN_PURPOSE, METAL2_TEXT, VIA1, OUTLINE = (8, 0), (10, 0), (10, 2), (10, 25), (19, 0), (189, 4)
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 SITE_LEF = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lef", "ovs_hv.lef")
@@ -97,7 +97,7 @@ def read_layout(path):
     top = tops[0]
     layout.flatten(top.cell_index(), -1, True)
 
-    boxes = {key: [] for key in (METAL2, PIN_PURPOSE, VIA1, OUTLINE)}
+    boxes = {key: [] for key in (METAL1, METAL2, PIN_PURPOSE, VIA1, OUTLINE)}
     texts, problems = [], []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -138,7 +138,7 @@ def covers(outer, inner):
 
 # CHECKS
 def check(gds, pin_name, site):
-    rules = read_rules(["Mn_b", "Vn_a", "Vn_c1"])
+    rules = read_rules(["Mn_a", "Mn_b", "Vn_a", "Vn_c1"])
     pitch, offset = read_metal2_track()
     row_um = read_row_height(site)
     cell, dbu, boxes, texts, problems = read_layout(gds)
@@ -150,7 +150,7 @@ def check(gds, pin_name, site):
         return f"{um(low)}..{um(high)}"
 
     space = database_units(rules["Mn_b"], dbu, "Mn_b")
-    landing = database_units(rules["Vn_a"] + 2 * rules["Vn_c1"], dbu, "Vn_a + 2 x Vn_c1")
+    landing = database_units(max(rules["Mn_a"], rules["Vn_a"]) + 2 * rules["Vn_c1"], dbu, "a strap and its end caps")
     pitch = database_units(pitch, dbu, "the Metal2 pitch")
     offset = database_units(offset, dbu, "the Metal2 offset")
     row = database_units(row_um, dbu, "the row height")
@@ -161,6 +161,17 @@ def check(gds, pin_name, site):
     if outline[:2] != (0, 0):
         raise UnusableInput(f"the outline of {gds} starts at ({um(outline[0])}, {um(outline[1])}), not at (0, 0)")
     height = outline[3]
+
+    # Rails
+    # A power grid's via stack on a rail carries a Metal2 pad as wide as the
+    # rail, so the pin keeps Mn.b from the rail's width at each edge.
+    rails = {}
+    for name, edge in (("bottom", 0), ("top", height)):
+        found = [box for box in boxes[METAL1]
+                 if box[0] <= 0 and box[2] >= outline[2] and box[1] < edge < box[3] and box[1] + box[3] == 2 * edge]
+        if len(found) != 1:
+            raise UnusableInput(f"{gds} holds {len(found)} Metal1 rails centred on the {name} edge, where one is expected")
+        rails[name] = found[0][3] - edge
 
     results = [(False, problem) for problem in problems]
 
@@ -208,9 +219,10 @@ def check(gds, pin_name, site):
     else:
         results.append((False, f"{centre} is off the Metal2 track grid (pitch {um(pitch)}, offset {um(offset)})"))
 
-    for name, clearance in (("bottom", 2 * y0), ("top", 2 * (height - y1))):
-        text = f"the pin {name} is {um(clearance / 2)} from the outline edge, against Mn_b / 2 = {um(space / 2)}"
-        results.append((clearance >= space, text))
+    for name, clearance in (("bottom", y0), ("top", height - y1)):
+        least = rails[name] + space
+        text = f"the pin {name} is {um(clearance)} from the outline edge, against half the rail plus Mn_b = {um(least)}"
+        results.append((clearance >= least, text))
 
     # Strap landing
     # The strap lies at the row's mid-height. Mirroring maps the pin to height - y.

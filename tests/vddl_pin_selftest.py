@@ -16,7 +16,7 @@ CHECKER = os.path.join(HERE, "vddl_pin.py")
 SITE_LEF = os.path.join(os.path.dirname(HERE), "lef", "ovs_hv.lef")
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-RULES = ("grid", "Mn_a", "Mn_b", "Vn_a", "Vn_c1", "V1_a", "V1_c", "V1_c1")
+RULES = ("grid", "Mn_a", "Mn_b", "Vn_a", "Vn_c1", "V1_a", "V1_c", "V1_c1", "M1_e_w")
 NOT_CHECKED = "not checked without exactly one pin rectangle"
 HIDDEN_RULE = "Vn_c1"
 
@@ -62,9 +62,23 @@ def read_kit():
 
 
 # CASE GEOMETRY
-# The good cell is four tracks wide with its pin on the third. The pin is
-# Mn.a wide and ends Mn.b / 2 from both edges. Its Via1 is V1.a square at
-# mid-height, over a Metal1 pad with V1.c1 end caps and V1.c at the sides.
+# The good cell is four tracks wide with its pin on the third, between
+# Metal1 rails just under M1.e_w wide on both edges. The pin is Mn.a wide
+# and runs from exactly half the rail plus Mn.b above the bottom edge to the
+# strap landing above mid-height. Its Via1 is V1.a square at mid-height,
+# over a Metal1 pad with V1.c1 end caps and V1.c at the sides.
+def rail_half(kit):
+    return half(kit["M1_e_w"]) - kit["grid"]
+
+
+def clearance(kit):
+    return rail_half(kit) + kit["Mn_b"]
+
+
+def reach(kit):
+    return half(max(kit["Mn_a"], kit["Vn_a"])) + kit["Vn_c1"]
+
+
 def good_cell(kit):
     centre, middle = 2 * kit["pitch"] + kit["offset"], half(kit["row"])
     size = half(kit["V1_a"])
@@ -72,8 +86,8 @@ def good_cell(kit):
     return {
         "outline": (0, 0, 4 * kit["pitch"], kit["row"]),
         "pins": [{
-            "metal": (centre - half(kit["Mn_a"]), half(kit["Mn_b"]),
-                      centre + half(kit["Mn_a"]), kit["row"] - half(kit["Mn_b"])),
+            "metal": (centre - half(kit["Mn_a"]), clearance(kit),
+                      centre + half(kit["Mn_a"]), middle + reach(kit)),
             "purpose": True,
             "via": via,
             "pad": (via[0] - kit["V1_c1"], via[1] - kit["V1_c"], via[2] + kit["V1_c1"], via[3] + kit["V1_c"]),
@@ -96,20 +110,19 @@ def set_span(pin, bottom, top):
     pin["metal"] = (pin["metal"][0], bottom, pin["metal"][2], top)
 
 
-# The strap landing is Vn.a / 2 + Vn.c1 either side of the row's mid-height.
-# With an outline of the row height, as drawn and mirrored ask for the same
-# span, so the two one-sided cases use an outline one grid step taller. The
-# landing then lies one grid step higher in the mirrored cell.
+# The strap landing is half a strap plus Vn.c1 either side of the row's
+# mid-height. With an outline of the row height, as drawn and mirrored ask for
+# the same span, so the two one-sided cases use an outline one grid step
+# taller. The landing then lies one grid step higher in the mirrored cell.
 def taller_outline(kit, cell, shift):
-    reach = half(kit["Vn_a"]) + kit["Vn_c1"]
     middle = half(kit["row"])
     cell["outline"] = (0, 0, 4 * kit["pitch"], kit["row"] + kit["grid"])
-    set_span(cell["pins"][0], middle - reach + shift, middle + reach + shift)
+    set_span(cell["pins"][0], middle - reach(kit) + shift, middle + reach(kit) + shift)
 
 
 def top_close(kit, cell):
     x0, y0, x1, y1 = cell["pins"][0]["metal"]
-    set_span(cell["pins"][0], y0, y1 + kit["grid"])
+    set_span(cell["pins"][0], y0, kit["row"] - clearance(kit) + kit["grid"])
 
 
 def bottom_close(kit, cell):
@@ -151,13 +164,18 @@ EDITS = {
     "two_pins": lambda kit, cell: cell["pins"].append(moved_pin(cell["pins"][0], kit["pitch"])),
     "no_pin_purpose": lambda kit, cell: cell["pins"][0].update(purpose=False),
     "no_outline": lambda kit, cell: cell.update(outline=None),
+    "no_rails": lambda kit, cell: cell.update(rails=False),
 }
 
 
-def render(cell):
+def render(cell, kit):
     shapes, labels = Counter(), Counter()
     if cell["outline"]:
         shapes[(189, 4) + cell["outline"]] += 1
+    if cell["outline"] and cell.get("rails", True):
+        width, height, rail = cell["outline"][2], cell["outline"][3], rail_half(kit)
+        shapes[(8, 0, 0, -rail, width, rail)] += 1
+        shapes[(8, 0, 0, height - rail, width, height + rail)] += 1
     for pin in cell["pins"]:
         shapes[(10, 0) + pin["metal"]] += 1
         if pin["purpose"]:
@@ -170,8 +188,8 @@ def render(cell):
     return shapes, labels
 
 
-def render_text(cell):
-    shapes, labels = render(cell)
+def render_text(cell, kit):
+    shapes, labels = render(cell, kit)
     lines = [f"shape {' '.join(map(str, shape))}" for shape in shapes.elements()]
     lines += [f"label {' '.join(map(str, label))}" for label in labels.elements()]
     return "".join(line + "\n" for line in lines)
@@ -202,6 +220,7 @@ CASES = {
     "no_pin_purpose": ("no_pin_purpose.txt", "no_pin_purpose", "plain", FAIL,
                        ["has no pin shape 10/2", "FAIL: found 0 VDDL pin rectangles", NOT_CHECKED]),
     "no_outline": ("no_outline.txt", "no_outline", "plain", UNUSABLE, ["0 outline shapes on 189/4"]),
+    "no_rails": ("no_rails.txt", "no_rails", "plain", UNUSABLE, ["0 Metal1 rails centred on the bottom edge"]),
     "garbled_line": ("garbled_line.txt", None, "plain", UNUSABLE, ["garbled_line.txt line 3 is neither"]),
     "missing_gds": ("good.txt", "good", "absent", UNUSABLE, ["absent.gds: no such file"]),
     "truncated_gds": ("good.txt", "good", "truncated", UNUSABLE, ["cannot read GDS file"]),
@@ -219,7 +238,7 @@ def derived(kit, name):
 
 # The garbled case is the good case with the last number of line 3 dropped.
 def check_garbled(kit, path):
-    good = render_text(good_cell(kit)).split("\n")
+    good = render_text(good_cell(kit), kit).split("\n")
     with open(path, encoding="utf-8") as stream:
         lines = stream.read().split("\n")
     expected = good[:2] + [good[2].rsplit(" ", 1)[0]] + good[3:]
@@ -236,7 +255,7 @@ def sits_where_claimed(kit, cases, name):
     except UnusableInput as error:
         print(f"FAIL: {error}")
         return False
-    return (shapes, labels) == render(derived(kit, derivation))
+    return (shapes, labels) == render(derived(kit, derivation), kit)
 
 
 # CHECKER RUNS

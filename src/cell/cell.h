@@ -36,6 +36,7 @@ struct CellSpec {
     std::vector<std::string> inputs, outputs;
     std::string power = "VDDH", ground = "VSS";
     std::string island_power = "VDDL";   // NWell of the VDDL islands, and the Metal2 pin
+    std::string keeper_bias = "VKEEP";   // routed with VDDH or nothing on the tracks beside it
     std::vector<std::string> supplies;   // supply ports, each one of the three above
     std::vector<Item> items;
     std::vector<int> reserved_tracks;    // tracks kept free of routing

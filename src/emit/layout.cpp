@@ -146,9 +146,31 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
     for (auto &[net, node] : routing.pins)
         add(layout, layers::metal1, node_shape(row, NodeShape::pin, node.first, node.second), net);
 
+    // METAL2 AND VIA1
+    // A Via1 lands on a Metal1 pad, as a pin does, and takes its end caps on Metal2.
+    const auto &metal2 = routing.metal2;
+    for (size_t c = 1; c < metal2.size(); ++c)
+        for (size_t j = 1; j < metal2[c].size(); ++j) {
+            int net = metal2[c][j];
+            if (net < 0) continue;
+            int column = static_cast<int>(c), track = static_cast<int>(j);
+            bool via = routing.via[c][j];
+            add(layout, layers::metal2, metal2_shape(row, via, column, track), nets[net]);
+            if (c + 1 < metal2.size() && metal2[c + 1][j] == net) {
+                Coord y = row.track_y(track);
+                add(layout, layers::metal2, {row.column_x(column), y - row.metal2_half, row.column_x(column + 1), y + row.metal2_half},
+                    nets[net]);
+            }
+            if (!via) continue;
+            if (metal[c][j] != net) throw SolveError(cell.name + ": a Via1 joins two nets at column " + std::to_string(c));
+            Coord x = row.column_x(column), y = row.track_y(track), half = row.via / 2;
+            add(layout, layers::via1, {x - half, y - half, x + half, y + half});
+            add(layout, layers::metal1, node_shape(row, NodeShape::pin, column, track), nets[net]);
+        }
+
     // VDDL METAL2 PIN
-    // On the Metal2 track of the VDDL pad, with a Via1 down to it, and half
-    // of Mn.b short of the top and bottom edges.
+    // On the Metal2 track of the VDDL pad, with a Via1 down to it, up to the
+    // landing of a strap at the mid-height.
     bool island_supply = std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power) > 0;
     if (island_supply) {
         auto pad = routing.pins.find(cell.island_power);
@@ -156,14 +178,50 @@ CellLayout build_layout(const RowTemplate &row, const CellSpec &cell, const Geom
         Coord x = row.column_x(pad->second.first), y = row.track_y(pad->second.second);
         Coord half = row.via / 2;
         add(layout, layers::via1, {x - half, y - half, x + half, y + half});
-        Rect pin{x - row.metal2_half, row.metal2_end, x + row.metal2_half, height - row.metal2_end};
+        Rect pin = vddl_pin(row, pad->second.first, pad->second.second);
         add(layout, layers::metal2, pin, cell.island_power);
         add(layout, layers::metal2_pin, pin, cell.island_power);
-        layout.labels.push_back({layers::metal2_text, x, height / 2, cell.island_power});
+        layout.labels.push_back({layers::metal2_text, x, row.mid_height(), cell.island_power});
     }
 
     merge_shapes(layout, layers::metal1);
+    merge_shapes(layout, layers::metal2);
     merge_shapes(layout, layers::gatpoly);
+
+    // PIN PIECES
+    // A signal net that crosses on Metal2 falls into several pieces of
+    // Metal1. Only the piece under its pad is the pin, and the others are
+    // obstructions, because a pin's port is one connected piece of its layer.
+    for (auto &[port, node] : routing.pins) {
+        if (port == cell.island_power) continue;
+        Coord x = row.column_x(node.first), y = row.track_y(node.second);
+        std::vector<size_t> members;
+        for (size_t k = 0; k < layout.shapes.size(); ++k)
+            if (same_layer(layout.shapes[k].layer, layers::metal1) && layout.shapes[k].net == port) members.push_back(k);
+        std::vector<bool> reached(members.size(), false);
+        std::vector<size_t> stack;
+        for (size_t a = 0; a < members.size(); ++a) {
+            const Rect &r = layout.shapes[members[a]].rect;
+            if (r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1) {
+                reached[a] = true;
+                stack.push_back(a);
+            }
+        }
+        if (stack.empty()) throw SolveError(cell.name + ": the pad of " + port + " lies on no Metal1 of its net");
+        while (!stack.empty()) {
+            size_t a = stack.back();
+            stack.pop_back();
+            const Rect &p = layout.shapes[members[a]].rect;
+            for (size_t b = 0; b < members.size(); ++b) {
+                const Rect &q = layout.shapes[members[b]].rect;
+                if (reached[b] || p.x0 > q.x1 || q.x0 > p.x1 || p.y0 > q.y1 || q.y0 > p.y1) continue;
+                reached[b] = true;
+                stack.push_back(b);
+            }
+        }
+        for (size_t a = 0; a < members.size(); ++a)
+            if (!reached[a]) layout.shapes[members[a]].net.clear();
+    }
 
     // PINS AND LABELS
     auto pin_of = [&](const std::string &name, const std::string &direction, const std::string &use,

@@ -250,6 +250,71 @@ std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell) {
     return tracks;
 }
 
+std::vector<int> metal2_tracks(const RowTemplate &row, const CellSpec &cell) {
+    std::vector<int> tracks;
+    for (int track = 1; track < row.tracks; ++track) {
+        Coord y = row.track_y(track);
+        if (y - row.metal2_half < row.metal2_edge || y + row.metal2_half > row.height - row.metal2_edge) continue;
+        if (std::count(cell.reserved_tracks.begin(), cell.reserved_tracks.end(), track)) continue;
+        tracks.push_back(track);
+    }
+    return tracks;
+}
+
+Rect metal2_shape(const RowTemplate &row, bool via, int column, int track) {
+    Coord x = row.column_x(column), y = row.track_y(track);
+    Coord half_x = via ? row.metal2_cap : row.metal2_half;
+    return {x - half_x, y - row.metal2_half, x + half_x, y + row.metal2_half};
+}
+
+bool metal2_inside(const RowTemplate &row, int width_units, bool via, int column, int track) {
+    Rect shape = metal2_shape(row, via, column, track);
+    return shape.x0 >= row.metal2_side && shape.x1 <= width_units * row.unit - row.metal2_side;
+}
+
+Rect vddl_pin(const RowTemplate &row, int column, int track) {
+    Coord x = row.column_x(column), y = row.track_y(track);
+    Coord low = std::min(y - row.metal2_cap, row.mid_height() - row.strap_reach);
+    Coord high = std::max(y + row.metal2_cap, row.mid_height() + row.strap_reach);
+    return {x - row.metal2_half, low, x + row.metal2_half, high};
+}
+
+std::vector<int> vddl_pad_tracks(const RowTemplate &row, const CellSpec &cell) {
+    std::vector<int> tracks;
+    for (auto &item : cell.items) {
+        if (item.band != BandKind::island) continue;
+        for (int track : contact_tracks(row, item)) {
+            Rect pin = vddl_pin(row, 0, track);
+            if (pin.y0 < row.metal2_edge || pin.y1 > row.height - row.metal2_edge) continue;
+            if (!std::count(tracks.begin(), tracks.end(), track)) tracks.push_back(track);
+        }
+    }
+    std::sort(tracks.begin(), tracks.end());
+    return tracks;
+}
+
+std::vector<Rect> pin_access(const RowTemplate &row, int column, int track) {
+    Coord x = row.column_x(column), y = row.track_y(track);
+    Coord low = row.track_y(track - row.access_tracks), high = row.track_y(track + row.access_tracks);
+    return {{x - row.metal2_cap, y - row.metal2_cap, x + row.metal2_cap, y + row.metal2_cap},
+            {x - row.metal2_half, low - row.metal2_half, x + row.metal2_half, high + row.metal2_half}};
+}
+
+std::vector<std::vector<int>> metal2_blocked(const RowTemplate &row, const CellSpec &cell, const std::vector<Rect> &shapes,
+                                             int column, int span) {
+    std::vector<std::vector<int>> blocked(2 * span + 1);
+    for (int offset = -span; offset <= span; ++offset)
+        for (int track : metal2_tracks(row, cell)) {
+            Rect wire = metal2_shape(row, false, column + offset, track);
+            for (auto &shape : shapes)
+                if (closer_than(wire, shape, row.metal2_space)) {
+                    blocked[offset + span].push_back(track);
+                    break;
+                }
+        }
+    return blocked;
+}
+
 Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &placement) {
     Geometry geometry;
     geometry.width_units = placement.width_units;

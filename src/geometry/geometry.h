@@ -144,6 +144,29 @@ std::vector<int> contact_tracks(const RowTemplate &row, const Item &item);
 // Tracks that a signal may use: off the rails' spacing and not reserved.
 std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell);
 
+// METAL2
+// Tracks that internal Metal2 may use, metal2_edge clear of the top and
+// bottom edges and off the reserved tracks.
+std::vector<int> metal2_tracks(const RowTemplate &row, const CellSpec &cell);
+// A Metal2 node: a wire M2.a wide, or the Metal2 over a Via1 with its end caps.
+Rect metal2_shape(const RowTemplate &row, bool via, int column, int track);
+// True where a node's Metal2 keeps half of M2.b from both side edges.
+bool metal2_inside(const RowTemplate &row, int width_units, bool via, int column, int track);
+// The VDDL pin over its pad: from the pad's Via1 to the mid-height plus the
+// strap landing.
+Rect vddl_pin(const RowTemplate &row, int column, int track);
+// Tracks of the VDDL pad: those of the island's contacts, where the pin
+// keeps metal2_edge.
+std::vector<int> vddl_pad_tracks(const RowTemplate &row, const CellSpec &cell);
+// What a block router may draw on Metal2 at a signal pad: the Metal2 of a
+// Via1 in either orientation, and a wire along the pad's column for
+// access_tracks above and below.
+std::vector<Rect> pin_access(const RowTemplate &row, int column, int track);
+// Metal2 tracks whose wire at the column offset comes within M2.b of any of
+// the shapes, for offsets -span to span from column.
+std::vector<std::vector<int>> metal2_blocked(const RowTemplate &row, const CellSpec &cell, const std::vector<Rect> &shapes,
+                                             int column, int span);
+
 Geometry realise(const RowTemplate &row, const CellSpec &cell, const Placement &placement);
 
 }  // namespace ovs

@@ -13,7 +13,7 @@ struct GenerateLimits {
     int max_solves = 60;                 // placement solves before the first layout
     int slack_sites = 2;                 // routing room over the roomy width
     int descent_solves = 16;             // placement solves of the descent
-    unsigned descent_rlimit = 30000000;  // z3 resource units for each check of the descent
+    unsigned descent_rlimit = 60000000;  // z3 resource units for each check of the descent
     unsigned search_shorten_rlimit = 2000000; // z3 resource units to shorten each trial placement
     bool trace = false;                  // print each placement and its outcome on stderr
 };

@@ -524,9 +524,71 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         for (auto &rule : island_rules(row, cell, start, island_left, island_right)) model.add(rule.holds);
 
     // TRACK CAPACITY
-    // A net that crosses a column takes a Metal1 node in it, and a contact
-    // column fills its tracks. Shared Activ columns of a band count once.
+    // A net that crosses a column takes a Metal1 or a Metal2 node in it, and
+    // a contact column fills its Metal1 tracks. Shared Activ columns of a
+    // band count once. Metal2 is not counted where the VDDL pin or the
+    // access of a signal pin may close it; each pin may stand at any column
+    // that the router may give it, so the count refuses no placement that
+    // the router could route.
     int free_tracks = static_cast<int>(routing_tracks(row, cell).size());
+    int free_metal2 = static_cast<int>(metal2_tracks(row, cell).size());
+    struct PinClosure {
+        z3::expr column;
+        std::vector<int> closed;   // Metal2 tracks closed at offsets -span to span
+    };
+    const int span = 2;
+    std::vector<PinClosure> closures;
+    auto fewest_closed = [&](const std::vector<int> &pad_tracks, bool vddl) {
+        std::vector<int> fewest(2 * span + 1, free_metal2);
+        for (int track : pad_tracks) {
+            auto shapes = vddl ? std::vector<Rect>{vddl_pin(row, 0, track)} : pin_access(row, 0, track);
+            auto blocked = metal2_blocked(row, cell, shapes, 0, span);
+            for (int k = 0; k <= 2 * span; ++k) fewest[k] = std::min(fewest[k], static_cast<int>(blocked[k].size()));
+        }
+        return fewest;
+    };
+    auto even_column = [&](const std::string &name) {
+        z3::expr half = context.int_const((name + "_half").c_str());
+        model.add(2 * half >= 1 && 2 * half <= width_units - 1);
+        return 2 * half;
+    };
+    const bool vddl_pin_here = has_island(cell) &&
+                               std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power) > 0;
+    if (vddl_pin_here) {
+        auto pad_tracks = vddl_pad_tracks(row, cell);
+        if (pad_tracks.empty()) throw SolveError(cell.name + ": no track of the island leaves room for the VDDL pin");
+        z3::expr column = even_column("vddl_pin");
+        z3::expr over = context.bool_val(false);
+        for (int i = 0; i < count; ++i)
+            if (cell.items[i].band == BandKind::island)
+                over = over || (column >= start[i] && column <= start[i] + cell.items[i].span_units());
+        model.add(over);
+        closures.push_back({column, fewest_closed(pad_tracks, true)});
+    }
+    std::vector<int> pad_tracks;
+    for (int track : routing_tracks(row, cell)) {
+        Rect pad{-row.pin_half_x, row.track_y(track) - row.pin_half_y, row.pin_half_x, row.track_y(track) + row.pin_half_y};
+        Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
+        Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
+        if (!closer_than(pad, ground, row.metal_space) && !closer_than(pad, power, row.metal_space)) pad_tracks.push_back(track);
+    }
+    const int reach = 2 * 2;   // the router's box round a net's terminals
+    std::vector<std::string> signal_pins = cell.inputs;
+    signal_pins.insert(signal_pins.end(), cell.outputs.begin(), cell.outputs.end());
+    for (auto &pin : signal_pins) {
+        int net = net_index(pin);
+        if (net >= static_cast<int>(nets.size())) continue;
+        z3::expr column = even_column("pin_" + pin);
+        z3::expr above = context.bool_val(false), below = context.bool_val(false);
+        for (int i = 0; i < count; ++i)
+            for (auto &t : terminals[i]) {
+                z3::expr is_net = t.net == net;
+                above = above || (is_net && column >= t.column - reach);
+                below = below || (is_net && column <= t.column + reach);
+            }
+        model.add(above && below);
+        closures.push_back({column, fewest_closed(pad_tracks, false)});
+    }
     for (int x = 1; x < width_units; ++x) {
         z3::expr demand = context.int_val(0);
         for (size_t k = 2; k < nets.size(); ++k) {
@@ -551,7 +613,15 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
             }
             demand = demand + filled;
         }
-        model.add(demand <= free_tracks);
+        // Two pins may close the same tracks, so only the most closed by one counts.
+        z3::expr closed = context.int_val(0);
+        for (auto &closure : closures)
+            for (int offset = -span; offset <= span; ++offset) {
+                int tracks_closed = closure.closed[offset + span];
+                if (tracks_closed == 0) continue;
+                closed = z3::ite(closure.column + offset == x && closed < tracks_closed, context.int_val(tracks_closed), closed);
+            }
+        model.add(demand <= free_tracks + free_metal2 - closed);
     }
 
     // EXCLUDED CAUSES

@@ -1,8 +1,11 @@
 #include "route/route.h"
 
 #include <algorithm>
+#include <functional>
 #include <set>
 #include <tuple>
+
+#include "template/row_template.h"
 
 #include <z3++.h>
 
@@ -14,6 +17,7 @@ namespace {
 constexpr int metal_weight = 2;
 constexpr int poly_weight = 5;
 constexpr int contact_weight = 1;
+
 constexpr int wiring_passes = 2;
 
 // One Boolean for each node and net that may occupy it; a net that may not
@@ -33,6 +37,9 @@ struct Model {
     int ground = 0, power = 1;
 
     std::vector<std::vector<Node>> metal;           // [column][track]
+    std::vector<std::vector<Node>> metal2;          // [column][track], horizontal only
+    std::vector<std::vector<z3::expr>> via;         // a Via1 joins the two metals at the node
+    std::vector<std::vector<z3::expr>> used2;       // the Metal2 node holds a net
     std::vector<std::vector<z3::expr>> used;        // the node holds a net
     std::vector<std::vector<z3::expr>> capped;      // a contact under the node
     std::vector<std::vector<std::vector<z3::expr>>> pin;  // [column][track][net]: its pin pad is here
@@ -93,6 +100,7 @@ struct Vertex {
     int track = 0;
     bool poly = false;
     int gate = -1;   // a gate of a device, else a node
+    bool metal2 = false;
 };
 
 struct Terminal {
@@ -111,17 +119,18 @@ struct Graph {
 z3::expr vertex_literal(Model &m, const Geometry &geometry, const Vertex &vertex, int net) {
     if (vertex.gate >= 0) return m.context.bool_val(m.index(geometry.gates[vertex.gate].net) == net);
     if (vertex.poly) return m.poly.at(vertex.column)[vertex.track].net[net];
+    if (vertex.metal2) return m.metal2[vertex.column][vertex.track].net[net];
     return m.metal[vertex.column][vertex.track].net[net];
 }
 
 z3::expr pin_literal(Model &m, const Vertex &vertex, int net) {
-    if (vertex.gate >= 0 || vertex.poly) return m.context.bool_val(false);
+    if (vertex.gate >= 0 || vertex.poly || vertex.metal2) return m.context.bool_val(false);
     return m.pin[vertex.column][vertex.track][net];
 }
 
 Graph build_graph(Model &m, const Geometry &geometry) {
     Graph graph;
-    std::map<std::tuple<bool, int, int>, int> index;
+    std::map<std::tuple<int, int, int>, int> index;   // layer (0 Metal1, 1 poly, 2 Metal2), column, track
     auto add_vertex = [&](Vertex vertex) {
         graph.vertices.push_back(vertex);
         graph.edges.emplace_back();
@@ -133,20 +142,29 @@ Graph build_graph(Model &m, const Geometry &geometry) {
     };
     const int tracks = m.row.tracks;
     for (int c = 1; c < m.columns; ++c)
-        for (int j = 0; j <= tracks; ++j) index[{false, c, j}] = add_vertex({c, j, false, -1});
+        for (int j = 0; j <= tracks; ++j) index[{0, c, j}] = add_vertex({c, j, false, -1});
     for (int g : m.gate_columns)
-        for (int j = 0; j <= tracks; ++j) index[{true, g, j}] = add_vertex({g, j, true, -1});
+        for (int j = 0; j <= tracks; ++j) index[{1, g, j}] = add_vertex({g, j, true, -1});
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j)
+            if (!m.used2[c][j].is_false()) index[{2, c, j}] = add_vertex({c, j, false, -1, true});
 
     z3::expr always = m.context.bool_val(true);
     for (int c = 1; c < m.columns; ++c)
         for (int j = 0; j <= tracks; ++j) {
-            if (c + 1 < m.columns) join(index[{false, c, j}], index[{false, c + 1, j}], always);
-            if (j < tracks) join(index[{false, c, j}], index[{false, c, j + 1}], always);
+            if (c + 1 < m.columns) join(index[{0, c, j}], index[{0, c + 1, j}], always);
+            if (j < tracks) join(index[{0, c, j}], index[{0, c, j + 1}], always);
         }
     for (int g : m.gate_columns)
         for (int j = 0; j <= tracks; ++j) {
-            if (j < tracks) join(index[{true, g, j}], index[{true, g, j + 1}], always);
-            join(index[{true, g, j}], index[{false, g, j}], m.contact[g][j]);
+            if (j < tracks) join(index[{1, g, j}], index[{1, g, j + 1}], always);
+            join(index[{1, g, j}], index[{0, g, j}], m.contact[g][j]);
+        }
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j) {
+            if (!index.count({2, c, j})) continue;
+            if (index.count({2, c + 1, j})) join(index[{2, c, j}], index[{2, c + 1, j}], always);
+            if (!m.via[c][j].is_false()) join(index[{2, c, j}], index[{0, c, j}], m.via[c][j]);
         }
 
     graph.terminals.resize(m.net_count);
@@ -154,21 +172,21 @@ Graph build_graph(Model &m, const Geometry &geometry) {
         auto &gate = geometry.gates[i];
         int vertex = add_vertex({gate.column, 0, true, static_cast<int>(i)});
         for (int j = 0; j <= tracks; ++j)
-            if (m.poly_pad(gate.column, j).overlaps(gate.poly)) join(vertex, index[{true, gate.column, j}], always);
+            if (m.poly_pad(gate.column, j).overlaps(gate.poly)) join(vertex, index[{1, gate.column, j}], always);
         graph.terminals[m.index(gate.net)].push_back({vertex, gate.item});
     }
     for (auto &column : geometry.contacts)
         for (int j : column.tracks)
-            graph.terminals[m.index(column.net)].push_back({index[{false, column.column, j}], column.item});
+            graph.terminals[m.index(column.net)].push_back({index[{0, column.column, j}], column.item});
     graph.pin_vertex.assign(graph.vertices.size(), false);
     for (int c = 1; c < m.columns; ++c)
         for (int j = 1; j < tracks; ++j)
             for (auto &literal : m.pin[c][j])
-                if (!literal.is_false()) graph.pin_vertex[index[{false, c, j}]] = true;
+                if (!literal.is_false()) graph.pin_vertex[index[{0, c, j}]] = true;
     graph.pin_net.assign(m.net_count, false);
     for (auto &pin : m.pins) graph.pin_net[m.index(pin)] = true;
-    graph.terminals[m.ground].push_back({index[{false, 1, 0}], -1});
-    graph.terminals[m.power].push_back({index[{false, 1, tracks}], -1});
+    graph.terminals[m.ground].push_back({index[{0, 1, 0}], -1});
+    graph.terminals[m.power].push_back({index[{0, 1, tracks}], -1});
     return graph;
 }
 
@@ -317,6 +335,23 @@ std::vector<z3::expr> connectivity_cuts(Model &m, const Geometry &geometry, cons
 
 }  // namespace
 
+std::vector<NodeRef> keeper_neighbours(const RowTemplate &row, const NodeRef &node, bool vertical) {
+    std::vector<NodeRef> beside;
+    for (bool metal2 : {false, true})
+        for (int track : {node.track - 1, node.track + 1}) beside.push_back({metal2, node.column, track});
+    beside.push_back({!node.metal2, node.column, node.track});
+    if (vertical && !node.metal2) {
+        int step = 1;
+        while (nodes_clash(row, NodeShape::wire, node.column, node.track, NodeShape::wire, node.column + step, node.track)) ++step;
+        for (int column : {node.column - step, node.column + step}) beside.push_back({false, column, node.track});
+    }
+    return beside;
+}
+
+bool keeper_neighbour_allowed(const CellSpec &cell, const std::string &net) {
+    return net == cell.keeper_bias || net == cell.power;
+}
+
 Rect node_shape(const RowTemplate &row, NodeShape shape, int column, int track) {
     Coord x = row.column_x(column), y = row.track_y(track);
     Coord half_x = row.wire_half, half_y = row.wire_half;
@@ -333,8 +368,11 @@ bool nodes_clash(const RowTemplate &row, NodeShape a, int column_a, int track_a,
     return closer_than(node_shape(row, a, column_a, track_a), node_shape(row, b, column_b, track_b), row.metal_space);
 }
 
-RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
-                       const SolverLimits &limits) {
+namespace {
+
+// Routes on Metal1 and poly alone, or with Metal2 and Via1 as well.
+RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
+                         const SolverLimits &limits, bool with_metal2) {
     seed_solvers(limits.seed);
     z3::context context;
     Model m(context, row, geometry);
@@ -381,6 +419,38 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                                              : context.bool_const(("pc_" + std::to_string(g) + "_" + std::to_string(j)).c_str()));
         }
 
+    // METAL2 NODES AND VIAS
+    // Metal2 carries signals only, on the tracks clear of the edges and half
+    // of M2.b inside the sides; a Via1 also needs room for its end caps and
+    // a Metal1 landing clear of the rails.
+    auto routable = routing_tracks(row, cell);
+    auto metal2_ok = metal2_tracks(row, cell);
+    const int vddl = std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power) ? m.index(cell.island_power) : -1;
+    auto landing_ok = [&](int c, int j) {
+        if (!std::count(routable.begin(), routable.end(), j)) return false;
+        Rect pad = m.pin_pad(c, j);
+        Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
+        Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
+        return !closer_than(pad, ground, row.metal_space) && !closer_than(pad, power, row.metal_space);
+    };
+    m.metal2.resize(m.columns);
+    m.via.assign(m.columns, std::vector<z3::expr>(tracks + 1, context.bool_val(false)));
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j) {
+            bool open = with_metal2 && std::count(metal2_ok.begin(), metal2_ok.end(), j) &&
+                        metal2_inside(row, m.columns, false, c, j);
+            Node node;
+            for (int k = 0; k < m.net_count; ++k) {
+                bool signal = k != m.ground && k != m.power && k != vddl;
+                node.net.push_back(open && signal ? context.bool_const(("n" + std::to_string(c) + "_" + std::to_string(j) + "_" +
+                                                                        std::to_string(k)).c_str())
+                                                  : context.bool_val(false));
+            }
+            m.metal2[c].push_back(node);
+            if (open && metal2_inside(row, m.columns, true, c, j) && landing_ok(c, j))
+                m.via[c][j] = context.bool_const(("v" + std::to_string(c) + "_" + std::to_string(j)).c_str());
+        }
+
     // NET BOXES
     // A signal net stays within two sites of the columns of its terminals,
     // which keeps the model small in a wide cell. A net with no terminal, the
@@ -401,6 +471,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             for (int c = 1; c < m.columns; ++c) {
                 if (!outside(c)) continue;
                 for (int j = 1; j < tracks; ++j) m.metal[c][j].net[net] = context.bool_val(false);
+                for (int j = 1; j < tracks; ++j) m.metal2[c][j].net[net] = context.bool_val(false);
                 if (m.poly.count(c))
                     for (int j = 1; j < tracks; ++j) m.poly[c][j].net[net] = context.bool_val(false);
             }
@@ -408,7 +479,6 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     }
 
     // RAILS (M1.b between a wire and a rail) AND RESERVED TRACKS
-    auto routable = routing_tracks(row, cell);
     for (int c = 1; c < m.columns; ++c)
         for (int j = 1; j < tracks; ++j) {
             if (std::count(routable.begin(), routable.end(), j)) continue;
@@ -501,7 +571,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         if (!m.capped[c][j].is_false()) shapes.push_back({NodeShape::cap, m.capped[c][j]});
         z3::expr any_pin = context.bool_val(false);
         for (auto &literal : m.pin[c][j]) any_pin = any_pin || literal;
-        any_pin = any_pin.simplify();
+        any_pin = (any_pin || m.via[c][j]).simplify();
         if (!any_pin.is_false()) shapes.push_back({NodeShape::pin, any_pin});
         return shapes;
     };
@@ -557,7 +627,7 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         for (int c = 1; c < m.columns; ++c)
             for (int j = 1; j < tracks; ++j)
                 for (int k = 0; k < m.net_count; ++k) {
-                    z3::expr pad = m.pin[c][j][k];
+                    z3::expr pad = (m.pin[c][j][k] || (m.via[c][j] && m.metal[c][j].net[k])).simplify();
                     if (pad.is_false()) continue;
                     for (int c2 : {c - 1, c + 1})
                         for (int j2 : {j - 1, j + 1})
@@ -597,6 +667,153 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                         if (c2 >= 1 && c2 < m.columns) enough = enough || (m.metal[c2][j].net[k] && across(c2));
                     m.add(!literal || enough);
                 }
+
+    // METAL2
+    m.used2.assign(m.columns, std::vector<z3::expr>(tracks + 1, context.bool_val(false)));
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 0; j <= tracks; ++j) m.used2[c][j] = m.used_of(m.metal2[c][j]);
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j) {
+            Node &node = m.metal2[c][j];
+            z3::expr &via = m.via[c][j];
+            if (m.used2[c][j].is_false()) continue;
+            one_net(node);
+
+            // Via1 joins one net on both metals
+            if (!via.is_false()) {
+                m.add(!via || m.used2[c][j]);
+                for (int k = 0; k < m.net_count; ++k)
+                    m.add(!via || m.metal[c][j].net[k] == node.net[k]);
+            }
+
+            // M2.d: no run of one net shorter than metal2_area_run, as
+            // clauses that forbid each shorter run between two other nodes
+            for (int k = 0; k < m.net_count; ++k) {
+                if (node.net[k].is_false()) continue;
+                auto net_at = [&](int x) { return x >= 1 && x < m.columns ? m.metal2[x][j].net[k] : context.bool_val(false); };
+                for (int length = 1; length < row.metal2_area_run; ++length) {
+                    z3::expr shorter = !net_at(c - 1) && !net_at(c + length);
+                    for (int x = c; x < c + length; ++x) shorter = shorter && net_at(x);
+                    m.add(!shorter.simplify());
+                }
+            }
+        }
+
+    // METAL2 SPACING (M2.b) AND VIA1 SPACING (V1.b)
+    // Two pieces of one net on a track that come closer than M2.b are
+    // joined along it, as the deck measures space within a net too.
+    auto drawn2 = [&](int c, int j) {
+        std::vector<std::pair<bool, z3::expr>> shapes{{false, context.bool_val(true)}};
+        if (!m.via[c][j].is_false()) shapes.push_back({true, m.via[c][j]});
+        return shapes;
+    };
+    auto via_square = [&](int c, int j) {
+        Coord x = row.column_x(c), y = row.track_y(j), half = row.via / 2;
+        return Rect{x - half, y - half, x + half, y + half};
+    };
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j) {
+            if (m.used2[c][j].is_false() && m.via[c][j].is_false()) continue;
+            for (int dc = 0; dc <= 4; ++dc)
+                for (int dj = -1; dj <= 1; ++dj) {
+                    if (dc == 0 && dj <= 0) continue;
+                    int c2 = c + dc, j2 = j + dj;
+                    if (!m.on_grid(c2, j2) || m.rail(j2)) continue;
+                    if (!m.via[c][j].is_false() && !m.via[c2][j2].is_false() &&
+                        closer_than(via_square(c, j), via_square(c2, j2), row.via_space))
+                        m.add(!m.via[c][j] || !m.via[c2][j2]);
+                    if (m.used2[c2][j2].is_false()) continue;
+                    Node &a = m.metal2[c][j], &b = m.metal2[c2][j2];
+                    for (auto &[via_a, present_a] : drawn2(c, j))
+                        for (auto &[via_b, present_b] : drawn2(c2, j2)) {
+                            if (!closer_than(metal2_shape(row, via_a, c, j), metal2_shape(row, via_b, c2, j2), row.metal2_space))
+                                continue;
+                            z3::expr shown = present_a && present_b;
+                            for (int k = 0; k < m.net_count; ++k) {
+                                if (a.net[k].is_false()) continue;
+                                z3::expr joined = b.net[k];
+                                if (dj == 0)
+                                    for (int x = c + 1; x < c2; ++x) joined = joined && m.metal2[x][j].net[k];
+                                m.add(!a.net[k] || !shown || !m.used2[c2][j2] || joined.simplify());
+                            }
+                        }
+                }
+        }
+
+    // VDDL PIN AND SIGNAL PIN ACCESS
+    // The VDDL pad stands over the island, where the placer counts it, and
+    // the pin above it takes the Metal2 of its span. At a signal pad a block
+    // router lands a Via1 and leaves on Metal2 along the pad's column, so
+    // internal Metal2 keeps M2.b from both and no Via1 comes within V1.b.
+    std::vector<std::pair<Coord, Coord>> island_spans;
+    for (auto &activ : geometry.activ)
+        if (activ.band == BandKind::island)
+            island_spans.push_back({activ.rect.x0 + row.contact_reach, activ.rect.x1 - row.contact_reach});
+    auto pad_tracks = vddl_pad_tracks(row, cell);
+    auto keep_clear = [&](const z3::expr &pad, int c, int j, const std::vector<Rect> &shapes) {
+        for (int c2 = 1; c2 < m.columns; ++c2)
+            for (int j2 = 1; j2 < tracks; ++j2) {
+                if (std::abs(c2 - c) > 6) continue;
+                if (!m.via[c2][j2].is_false() && closer_than(via_square(c, j), via_square(c2, j2), row.via_space))
+                    m.add(!pad || !m.via[c2][j2]);
+                for (auto &[via, present] : drawn2(c2, j2)) {
+                    if (m.used2[c2][j2].is_false()) continue;
+                    Rect shape = metal2_shape(row, via, c2, j2);
+                    bool near = std::any_of(shapes.begin(), shapes.end(),
+                                            [&](const Rect &other) { return closer_than(shape, other, row.metal2_space); });
+                    if (near) m.add(!pad || !present || !m.used2[c2][j2]);
+                }
+            }
+    };
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j)
+            for (auto &pin : m.pins) {
+                int net = m.index(pin);
+                z3::expr pad = m.pin[c][j][net];
+                if (pad.is_false()) continue;
+                if (net == vddl) {
+                    Coord x = row.column_x(c);
+                    bool over = std::any_of(island_spans.begin(), island_spans.end(),
+                                            [&](const std::pair<Coord, Coord> &span) { return x >= span.first && x <= span.second; });
+                    if (!over || !std::count(pad_tracks.begin(), pad_tracks.end(), j)) {
+                        m.add(!pad);
+                        continue;
+                    }
+                    keep_clear(pad, c, j, {vddl_pin(row, c, j)});
+                } else {
+                    keep_clear(pad, c, j, pin_access(row, c, j));
+                }
+            }
+
+    // VKEEP NEIGHBOURS
+    // Contacts on VKEEP are fixed by the placement and are left out.
+    if (std::count(m.nets.begin(), m.nets.end(), cell.keeper_bias)) {
+        const int keep = m.index(cell.keeper_bias);
+        auto node_at = [&](const NodeRef &ref) -> Node * {
+            if (!m.on_grid(ref.column, ref.track)) return nullptr;
+            return ref.metal2 ? &m.metal2[ref.column][ref.track] : &m.metal[ref.column][ref.track];
+        };
+        auto refuse = [&](const NodeRef &ref, const z3::expr &when) {
+            Node *node = node_at(ref);
+            if (!node || when.is_false()) return;
+            for (int k = 0; k < m.net_count; ++k)
+                if (!keeper_neighbour_allowed(cell, m.nets[k]) && !node->net[k].is_false()) m.add(!when || !node->net[k]);
+        };
+        for (int c = 1; c < m.columns; ++c)
+            for (int j = 1; j < tracks; ++j) {
+                for (bool metal2 : {false, true}) {
+                    if (!metal2 && contact_nodes.count({c, j})) continue;
+                    z3::expr here = (metal2 ? m.metal2 : m.metal)[c][j].net[keep];
+                    if (here.is_false()) continue;
+                    for (auto &ref : keeper_neighbours(row, {metal2, c, j}, false)) refuse(ref, here);
+                    if (metal2) continue;
+                    z3::expr vertical = (here && (m.metal[c][j - 1].net[keep] || m.metal[c][j + 1].net[keep])).simplify();
+                    auto plain = keeper_neighbours(row, {false, c, j}, false);
+                    for (auto &ref : keeper_neighbours(row, {false, c, j}, true))
+                        if (std::find(plain.begin(), plain.end(), ref) == plain.end()) refuse(ref, vertical);
+                }
+            }
+    }
 
     // POLY AGAINST GATES, ACTIV AND CONTACTS
     for (int g : m.gate_columns)
@@ -693,9 +910,9 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
     std::vector<z3::expr> solver_guarded;   // constraints that carry their own guards
 
     // CROSSINGS
-    // Metal1 is the only way across a column and poly runs only along gate
-    // columns, so a net holds a Metal1 node in every column between its
-    // outermost terminals, and a node on every track between them.
+    // Only the metals cross a column and only Metal1 and poly cross a
+    // track, so a net holds a metal node in every column between its
+    // outermost terminals, and a Metal1 or poly node on every track between them.
     std::vector<z3::expr> placed;
     for (int i = 0; i < items; ++i) placed.push_back(context.bool_const(("placed_" + cell.items[i].name).c_str()));
     for (int net = 0; net < m.net_count; ++net) {
@@ -731,7 +948,10 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         if (!rail_net)
             for (int c = left.column + 1; c < right.column; ++c) {
                 z3::expr any = context.bool_val(false);
-                for (int j = 1; j < tracks; ++j) any = any || m.metal[c][j].net[net];
+                for (int j = 1; j < tracks; ++j) {
+                    any = any || m.metal[c][j].net[net];
+                    if (!m.metal2[c][j].net[net].is_false()) any = any || m.metal2[c][j].net[net];
+                }
                 solver_guarded.push_back(z3::implies(guard(left, right), any));
             }
         auto lowest = *std::min_element(extents.begin(), extents.end(),
@@ -844,24 +1064,26 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         }
     };
 
+    // TRIES
     // The spread try takes at most half of the count, and its cuts hold for
-    // the open one too.
+    // the open one too. A spread try that fails with spread out of its core
+    // shows that the placement alone is at fault.
     RouteResult result;
-    z3::expr_vector spread_assumptions(context);
-    for (auto literal : assumptions) spread_assumptions.push_back(literal);
-    spread_assumptions.push_back(spread);
+    z3::expr_vector kept_assumptions(context);
+    for (auto literal : assumptions) kept_assumptions.push_back(literal);
+    kept_assumptions.push_back(spread);
     phase_count = limits.rlimit / 2.0;
-    auto verdict = solve_connected(spread_assumptions, limits.cut_rounds / 2);
+    auto verdict = solve_connected(kept_assumptions, limits.cut_rounds / 2);
     bool spread_core = false;
     if (verdict == z3::unsat) {
         auto core = solver.unsat_core();
         for (unsigned k = 0; k < core.size(); ++k) spread_core = spread_core || z3::eq(core[k], spread);
     }
-    if (verdict == z3::sat) {
-        assumptions.push_back(spread);
-    } else if (verdict == z3::unknown || spread_core) {
+    if (verdict == z3::unknown || spread_core) {
+        kept_assumptions = z3::expr_vector(context);
+        for (auto literal : assumptions) kept_assumptions.push_back(literal);
         phase_count = limits.rlimit;
-        verdict = solve_connected(assumptions, limits.cut_rounds);
+        verdict = solve_connected(kept_assumptions, limits.cut_rounds);
     }
     if (verdict == z3::unknown)
         throw LimitReached("routing of " + cell.name + " ended without a verdict within its resource limit of " +
@@ -877,45 +1099,64 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
         return result;
     }
 
+    auto solution = solver.get_model();
+    int round_limit = rounds + limits.wiring_rounds;
+
     // LEAST WIRING
     // Rip up one net at a time with every other net held where it is, and
-    // descend on the weighted count of its nodes, poly dearer than Metal1 for
-    // its sheet resistance. A descent ends where no cheaper wiring of the net
-    // exists or its budget of rounds or rlimit units is spent, and keeps the
-    // cheapest connected routing found, which is legal either way.
+    // descend first on the count of its Metal2 nodes and Via1, then on the
+    // weighted count of its other nodes, poly dearer than Metal1 for its
+    // sheet resistance. A descent ends where no cheaper wiring of the net
+    // exists or its budget of rounds or rlimit units is spent, and keeps
+    // the cheapest connected routing found, which is legal either way. Nets
+    // with the most Metal2 go first, and with Metal2 each descent bisects,
+    // because a first routing on two metals holds far more to take away.
     struct Charged {
         z3::expr literal;
         int weight;
         int net;   // -1 for a poly contact, charged to every net
+        z3::expr value;   // what the literal stands for, read from a solution
     };
     std::vector<Charged> charged;
     for (int c = 1; c < m.columns; ++c)
         for (int j = 1; j < tracks; ++j)
             if (!contact_nodes.count({c, j}))
                 for (int k = 0; k < m.net_count; ++k)
-                    if (!m.metal[c][j].net[k].is_false()) charged.push_back({m.metal[c][j].net[k], metal_weight, k});
+                    if (!m.metal[c][j].net[k].is_false()) charged.push_back({m.metal[c][j].net[k], metal_weight, k, m.metal[c][j].net[k]});
     for (int g : m.gate_columns)
         for (int j = 1; j < tracks; ++j) {
             for (int k = 0; k < m.net_count; ++k)
-                if (!m.poly[g][j].net[k].is_false()) charged.push_back({m.poly[g][j].net[k], poly_weight, k});
-            if (!m.contact[g][j].is_false()) charged.push_back({m.contact[g][j], contact_weight, -1});
+                if (!m.poly[g][j].net[k].is_false()) charged.push_back({m.poly[g][j].net[k], poly_weight, k, m.poly[g][j].net[k]});
+            if (!m.contact[g][j].is_false()) charged.push_back({m.contact[g][j], contact_weight, -1, m.contact[g][j]});
         }
 
-    auto solution = solver.get_model();
-    int round_limit = rounds + limits.wiring_rounds;
+    std::vector<Charged> charged2;   // Metal2 and Via1, by count
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j)
+            for (int k = 0; k < m.net_count; ++k) {
+                if (m.metal2[c][j].net[k].is_false()) continue;
+                charged2.push_back({m.metal2[c][j].net[k], 1, k, m.metal2[c][j].net[k]});
+                if (m.via[c][j].is_false()) continue;
+                // Held literals must be constants, so the Via1 of each net gets its own.
+                z3::expr own = context.bool_const(("vn" + std::to_string(c) + "_" + std::to_string(j) + "_" +
+                                                   std::to_string(k)).c_str());
+                z3::expr both = m.via[c][j] && m.metal2[c][j].net[k];
+                solver.add(own == both);
+                charged2.push_back({own, 1, k, both});
+            }
+
     phase_start = rlimit_count(solver.statistics());
     phase_count = std::min(static_cast<double>(limits.wiring_rlimit), limits.rlimit - phase_start);
-    for (int pass = 0; pass < wiring_passes && limits.wiring_rlimit > 0; ++pass)
-        for (int net = 0; net < m.net_count; ++net) {
-            // expr_vector copies share their storage, so the held set is
-            // built element by element.
-            z3::expr_vector terms(context), held(context);
-            for (auto literal : assumptions) held.push_back(literal);
-            std::vector<int> weights;
-            int cost = 0;
-            for (auto &entry : charged) {
-                bool on = solution.eval(entry.literal, true).is_true();
-                if (entry.net == net || entry.net < 0) {
+    // Descends on one net's share of a list, every other literal held.
+    auto descend = [&](int net, const std::vector<Charged> &own_list, bool bisect) {
+        z3::expr_vector terms(context), held(context);
+        for (auto literal : kept_assumptions) held.push_back(literal);
+        std::vector<int> weights;
+        int cost = 0;
+        for (auto *list : {&charged, &charged2})
+            for (auto &entry : *list) {
+                bool on = solution.eval(entry.value, true).is_true();
+                if (list == &own_list && (entry.net == net || entry.net < 0)) {
                     terms.push_back(entry.literal);
                     weights.push_back(entry.weight);
                     if (on) cost += entry.weight;
@@ -923,23 +1164,165 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                     held.push_back(on ? entry.literal : !entry.literal);
                 }
             }
-            while (cost > 0) {
-                // The bound lives in its own scope so that spent bounds do not
-                // pile up in the solver; the cuts found under it hold everywhere
-                // and are added again after the pop.
-                solver.push();
-                solver.add(z3::pble(terms, weights.data(), cost - 1));
-                scoped_cuts.clear();
-                auto verdict = solve_connected(held, round_limit);
-                if (verdict == z3::sat) solution = solver.get_model();
-                solver.pop();
-                for (auto &cut : scoped_cuts) solver.add(cut);
-                if (verdict != z3::sat) break;
-                cost = 0;
-                for (unsigned k = 0; k < terms.size(); ++k)
-                    if (solution.eval(terms[k], true).is_true()) cost += weights[k];
+        int least = 0;
+        while (cost > least) {
+            // The bound lives in its own scope so that spent bounds do not
+            // pile up in the solver; the cuts found under it hold everywhere
+            // and are added again after the pop.
+            int bound = bisect ? (least + cost - 1) / 2 : cost - 1;
+            solver.push();
+            solver.add(z3::pble(terms, weights.data(), bound));
+            scoped_cuts.clear();
+            auto verdict = solve_connected(held, round_limit);
+            if (verdict == z3::sat) solution = solver.get_model();
+            solver.pop();
+            for (auto &cut : scoped_cuts) solver.add(cut);
+            if (verdict == z3::unsat && bisect) {
+                least = bound + 1;
+                continue;
+            }
+            if (verdict != z3::sat) break;
+            cost = 0;
+            for (unsigned k = 0; k < terms.size(); ++k)
+                if (solution.eval(terms[k], true).is_true()) cost += weights[k];
+        }
+    };
+    auto metal2_count = [&](int net) {
+        int count = 0;
+        for (auto &entry : charged2)
+            if (entry.net == net && solution.eval(entry.value, true).is_true()) ++count;
+        return count;
+    };
+    // PRUNING
+    // A first routing holds loops that no constraint asks for. Each net is
+    // cut back to a least spanning tree of what it holds, Metal2 dearest,
+    // less every end that is no terminal, and the result is taken where the
+    // model accepts it with every other literal held.
+    auto literal_of_edge = [&](int a, int b) -> z3::expr {
+        auto &va = graph.vertices[a], &vb = graph.vertices[b];
+        if (va.metal2 != vb.metal2) return m.via[va.column][va.track];
+        if (va.poly != vb.poly && va.gate < 0 && vb.gate < 0) return m.contact[va.column][va.track];
+        return context.bool_val(true);
+    };
+    auto prune = [&](int net) {
+        NetPieces pieces(m, geometry, graph, solution, net);
+        const int count = static_cast<int>(graph.vertices.size());
+        std::vector<bool> fixed(count, false);   // kept whatever the tree
+        for (auto &terminal : graph.terminals[net]) fixed[terminal.vertex] = true;
+        for (int v = 0; v < count; ++v) {
+            auto &vertex = graph.vertices[v];
+            if (vertex.gate >= 0 || (!vertex.poly && !vertex.metal2 && m.rail(vertex.track))) fixed[v] = true;
+            if (pieces.member[v] && graph.pin_vertex[v] && solution.eval(pin_literal(m, vertex, net), true).is_true())
+                fixed[v] = true;
+        }
+        struct Edge {
+            int weight, a, b;
+        };
+        std::vector<Edge> edges;
+        for (int v = 0; v < count; ++v)
+            for (auto &[next, condition] : graph.edges[v]) {
+                if (next <= v || !pieces.member[v] || !pieces.member[next]) continue;
+                if (!solution.eval(condition, true).is_true()) continue;
+                auto &va = graph.vertices[v], &vb = graph.vertices[next];
+                int weight = va.metal2 || vb.metal2 ? 100 : va.poly || vb.poly ? poly_weight : metal_weight;
+                edges.push_back({weight, v, next});
+            }
+        std::stable_sort(edges.begin(), edges.end(), [](const Edge &x, const Edge &y) { return x.weight < y.weight; });
+        std::vector<int> parent(count);
+        for (int v = 0; v < count; ++v) parent[v] = v;
+        std::function<int(int)> root = [&](int v) { return parent[v] == v ? v : parent[v] = root(parent[v]); };
+        std::vector<std::vector<int>> tree(count);
+        for (auto &edge : edges) {
+            int ra = root(edge.a), rb = root(edge.b);
+            if (ra == rb) continue;
+            parent[ra] = rb;
+            tree[edge.a].push_back(edge.b);
+            tree[edge.b].push_back(edge.a);
+        }
+        std::vector<bool> keep(count, false);
+        for (int v = 0; v < count; ++v) keep[v] = pieces.member[v];
+        std::vector<int> degree(count, 0);
+        for (int v = 0; v < count; ++v) degree[v] = static_cast<int>(tree[v].size());
+        std::vector<int> leaves;
+        for (int v = 0; v < count; ++v)
+            if (keep[v] && !fixed[v] && degree[v] <= 1) leaves.push_back(v);
+        while (!leaves.empty()) {
+            int v = leaves.back();
+            leaves.pop_back();
+            if (!keep[v]) continue;
+            keep[v] = false;
+            for (int next : tree[v])
+                if (keep[next] && --degree[next] <= 1 && !fixed[next]) leaves.push_back(next);
+        }
+        std::set<std::pair<int, int>> kept_edges;
+        for (int v = 0; v < count; ++v)
+            for (int next : tree[v])
+                if (keep[v] && keep[next]) kept_edges.insert({std::min(v, next), std::max(v, next)});
+
+        // Hold every literal: this net's at the tree, all others as they are.
+        // Where the model refuses the tree, which may leave a wire under
+        // M1.d, the net may take any part of the tree and of what it held
+        // within two nodes of it.
+        std::vector<bool> halo = keep;
+        for (int step = 0; step < 2; ++step) {
+            auto grown = halo;
+            for (int v = 0; v < count; ++v)
+                if (halo[v])
+                    for (auto &[next, condition] : graph.edges[v])
+                        if (pieces.member[next] && solution.eval(condition, true).is_true()) grown[next] = true;
+            halo = grown;
+        }
+        for (bool exact : {true, false}) {
+            z3::expr_vector held(context);
+            for (auto literal : kept_assumptions) held.push_back(literal);
+            auto hold = [&](const z3::expr &literal, bool on) {
+                if (!literal.is_false() && !literal.is_true()) held.push_back(on ? literal : !literal);
+            };
+            for (int v = 0; v < count; ++v) {
+                auto &vertex = graph.vertices[v];
+                if (vertex.gate >= 0) continue;
+                for (int k = 0; k < m.net_count; ++k) {
+                    z3::expr literal = vertex_literal(m, geometry, vertex, k);
+                    if (k == net && !exact && halo[v]) continue;
+                    hold(literal, k == net ? keep[v] : solution.eval(literal, true).is_true());
+                }
+            }
+            for (int v = 0; v < count; ++v)
+                for (auto &[next, condition] : graph.edges[v]) {
+                    if (next <= v) continue;
+                    z3::expr literal = literal_of_edge(v, next);
+                    if (literal.is_true() || literal.is_false()) continue;
+                    bool ours = pieces.member[v] && pieces.member[next];
+                    if (ours && !exact && halo[v] && halo[next]) continue;
+                    hold(literal, ours ? kept_edges.count({v, next}) > 0 : solution.eval(literal, true).is_true());
+                }
+            for (int c = 1; c < m.columns; ++c)
+                for (int j = 1; j < tracks; ++j)
+                    for (int k = 0; k < m.net_count; ++k) {
+                        z3::expr literal = m.pin[c][j][k];
+                        hold(literal, solution.eval(literal, true).is_true());
+                    }
+            if (solve_connected(held, round_limit) == z3::sat) {
+                solution = solver.get_model();
+                return;
             }
         }
+    };
+    if (limits.wiring_rlimit > 0)
+        for (int net = 0; net < m.net_count; ++net) prune(net);
+
+    for (int pass = 0; pass < wiring_passes && limits.wiring_rlimit > 0; ++pass) {
+        std::vector<int> order, counts;
+        for (int net = 0; net < m.net_count; ++net) {
+            order.push_back(net);
+            counts.push_back(metal2_count(net));
+        }
+        std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return counts[a] > counts[b]; });
+        for (int net : order) {
+            if (counts[net] > 0) descend(net, charged2, true);
+            descend(net, charged, with_metal2);
+        }
+    }
     result.rlimit_used = rlimit_count(solver.statistics());
     auto net_of = [&](const Node &node) {
         for (int k = 0; k < m.net_count; ++k)
@@ -957,6 +1340,70 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             if (pieces.piece[terminal.vertex] < 0) pieces.grow(terminal.vertex);
         for (size_t v = 0; v < kept.size(); ++v)
             if (pieces.piece[v] >= 0) kept[v] = true;
+    }
+
+    // REDUNDANT METAL2
+    // A run of Metal2 between its Via1 whose net stays joined without it is
+    // removed, longest first. Taking metal away breaks no spacing, and the
+    // Metal1 area was met by wires alone.
+    for (int net = 0; net < m.net_count; ++net) {
+        NetPieces pieces(m, geometry, graph, solution, net);
+        std::vector<bool> member(graph.vertices.size());
+        for (size_t v = 0; v < member.size(); ++v) member[v] = pieces.member[v] && kept[v];
+        std::vector<int> ends;
+        for (auto &terminal : graph.terminals[net]) ends.push_back(terminal.vertex);
+        for (size_t v = 0; v < member.size(); ++v)
+            if (member[v] && graph.pin_vertex[v] && solution.eval(pin_literal(m, graph.vertices[v], net), true).is_true())
+                ends.push_back(static_cast<int>(v));
+        if (ends.empty()) continue;
+        auto joined = [&]() {
+            std::vector<bool> seen(member.size(), false);
+            std::vector<int> stack{ends.front()};
+            seen[ends.front()] = true;
+            while (!stack.empty()) {
+                int v = stack.back();
+                stack.pop_back();
+                for (auto &[next, condition] : graph.edges[v])
+                    if (member[next] && !seen[next] && solution.eval(condition, true).is_true()) {
+                        seen[next] = true;
+                        stack.push_back(next);
+                    }
+            }
+            return std::all_of(ends.begin(), ends.end(), [&](int v) { return seen[v]; });
+        };
+        std::vector<std::vector<int>> runs;
+        for (size_t v = 0; v < member.size(); ++v) {
+            auto &vertex = graph.vertices[v];
+            if (!member[v] || !vertex.metal2) continue;
+            bool continues = false;
+            for (auto &[next, condition] : graph.edges[v]) {
+                auto &other = graph.vertices[next];
+                continues = continues || (member[next] && other.metal2 && other.column == vertex.column - 1);
+            }
+            if (continues) continue;
+            std::vector<int> run{static_cast<int>(v)};
+            for (bool more = true; more;) {
+                more = false;
+                for (auto &[next, condition] : graph.edges[run.back()]) {
+                    auto &other = graph.vertices[next];
+                    if (member[next] && other.metal2 && other.column == graph.vertices[run.back()].column + 1) {
+                        run.push_back(next);
+                        more = true;
+                        break;
+                    }
+                }
+            }
+            runs.push_back(run);
+        }
+        std::sort(runs.begin(), runs.end(), [](const std::vector<int> &a, const std::vector<int> &b) { return a.size() > b.size(); });
+        for (auto &run : runs) {
+            for (int v : run) member[v] = false;
+            if (joined()) {
+                for (int v : run) kept[v] = false;
+            } else {
+                for (int v : run) member[v] = true;
+            }
+        }
     }
 
     result.status = RouteStatus::routed;
@@ -977,17 +1424,55 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
             contacts.push_back(solution.eval(m.contact[g][j], true).is_true());
         }
     }
+    result.routing.metal2.assign(m.columns, std::vector<int>(tracks + 1, -1));
+    result.routing.via.assign(m.columns, std::vector<bool>(tracks + 1, false));
+    for (int c = 1; c < m.columns; ++c)
+        for (int j = 1; j < tracks; ++j) {
+            result.routing.metal2[c][j] = net_of(m.metal2[c][j]);
+            result.routing.via[c][j] = solution.eval(m.via[c][j], true).is_true();
+        }
     for (size_t v = 0; v < kept.size(); ++v) {
         auto &vertex = graph.vertices[v];
         if (kept[v] || vertex.gate >= 0) continue;
+        if (vertex.metal2) {
+            result.routing.metal2[vertex.column][vertex.track] = -1;
+            result.routing.via[vertex.column][vertex.track] = false;
+            continue;
+        }
         if (!vertex.poly) {
             result.routing.metal[vertex.column][vertex.track] = -1;
+            result.routing.via[vertex.column][vertex.track] = false;
             continue;
         }
         result.routing.poly[vertex.column][vertex.track] = -1;
         result.routing.poly_contact[vertex.column][vertex.track] = false;
     }
     return result;
+}
+
+}  // namespace
+
+// Metal1 alone is tried first, on the whole count, so that a cell that
+// routes in Metal1 keeps a Metal1 routing. Metal2 is added only where
+// Metal1 alone is proven unroutable, on what is left of the count.
+RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
+                       const SolverLimits &limits) {
+    auto first = route_layers(row, cell, geometry, limits, false);
+    if (first.status == RouteStatus::routed) return first;
+    SolverLimits second = limits;
+    double left = limits.rlimit - first.rlimit_used;
+    if (left < 1)
+        throw LimitReached("routing of " + cell.name + " spent its count of " + std::to_string(limits.rlimit) +
+                               " rlimit units on Metal1 alone",
+                           first.rlimit_used);
+    second.rlimit = static_cast<unsigned>(left);
+    try {
+        auto result = route_layers(row, cell, geometry, second, true);
+        result.rlimit_used += first.rlimit_used;
+        return result;
+    } catch (const LimitReached &limit) {
+        throw LimitReached(limit.what(), limit.spent + first.rlimit_used);
+    }
 }
 
 }  // namespace ovs

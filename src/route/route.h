@@ -13,6 +13,8 @@ namespace ovs {
 struct Routing {
     // Net index of each node, -1 where empty; [column][track].
     std::vector<std::vector<int>> metal;
+    std::vector<std::vector<int>> metal2;       // horizontal Metal2, as metal
+    std::vector<std::vector<bool>> via;         // a Via1 joins Metal1 and Metal2 at the node
     std::map<int, std::vector<int>> poly;       // gate column -> track -> net
     std::map<int, std::vector<bool>> poly_contact;
     std::vector<std::string> nets;
@@ -36,6 +38,23 @@ Rect node_shape(const RowTemplate &row, NodeShape shape, int column, int track);
 // True where two nodes of different nets with these shapes break M1.b.
 bool nodes_clash(const RowTemplate &row, NodeShape a, int column_a, int track_a, NodeShape b, int column_b,
                  int track_b);
+
+// A node on one of the two metals.
+struct NodeRef {
+    bool metal2 = false;
+    int column = 0;
+    int track = 0;
+    bool operator==(const NodeRef &other) const {
+        return metal2 == other.metal2 && column == other.column && track == other.track;
+    }
+};
+
+// Nodes beside a wire of the keeper bias that must hold VDDH or nothing:
+// the tracks above and below on both metals, the other metal over the node,
+// and for a vertical Metal1 run the nearest columns that M1.b leaves to
+// another net.
+std::vector<NodeRef> keeper_neighbours(const RowTemplate &row, const NodeRef &node, bool vertical);
+bool keeper_neighbour_allowed(const CellSpec &cell, const std::string &net);
 
 // Throws LimitReached when a check ends on its count.
 RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,

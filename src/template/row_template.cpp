@@ -113,10 +113,24 @@ RowTemplate make_template(const Rules &rules, Coord site_width, Coord track_pitc
     // Thin gates span their Activ in y, so TGO.d holds the band inside the hole.
     row.thin_nmos = {"thin_nmos", row.hole_low + row.thin_gate_space, row.hole_high - row.thin_gate_space, true};
 
-    // METAL2 PIN
+    // METAL2 AND VIA1
+    // A Metal2 wire runs along a track, so a Via1 takes its M2.c1 end caps
+    // along the track and Mn.c across it. The grid's via stack on a rail
+    // carries a Metal2 pad as wide as the rail, so Metal2 keeps M2.b from
+    // the rail's width; half of M2.b from a side edge keeps M2.b between
+    // abutted and flipped neighbours.
     row.via = rules.nm("V1_a");
+    row.via_space = rules.nm("V1_b");
     row.metal2_half = ceil_to(std::max(rules.nm("Mn_a"), row.via + 2 * rules.nm("Mn_c")) / 2, grid);
-    row.metal2_end = ceil_to(rules.nm("Mn_b") / 2, grid);
+    row.metal2_cap = ceil_to(std::max(row.via / 2 + rules.nm("M2_c1"), row.metal2_half), grid);
+    row.metal2_space = rules.nm("Mn_b");
+    row.metal2_area = static_cast<Coord>(std::llround(rules.value("Mn_d") * 1e6));
+    Coord metal2 = 2 * row.metal2_half;
+    row.metal2_area_run = 1;
+    while ((row.metal2_area_run - 1) * row.unit * metal2 + metal2 * metal2 < row.metal2_area) ++row.metal2_area_run;
+    row.metal2_edge = row.rail_half + row.metal2_space;
+    row.metal2_side = ceil_to(row.metal2_space / 2, grid);
+    row.strap_reach = ceil_to(std::max(rules.nm("Mn_a"), rules.nm("Vn_a")) / 2 + rules.nm("Vn_c1"), grid);
 
     if (row.nmos.high - row.nmos.low < 2 * row.contact_reach || row.pmos.high - row.pmos.low < 2 * row.contact_reach)
         throw RuleError("row template leaves no room for a contacted Activ in a band");

@@ -82,14 +82,23 @@ struct RowTemplate {
     Coord thick_gate_enclosure = 0;  // TGO.c, hv gate over Activ outside the hole edge
     int hole_units = 0;          // least distance of a thin and an hv contacted Activ column
 
-    // METAL2 PIN
+    // METAL2 AND VIA1
     Coord via = 0;               // V1.a
-    Coord metal2_half = 0;       // half width of the VDDL Metal2 pin
-    Coord metal2_end = 0;        // pin ends short of the top and bottom edges
+    Coord via_space = 0;         // V1.b
+    Coord metal2_half = 0;       // half width of a Metal2 wire and of the VDDL pin
+    Coord metal2_cap = 0;        // half length of the Metal2 over a Via1, along its track (M2.c1)
+    Coord metal2_space = 0;      // M2.b
+    Coord metal2_area = 0;       // M2.d, nm2
+    int metal2_area_run = 0;     // nodes of a Metal2 wire that meets M2.d alone
+    Coord metal2_edge = 0;       // Metal2 from the top and bottom edges: half the rail plus M2.b
+    Coord metal2_side = 0;       // Metal2 from a side edge: half of M2.b
+    Coord strap_reach = 0;       // VDDL pin past the mid-height: half a Metal3 strap plus the Via2 end cap
+    int access_tracks = 2;       // tracks above and below a signal pad kept free of Metal2 on its column
 
     Band nmos, pmos, island, thin_nmos;
 
     Coord track_y(int track) const { return track * track_pitch; }
+    Coord mid_height() const { return height / 2; }
     Coord column_x(int column) const { return column * unit; }
 };
 

@@ -1,0 +1,3 @@
+name = "chain_16_resized"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "chain_2_resized"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "chain_4_resized"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "chain_8_resized"
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,3 @@
+name = "dcvs_resized"
+inputs = ["A"]
+outputs = ["Y"]

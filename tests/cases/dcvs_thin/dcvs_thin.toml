@@ -1,0 +1,9 @@
+name = "dcvs_thin"
+supplies = ["VDDH", "VSS", "VDDL"]
+inputs = ["A"]
+outputs = ["Y"]
+
+[[tie]]
+kind = "ntap"
+net = "VDDL"
+length = 0.3
