@@ -1,6 +1,6 @@
 # Generator
 
-`ovgen` lays out one cell from its schematic and description. It reads the rule table of the kit's DRC deck, builds the row template, places the devices with one z3 model and routes Metal1 and GatPoly with another. Every z3 check runs on one thread with a fixed seed and a count of rlimit units, never a time, so the same z3 gives the same layout on every machine.
+`ovgen` lays out one cell from its schematic and description. It reads the rule table of the kit's DRC deck, builds the row template, places the devices with one z3 model and routes Metal1 and GatPoly, and Metal2 where Metal1 has no room, with another. Every z3 check runs on one thread with a fixed seed and a count of rlimit units, never a time, so the same z3 gives the same layout on every machine.
 
 ## Width search
 
@@ -20,7 +20,7 @@ At the final width the placement is shortened and the wiring after it, and the l
 |---|---|---|
 | whole cell | 200,000,000 rlimit units | every check of the cell; a check before the first layout that ends on it is an error and nothing is written |
 | first layout | 60 placement solves, 8 unroutable placements a width | the search before the first layout; reaching the cap is an error |
-| descent | 16 placement solves, 30,000,000 units for each placement or routing call | the descent, which then keeps the layout in hand and reports its width as not proven |
+| descent | 16 placement solves, 60,000,000 units for each placement or routing call | the descent, which then keeps the layout in hand and reports its width as not proven |
 | trial placement | 2,000,000 units | shortening each placement of the search |
 | final placement and wiring | 20,000,000 units each | shortening at the final width |
 
@@ -43,33 +43,56 @@ Metal1 is drawn at M1.a between contact end caps and pin pads, as set out in the
 
 Four nodes of one net at the corners of a square are forbidden. The model asks only that the terminals of each net be joined, so a piece of a net that joins none of them is dropped from the routing before the layout is drawn. A VDDL pad for the Via1 under the Metal2 pin is placed like a signal pin pad, and no signal pad may share its column.
 
+### Metal2
+
+Each placement is routed in Metal1 and poly alone first, on the whole count of the call. Only where that model is proven unroutable is the placement routed again with Metal2 and Via1 added, on what is left of the count, so a cell that routes in Metal1 keeps a Metal1 routing and its count is the same as before. A Metal1 routing that ends on its count is not tried on Metal2. The Metal2 model adds horizontal Metal2 nodes on the signal nets, a Via1 literal at each node that may hold one, and the rules of doc/row_template.md, section Metal2. A net then holds a node of either metal in each column between its outermost terminals. The VDDL pad stands over the island on a track of its contacts, and the pin above it, like the access of each signal pad, closes the Metal2 near it.
+
+A first routing on two metals holds loops and long runs of Metal2 that no constraint asks for. At the final width each net is first cut back to a least spanning tree of what it holds, with Metal2 and Via1 dearest, less every end that is no terminal. The cut net is taken where the model accepts it with every other literal held, and otherwise the net may keep any part of the tree and of what it held within two nodes of it. The wiring then rips up one net at a time, those with the most Metal2 first, and descends on the count of its Metal2 nodes and Via1 before the weighted count of its other nodes, by bisection where Metal2 is in the model. Last, a run of Metal2 whose net stays joined without it is removed with its Via1, which takes metal away and breaks no rule.
+
+The descent takes 60,000,000 units for each placement or routing call. At 30,000,000, a Metal2 routing of dcvs_thin at 27 sites ended on its count after Metal1 alone had been proven unroutable, and the cell stayed at 34 sites. At 60,000,000 it lays out at 26 sites, proven least.
+
+### Tries
+
 The spread try has few routings to choose from and is fast where one exists. It takes at most half of the call's count, and neighbouring tracks are opened only where it is proven to fail or ends on its half. The first two rules hold in both tries, so a routing outside them is never sought. An unroutable placement names the items in the unsat core of the open try, and that part of the placement is excluded at that width.
 
 ## Benchmark
 
-`make bench` generates each case of tests/cases/bench, the case cells island_pmos and thin_input, and every library cell, with the default counts, one at a time, and prints the table below. The time is wall time on this machine and is given only as a guide.
+`make bench` generates each case of tests/cases/bench in both its sizings (NAME and NAME_resized, the same netlist with at least one device class 1.5 times or more apart), the case cells island_pmos, thin_input and dcvs_thin, and every library cell, with the default counts, one at a time, and prints the table below. The time is wall time on this machine and is given only as a guide.
 
 | case | devices | sites | bound | proven least | rlimit units | time (s) |
 |---|---|---|---|---|---|---|
-| chain_2 | 4 | 6 | 6 | yes | 8,364,106 | 2.1 |
-| chain_4 | 8 | 12 | 12 | yes | 30,631,840 | 9.5 |
-| chain_8 | 16 | 23 | 23 | yes | 80,175,896 | 45.8 |
-| chain_16 | 32 | 45 | 45 | yes | 136,219,624 | 87.8 |
-| dcvs | 8 | 12 | 12 | yes | 51,842,681 | 17.0 |
-| lc2_nets |  | error |  |  |  | "ovgen: routing of lc2_nets ended without a verdict within its resource limit of 19128436 rlimit units and 4000 connectivity rounds (max. resource limit exceeded)" |
-| island_pmos | 2 | 12 | 12 | yes | 26,013,759 | 9.2 |
-| thin_input | 4 | 21 | 16 | yes | 59,438,224 | 18.0 |
-| ovs_inv_1 | 2 | 4 | 4 | yes | 2,166,693 | 0.5 |
-| ovs_tap | 0 | 2 | 2 | yes | 325,807 | 0.1 |
-| ovs_tie | 4 | 6 | 6 | yes | 7,205,239 | 2.2 |
-| ovs_keepbias | 3 | 67 | 54 | yes | 78,347,341 | 39.5 |
+| chain_2 | 4 | 6 | 6 | yes | 7,710,969 | 2.1 |
+| chain_2_resized | 4 | 6 | 6 | yes | 7,282,254 | 2.5 |
+| chain_4 | 8 | 12 | 12 | yes | 31,302,341 | 12.4 |
+| chain_4_resized | 8 | 12 | 12 | yes | 18,902,629 | 8.5 |
+| chain_8 | 16 | 23 | 23 | yes | 80,678,649 | 45.3 |
+| chain_8_resized | 16 | 23 | 23 | yes | 74,927,987 | 40.2 |
+| chain_16 | 32 | 45 | 45 | yes | 138,959,175 | 84.0 |
+| chain_16_resized | 32 | 45 | 45 | yes | 125,346,553 | 77.7 |
+| dcvs | 8 | 12 | 12 | yes | 53,524,634 | 16.8 |
+| dcvs_resized | 8 | 12 | 12 | yes | 77,628,267 | 22.1 |
+| lc2_nets |  | error |  |  |  | "ovgen: routing of lc2_nets ended without a verdict within its resource limit of 148153800 rlimit units and 4000 connectivity rounds (sat.canceled)" |
+| lc2_nets_resized |  | error |  |  |  | "ovgen: routing of lc2_nets_resized ended without a verdict within its resource limit of 161231526 rlimit units and 4000 connectivity rounds (sat.canceled)" |
+| lc2_mended |  | error |  |  |  | "ovgen: routing of lc2_mended ended without a verdict within its resource limit of 106951291 rlimit units and 4000 connectivity rounds (max. resource limit exceeded)" |
+| lc2_mended_resized |  | error |  |  |  | "ovgen: routing of lc2_mended_resized ended without a verdict within its resource limit of 38669818 rlimit units and 4000 connectivity rounds (max. resource limit exceeded)" |
+| island_pmos | 2 | 12 | 12 | yes | 11,872,457 | 5.3 |
+| thin_input | 4 | 21 | 16 | yes | 52,647,902 | 14.2 |
+| dcvs_thin | 8 | 26 | 21 | yes | 200,000,000 | 59.2 |
+| ovs_inv_1 | 2 | 4 | 4 | yes | 1,959,863 | 0.5 |
+| ovs_tap | 0 | 2 | 2 | yes | 313,804 | 0.1 |
+| ovs_tie | 4 | 6 | 6 | yes | 6,046,055 | 1.3 |
+| ovs_keepbias | 3 | 67 | 54 | yes | 95,501,440 | 40.9 |
 
-Run: `make bench` on 2026-12-22 at commit 24517be, z3 4.13.3, seed 1, one ovgen at a time on two cores of the 8-core development machine while other jobs ran on the rest. The lc2_nets row quotes the first line of its error. The ovs_keepbias row comes from `make bench` on 2026-12-23 with the long-gate change of the commit that adds that cell, in which every other row gave exactly the sites, bound and rlimit units above.
+Run: `scripts/bench` with the default counts at commit b466aa7, z3 4.13.3, seed 1, on the 8-core development machine in three lists run side by side, each pinned to two cores with taskset and each running one ovgen at a time. The lc2 rows quote the first line of their errors.
 
-Against the run at 6be8dd7, every width is the same or narrower. The router's ban on squares of one net (review item V2) moves the counts: DCVS takes 31% fewer units, the chains of 8 and 16 take 7% and 8% more, and ovs_inv_1 and ovs_tie take other routings, with some pin pads on other tracks. At commit 1255830, before that ban, the hv-only cases gave exactly the counts of 6be8dd7.
+The targets of the generator are that every case lays out within its count of 200,000,000 rlimit units, with each width against its bound. Every chain and dcvs case lays out at its bound in both sizings. dcvs_resized, with pull-downs of 3.0 um and a cross-coupled pair of 0.5 um, did not lay out from 17 to 20 sites on Metal1 alone (measured at 5eedcd9). Metal1 alone is now proven unroutable at each width tried, and it lays out on Metal2 at its bound of 12 sites. dcvs_thin lays out on Metal2 at 26 sites, 5 over its bound, and that width is proven least, because no narrower width has a legal placement. It spends the whole count, most of it in the wiring at the final width. island_pmos, thin_input and every library cell route in Metal1 alone, at the widths they had before, but ovs_inv_1, ovs_tie and ovs_keepbias take other routings (doc/cells.md).
 
-The targets of the generator are that the chain of 16, the DCVS-shaped case and the 30-device case each lay out within the count, at most one site over their bound or proven least. The chain of 16 and the DCVS-shaped case meet them at their bound. The 30-device case, now with its thin input inverter on VDDL, does not lay out. Its first width is 65 sites, against 51 with an hv input inverter, because the island and the hole add their margins and gaps to the lower half. A run of the same commit with `--trace` shows six placements tried at 65 sites, each unroutable, until a routing check ended on its count. Its long nets (n1, n2, D1 and D2) must cross the cell in the three tracks between the bands, because the rail drops close the tracks under the devices. This miss stands in signoff/pending.
+The four LC2-size cases do not lay out. In a traced run of lc2_nets, Metal1 alone was proven unroutable at the first placement, at 65 sites, after two rounds, and the first check of the Metal2 model, about 900,000 constraints, ended on its count before one round of connectivity. The mended shape (46 devices) starts at 87 sites, over the 80 of the default site limit, so its descriptions raise that limit to 120. These misses stand in signoff/pending with the values above.
 
-ovs_keepbias lays out 13 sites over its bound, and that width is proven least. Its diode has a gate of 4.0 um and its capacitor gates of 3.0 um, and a contact column then stands as many columns from a gate as Cnt.f needs (doc/row_template.md). The bound does not count that a gate of the other half must share a column with such a long gate or keep its half-length and Gat.b1 from it, so the wide off nMOS must stand beside the pMOS devices. In that cell the shortening of wire length spends its count of 20,000,000 units on VSS, the first net, and VDDH and VKEEP keep their first routing, with 33 fF of wiring.
+ovs_keepbias lays out 13 sites over its bound, and that width is proven least. Its diode has a gate of 4.0 um and its capacitor gates of 3.0 um, and a contact column then stands as many columns from a gate as Cnt.f needs (doc/row_template.md). The bound does not count that a gate of the other half must share a column with such a long gate or keep its half-length and Gat.b1 from it, so the wide off nMOS must stand beside the pMOS devices. Its VKEEP wires now keep VDDH or nothing on the tracks beside them.
 
 island_pmos lays out at its bound. thin_input lays out 5 sites over its bound, and that width is proven least. The bound counts the lower half as a set of items that keep pair gaps, but not that a VDDL island keeps half of NW.b1 from both cell sides whichever item stands next to the side, nor that the hole takes every thin item into one interval.
+
+## Earlier runs
+
+At commit 24517be, before Metal2, the same cases of the first sizing gave the same widths, and dcvs gave 51,842,681 units, chain_8 80,175,896 and chain_16 136,219,624, ovs_inv_1 2,166,693 and ovs_tie 7,205,239.

@@ -91,20 +91,43 @@ The placer takes the hole as one interval in x with its own constraints, each na
 
 ## Pins
 
-A signal pin is the pad described under Metal1, on an even column (x on the 0.48 Metal2 grid) and on a Metal1 track, so that the router of a block can land a Via1 on it from either layer. Every port is labelled on Metal1 (8/25) at its pad or rail in the top cell, and all Metal1 of a signal net carries the pin purpose (8/2).
+A signal pin is the pad described under Metal1, on an even column (x on the 0.48 Metal2 grid) and on a Metal1 track, so that the router of a block can land a Via1 on it from either layer. Every port is labelled on Metal1 (8/25) at its pad or rail in the top cell. The Metal1 piece under the pad carries the pin purpose (8/2) and is the pin's LEF port. Where a net crosses on Metal2, its other Metal1 pieces are obstructions, because a port is one connected piece of its layer.
+
+## Metal2
+
+Where Metal1 has no room, the router adds horizontal Metal2 wires on the Metal1 track grid, joined to Metal1 by Via1. Every value below is read from the deck's rule table, except M2.c1, which the table lacks and which `ovgen` reads from the output line of the kit's maximal deck (sg13g2_maximal.drc). A missing or garbled value is an error that names the rule.
+
+| item | value | derivation |
+|---|---|---|
+| wire | 0.20 wide | the larger of Mn.a (0.20) and V1.a + 2 x Mn.c (0.20) |
+| Metal2 over a Via1 | 0.29 along the track, 0.20 across | V1.a / 2 + M2.c1 (0.145) along, Mn.c (0.005) across |
+| Metal1 under a Via1 | 0.29 by 0.21 | the pin pad: V1.a / 2 + V1.c1 along, V1.a / 2 + V1.c across |
+| neighbouring tracks | 0.22 apart | 0.42 - 0.20, over Mn.b (0.21) |
+| one track, different nets | wires 2 columns apart, Via1 pads 3 | 0.48 - 0.20 = 0.28; 0.48 - 0.29 = 0.19 is under Mn.b, 0.72 - 0.29 = 0.43 is not |
+| one track, one net | joined wherever two pieces come within Mn.b | the deck measures space within a net too |
+| Via1 to Via1 | 2 columns or 1 track apart | 0.24 - 0.19 = 0.05 is under V1.b (0.22); 0.29 and 0.23 are not |
+| area | runs of at least 4 nodes | 3 x 0.24 x 0.20 + 0.20 x 0.20 = 0.184 meets Mn.d (0.144), 3 nodes give 0.136 |
+| from the top and bottom edges | 0.355, tracks 2 to 16 | half the rail (0.145) plus Mn.b, because a power grid's via stack on a rail carries a Metal2 pad as wide as the rail |
+| from a side edge | 0.105 | half of Mn.b, so that abutted and flipped neighbours keep Mn.b; a wire may reach column 1 (0.24 - 0.10 = 0.14), a Via1 no nearer than column 2 (0.24 - 0.145 = 0.095 is under 0.105) |
+| from the VDDL pin | Mn.b | the pin closes Metal2 on its own column and the columns beside it from one track under its pad to track 10 |
+| at a signal pad | Mn.b from a Via1 pad of 0.29 in either orientation, and from a wire 0.20 wide on the pad's column from two tracks under the pad to two tracks over it | so that a block router can land a Via1 on the pin and leave on Metal2 or by a Via2; no Via1 within V1.b of the pad |
+
+Metal2 carries signals only, never VSS, VDDH or VDDL. The tracks beside a VKEEP wire, on both metals, and the Metal2 over a VKEEP wire on Metal1, hold VDDH or nothing, and so do the nearest columns that M1.b leaves to another net beside a vertical VKEEP run (review item M2). A contact on VKEEP is fixed by the placement and is not held to this. Every internal Metal2 shape is an obstruction on Metal2 in the LEF.
+
+The placer counts the Metal2 tracks of every column in its track capacity, 15 where no track is reserved, less those that a pin may close there. It gives the VDDL pin and each signal pin a column of its own, an even column over the island for VDDL and one within the router's box round the net's terminals for a signal, and takes the fewest tracks that the pin closes over the pad tracks it may use. At each column the most that one pin closes is taken off (review item M3).
 
 ## VDDL pin
 
-A cell that lists VDDL among the `supplies` of its description takes VDDL on a Metal2 pin (review item R4). The router gives the VDDL net one Metal1 pad for a Via1 on an even column, as it does a signal pin, and keeps every signal pad off that column, so the column is the pin's own Metal2 track.
+A cell that lists VDDL among the `supplies` of its description takes VDDL on a Metal2 pin (review item R4). The router gives the VDDL net one Metal1 pad for a Via1 on an even column over the island, on a track of the island's contacts, as it does a signal pin, and keeps every signal pad off that column, so the column is the pin's own Metal2 track.
 
 | item | value | derivation |
 |---|---|---|
 | pin width | 0.20 | the larger of Mn.a (0.20) and V1.a + 2 x Mn.c (0.19 + 0.01) |
-| pin in y | 0.105 to 7.455 | half of Mn.b (0.21) short of each edge, so mirrored rows keep Mn.b between their pins |
+| pin in y | from the Via1 pad (pad - 0.145) to 3.93 | the mid-height (3.78) plus half a Metal3 strap (Mn.a / 2) and the Via2 end cap Vn.c1 (0.05) |
 | Via1 | 0.19 square | V1.a, at the centre of the Metal1 pad |
-| strap landing at mid-height | 3.78 +- 0.145 | Vn.a / 2 + Vn.c1 (0.05), covered in both orientations because the pin spans the row |
+| edges | at least 0.355 from the top and bottom edges | half the rail plus Mn.b, as internal Metal2 |
 
-The pin carries the Metal2 pin purpose (10/2) and a VDDL text on Metal2 (10/25) at mid-height in the top cell. Its LEF pin is USE POWER on Metal2, and the VDDL Metal1 under it is an obstruction. A supply that is not VDDH, VSS or VDDL, a listed supply that is not a port, a VDDL port left out of the supplies, and a VDDL supply in a cell without an island are all refused.
+A Metal3 strap at the mid-height lands on the pin in either orientation of the row, because the pin reaches 0.15 past the mid-height and a mirrored row maps it to 3.63 to 7.56 less the pad. A probe with a converter under a VDDH grid stripe showed the Metal2 pad of the grid's via stack on the rail touching the old full-height pin, a short that routing, the power-grid check and DRC all passed. The shorter pin also leaves the Metal2 tracks above track 10 free for internal wiring. The pin carries the Metal2 pin purpose (10/2) and a VDDL text on Metal2 (10/25) at mid-height in the top cell. Its LEF pin is USE POWER on Metal2, and the VDDL Metal1 under it is an obstruction. A supply that is not VDDH, VSS or VDDL, a listed supply that is not a port, a VDDL port left out of the supplies, and a VDDL supply in a cell without an island are all refused.
 
 ## Taps
 
