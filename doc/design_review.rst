@@ -293,12 +293,12 @@ Review of Metal2 routing and the stranded-node mend (M1 to M5)
      - VKEEP beside a switching net cuts the keeper margins to 4.5 and 1.93, and no DC row would see it.
      - high
      - The cell router keeps VKEEP's neighbour tracks for VDDH or nothing, and the block shields VKEEP.
-     - Not built yet (the Metal2 router, the layout of ovs_lc2_1 and the block; pending rows plan:study:vkeep_unshielded and plan:block:bank).
+     - ctest metal2 (the held neighbours of a VKEEP node, one track away refused and two away free). The group run on the extracted cell and the block are not built yet (pending rows plan:study:vkeep_unshielded, plan:block:bank); VKEEP contacts are left out of the rule (plan:generator:vkeep_contacts).
    * - M3
      - A full-height VDDL pin and closed pin columns leave no Metal2 crossing where the placer counts one.
      - medium
      - A shorter VDDL pin, pin access within two tracks, and no Metal2 counted across them.
-     - Not built yet (the Metal2 router; pending row plan:generator:lc2_nets).
+     - ctest metal2 (the island mid-cell refused with one track under the demand and placed at the limit), vddl_pin on three case cells. The LC2-size cases do not lay out (pending rows plan:generator:lc2_nets and plan:generator:lc2_mended).
    * - M4
      - The probed restore path, enabled by the opposite node, fed current into a node that its own pull-down was discharging, and no row measured it because the keeper bench held A low.
      - medium
@@ -308,7 +308,7 @@ Review of Metal2 routing and the stranded-node mend (M1 to M5)
      - A Via1 at column 1 breaks M2.b between flipped copies, and M2.c1 is not in the rule table.
      - medium
      - Metal2 keeps half of M2.b from each side edge, and M2.c1 is read from the maximal deck.
-     - Not built yet (the Metal2 router).
+     - ctest metal2 (a Via1 at column 1 refused, column 2 accepted, and each side, edge, spacing and deck rule just past and at its limit); abutment of dcvs_thin in signoff/cases.toml.
 
 Review of the stranded-node mend (N1 to N5)
 --------------------------------------------
