@@ -250,6 +250,18 @@ std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell) {
     return tracks;
 }
 
+std::vector<int> pad_tracks(const RowTemplate &row, const CellSpec &cell) {
+    std::vector<int> tracks;
+    for (int track : routing_tracks(row, cell)) {
+        Coord y = row.track_y(track);
+        Rect pad{0, y - row.pin_half_y, 2 * row.pin_half_x, y + row.pin_half_y};
+        Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
+        Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
+        if (!closer_than(pad, ground, row.metal_space) && !closer_than(pad, power, row.metal_space)) tracks.push_back(track);
+    }
+    return tracks;
+}
+
 std::vector<int> metal2_tracks(const RowTemplate &row, const CellSpec &cell) {
     std::vector<int> tracks;
     for (int track = 1; track < row.tracks; ++track) {

@@ -144,6 +144,10 @@ std::vector<int> contact_tracks(const RowTemplate &row, const Item &item);
 // Tracks that a signal may use: off the rails' spacing and not reserved.
 std::vector<int> routing_tracks(const RowTemplate &row, const CellSpec &cell);
 
+// Tracks that a signal may use whose pin pad, the Metal1 of a Via1, also
+// keeps M1.b from both rails.
+std::vector<int> pad_tracks(const RowTemplate &row, const CellSpec &cell);
+
 // METAL2
 // Tracks that internal Metal2 may use, metal2_edge clear of the top and
 // bottom edges and off the reserved tracks.

@@ -565,13 +565,7 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
         model.add(over);
         closures.push_back({column, fewest_closed(pad_tracks, true)});
     }
-    std::vector<int> pad_tracks;
-    for (int track : routing_tracks(row, cell)) {
-        Rect pad{-row.pin_half_x, row.track_y(track) - row.pin_half_y, row.pin_half_x, row.track_y(track) + row.pin_half_y};
-        Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
-        Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
-        if (!closer_than(pad, ground, row.metal_space) && !closer_than(pad, power, row.metal_space)) pad_tracks.push_back(track);
-    }
+    const auto signal_pads = pad_tracks(row, cell);
     const int reach = 2 * 2;   // the router's box round a net's terminals
     std::vector<std::string> signal_pins = cell.inputs;
     signal_pins.insert(signal_pins.end(), cell.outputs.begin(), cell.outputs.end());
@@ -587,7 +581,7 @@ PlaceResult place_cell(const RowTemplate &row, const CellSpec &cell, int width_u
                 below = below || (is_net && column <= t.column + reach);
             }
         model.add(above && below);
-        closures.push_back({column, fewest_closed(pad_tracks, false)});
+        closures.push_back({column, fewest_closed(signal_pads, false)});
     }
     for (int x = 1; x < width_units; ++x) {
         z3::expr demand = context.int_val(0);

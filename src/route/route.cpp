@@ -424,15 +424,9 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
     // of M2.b inside the sides; a Via1 also needs room for its end caps and
     // a Metal1 landing clear of the rails.
     auto routable = routing_tracks(row, cell);
+    auto landings = pad_tracks(row, cell);
     auto metal2_ok = metal2_tracks(row, cell);
     const int vddl = std::count(cell.supplies.begin(), cell.supplies.end(), cell.island_power) ? m.index(cell.island_power) : -1;
-    auto landing_ok = [&](int c, int j) {
-        if (!std::count(routable.begin(), routable.end(), j)) return false;
-        Rect pad = m.pin_pad(c, j);
-        Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
-        Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
-        return !closer_than(pad, ground, row.metal_space) && !closer_than(pad, power, row.metal_space);
-    };
     m.metal2.resize(m.columns);
     m.via.assign(m.columns, std::vector<z3::expr>(tracks + 1, context.bool_val(false)));
     for (int c = 1; c < m.columns; ++c)
@@ -447,7 +441,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
                                                   : context.bool_val(false));
             }
             m.metal2[c].push_back(node);
-            if (open && metal2_inside(row, m.columns, true, c, j) && landing_ok(c, j))
+            if (open && metal2_inside(row, m.columns, true, c, j) && std::count(landings.begin(), landings.end(), j))
                 m.via[c][j] = context.bool_const(("v" + std::to_string(c) + "_" + std::to_string(j)).c_str());
         }
 
@@ -550,11 +544,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
             m.used[c][j] = m.used_of(m.metal[c][j]);
             if (contact_nodes.count({c, j})) m.capped[c][j] = context.bool_val(true);
             else if (m.contact.count(c)) m.capped[c][j] = m.contact[c][j];
-            if (c % 2 != 0 || m.rail(j) || !std::count(routable.begin(), routable.end(), j)) continue;
-            Rect pad = m.pin_pad(c, j);
-            Rect ground{pad.x0, -row.rail_half, pad.x1, row.rail_half};
-            Rect power{pad.x0, row.height - row.rail_half, pad.x1, row.height + row.rail_half};
-            if (closer_than(pad, ground, row.metal_space) || closer_than(pad, power, row.metal_space)) continue;
+            if (c % 2 != 0 || m.rail(j) || !std::count(landings.begin(), landings.end(), j)) continue;
             for (int k = 0; k < m.net_count; ++k)
                 if (pin_net[k] && !m.metal[c][j].net[k].is_false()) {
                     m.pin[c][j][k] = context.bool_const(("pin_" + std::to_string(c) + "_" + std::to_string(j) + "_" +
