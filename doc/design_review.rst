@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). The plan's review of the Metal2 router and the stranded-node mend added M1 to M5, and the built mend was read and simulated once by a reviewer who had no part in it, given the issue, the plan and the change (N rows). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
+The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). The plan's review of the Metal2 router and the stranded-node mend added M1 to M5. The built router was read and run once by a reviewer who had no part in it, given the issue, the plan and the diff (W rows), and the built mend was read and simulated once in the same way (N rows). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,7 @@ Review of Metal2 routing and the stranded-node mend (M1 to M5)
      - VKEEP beside a switching net cuts the keeper margins to 4.5 and 1.93, and no DC row would see it.
      - high
      - The cell router keeps VKEEP's neighbour tracks for VDDH or nothing, and the block shields VKEEP.
-     - ctest metal2 (the held neighbours of a VKEEP node, one track away refused and two away free). The group run on the extracted cell and the block are not built yet (pending rows plan:study:vkeep_unshielded, plan:block:bank); VKEEP contacts are left out of the rule (plan:generator:vkeep_contacts).
+     - ctest metal2 (the held neighbours of a VKEEP node, one track away refused and two away free). The group run on the extracted cell and the block are not built yet (pending rows plan:study:vkeep_unshielded, plan:block:bank). The Metal2 over a VKEEP contact is held too (W3).
    * - M3
      - A full-height VDDL pin and closed pin columns leave no Metal2 crossing where the placer counts one.
      - medium
@@ -309,6 +309,46 @@ Review of Metal2 routing and the stranded-node mend (M1 to M5)
      - medium
      - Metal2 keeps half of M2.b from each side edge, and M2.c1 is read from the maximal deck.
      - ctest metal2 (a Via1 at column 1 refused, column 2 accepted, and each side, edge, spacing and deck rule just past and at its limit); abutment of dcvs_thin in signoff/cases.toml.
+
+Review of the built Metal2 router (W1 to W5)
+---------------------------------------------
+
+One reviewer with no part in the change was given the issue, the plan and the diff that added Metal2 to the router. The reviewer built ovgen, generated dcvs_thin, thin_input, island_pmos, lc2_nets and a ten-device cell of its own with a VKEEP gate net, ran the kit's DRC on them and read the LEF against the GDS. W1 to W4 are its findings. W5 was found while mending W1, when the routing model refused a routing that the router had drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - W1
+     - dcvs_thin spends its count in the descent, and the routing of the shortened placement then ends on what is left, so the layout kept the routing of the search with no pruning and no Metal2-first descent (14 Metal2 runs and 34 Via1 in 8 devices).
+     - medium
+     - The shortened placement is tried only where what is left covers what the routing in hand spent. Otherwise, or where it does not route, the routing in hand is held for one check of a new model and then pruned and descended on what is left. The wiring stops before reading a solution or taking a bound out of the solver once its count is spent, so the cell keeps to its total.
+     - ctest polish (chain_2 and dcvs_resized polished from a routing with no wiring, four garbled routings refused, and dcvs_thin with 28 Via1 within its count); ctest search (a total just over the search); the benchmark run of doc/generator.md.
+   * - W2
+     - lc2_nets ends on its count in the first check of the Metal2 model, after Metal1 alone is proven unroutable.
+     - medium
+     - None yet. The model of an LC2-size cell on two metals is too large for its count.
+     - Pending rows plan:generator:lc2_nets and plan:generator:lc2_mended, with the values of the benchmark run.
+   * - W3
+     - The VKEEP neighbour rule left out VKEEP's diffusion contacts, so Metal2 of another net could pass over a VKEEP contact.
+     - low
+     - The Metal2 over a VKEEP contact and on the tracks beside it holds VDDH or nothing. The Metal1 beside it stays free, because the contact column is fixed by the placement. No cell built so far has a VKEEP contact and Metal2.
+     - ctest metal2 (the nodes held over a VKEEP contact, the next tracks held and two tracks away free). No routing of a cell with a VKEEP contact on Metal2 is run.
+   * - W4
+     - The Metal2 area rule asked for runs of 4 nodes, although 3 nodes with a Via1 end cap meet M2.d (0.145 against 0.144 um2). Over-strict only.
+     - low
+     - None yet. A model that accepted a run of 3 nodes with a Via1 at an end was built and run, and the first Metal2 routing of dcvs_thin then ended on its count (164,891,257 units left) where it had routed before, so it was taken out again.
+     - Pending row plan:generator:metal2_area_run.
+   * - W5
+     - Where a redundant run of Metal2 was removed with its Via1, the Metal1 under the Via1 could stay behind as a piece of the net joined to nothing, or as a stub that the model forbids.
+     - low
+     - What a removed run leaves apart from the net's terminals and pin is dropped with it. The model's own routing, before this clean-up, is what the polish holds.
+     - drc of dcvs_thin in signoff/cases.toml; ctest polish (a polished routing is accepted again as one in hand).
 
 Review of the stranded-node mend (N1 to N5)
 --------------------------------------------

@@ -192,6 +192,12 @@ int main(int argc, char **argv) {
         auto run = keeper_neighbours(row, {false, 10, 8}, true);
         CHECK(has(run, {false, 12, 8}) && has(run, {false, 8, 8}) && !has(run, {false, 13, 8}),
               "beside a vertical VKEEP run the nearest columns that M1.b leaves are held, the next are free");
+        auto contact = keeper_contact_neighbours(row, 10, 8);
+        CHECK(has(contact, {true, 10, 8}) && has(contact, {true, 10, 9}) && has(contact, {true, 10, 7}),
+              "over a VKEEP contact the Metal2 over it and on the next tracks is held");
+        CHECK(!has(contact, {true, 10, 10}) && !has(contact, {true, 11, 8}) &&
+                  std::none_of(contact.begin(), contact.end(), [](const NodeRef &ref) { return !ref.metal2; }),
+              "two tracks away or along its track Metal2 is free, and no Metal1 beside the contact is held");
         CellSpec lc2;
         CHECK(keeper_neighbour_allowed(lc2, "VDDH") && keeper_neighbour_allowed(lc2, "VKEEP") &&
                   !keeper_neighbour_allowed(lc2, "VSS") && !keeper_neighbour_allowed(lc2, "n1"),

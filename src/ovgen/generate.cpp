@@ -13,6 +13,8 @@ struct InHand {
     Placement placement;
     Geometry geometry;
     Routing routing;
+    Routing found;   // what the routing model gave, before loose pieces and redundant Metal2 are dropped
+    double route_rlimit = 0;   // what its routing spent
 };
 
 enum class Outcome { routed, infeasible, undecided };
@@ -79,7 +81,7 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
                 auto routed = route_cell(row, cell, geometry, solver_limits(cap, false));
                 result.rlimit_used += routed.rlimit_used;
                 if (routed.status == RouteStatus::routed) {
-                    found = InHand{placed.placement, geometry, routed.routing};
+                    found = InHand{placed.placement, geometry, routed.routing, routed.found, routed.rlimit_used};
                     return Outcome::routed;
                 }
                 if (limits.trace) {
@@ -142,16 +144,24 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
     }
 
     // SHORTEST WIRING
-    // The placement is shortened at the final width and its wiring after
-    // routing; the layout in hand stays where either does not succeed.
-    std::optional<InHand> final_layout;
+    // Where what is left covers what the routing in hand spent, the
+    // placement is shortened at the final width and routed again with its
+    // wiring shortened. Where that is not tried or does not succeed, the
+    // routing in hand is pruned and its wiring shortened on what is left,
+    // and where that ends on its count too, it stays as the search found it.
+    std::optional<InHand> kept;
+    const bool room = limits.total_rlimit - result.rlimit_used >= hand->route_rlimit;
     auto route_final = [&](const Placement &placement) {
         auto geometry = realise(row, cell, placement);
         auto routed = route_cell(row, cell, geometry, solver_limits(limits.total_rlimit, true));
         result.rlimit_used += routed.rlimit_used;
-        if (routed.status == RouteStatus::routed) final_layout = InHand{placement, geometry, routed.routing};
+        if (routed.status != RouteStatus::routed) return;
+        kept = InHand{placement, geometry, routed.routing, routed.found, routed.rlimit_used};
+        result.shortened = true;
+        result.wiring = routed.wiring;
     };
     try {
+        if (!room) throw LimitReached("what is left of the count does not cover a second routing", 0);
         ++result.solves;
         auto shortest = place_cell(row, cell, 2 * sites, exclusions, solver_limits(limits.total_rlimit, true),
                                    PlaceGoal::shortest);
@@ -160,22 +170,35 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
             trace_placement(sites, shortest.placement);
             route_final(shortest.placement);
         }
-        if (!final_layout) route_final(hand->placement);
     } catch (const LimitReached &limit) {
         result.rlimit_used += limit.spent;
         if (limits.trace) std::cerr << cell.name << ": shortening stopped: " << limit.what() << "\n";
     }
-    if (!final_layout) final_layout = hand;
+    if (!kept) {
+        kept = hand;
+        try {
+            if (limits.solver.wiring_rlimit > 0) {
+                auto polished = polish_routing(row, cell, hand->geometry, solver_limits(limits.total_rlimit, true),
+                                               hand->found);
+                result.rlimit_used += polished.rlimit_used;
+                kept->routing = polished.routing;
+                result.wiring = polished.wiring;
+            }
+        } catch (const LimitReached &limit) {
+            result.rlimit_used += limit.spent;
+            if (limits.trace) std::cerr << cell.name << ": wiring stopped: " << limit.what() << "\n";
+        }
+    }
 
     // The hole and the island are drawn from the placement, so their rules are checked again there.
-    auto refusals = region_refusals(row, cell, final_layout->placement);
+    auto refusals = region_refusals(row, cell, kept->placement);
     if (!refusals.empty()) {
         std::string text;
         for (auto &refusal : refusals) text += (text.empty() ? "" : "; ") + refusal;
         throw SolveError(cell.name + ": the hole or the island refuses the placement: " + text);
     }
 
-    result.layout = build_layout(row, cell, final_layout->geometry, final_layout->routing);
+    result.layout = build_layout(row, cell, kept->geometry, kept->routing);
     result.sites = sites;
     result.low_sites = proven_low + 1;
     result.proven = result.low_sites == sites;

@@ -26,6 +26,8 @@ struct GenerateResult {
     bool proven = false;    // no narrower width routes
     int solves = 0;         // placement solves
     double rlimit_used = 0;
+    bool shortened = false;  // the placement kept is the shortened one at the final width
+    WiringEnd wiring = WiringEnd::none;   // none where the routing is kept as the search found it
 };
 
 // Throws SolveError where no layout is in hand: a check that ends on its

@@ -70,11 +70,15 @@ int main(int argc, char **argv) {
         if (!shapes_path.empty()) ovs::write_shapes(result.layout, shapes_path);
         int devices = 0;
         for (auto &item : cell.items) devices += item.kind == ovs::ItemKind::mos;
+        const char *wiring = result.wiring == ovs::WiringEnd::whole   ? "least"
+                             : result.wiring == ovs::WiringEnd::spent ? "cut on its count"
+                                                                      : "as found";
         if (!report_path.empty()) {
             nlohmann::json report = {{"cell", cell.name},           {"devices", devices},
                                      {"sites", result.sites},       {"bound_sites", result.bound_sites},
                                      {"proven", result.proven},     {"low_sites", result.low_sites},
-                                     {"solves", result.solves},     {"rlimit", result.rlimit_used}};
+                                     {"solves", result.solves},     {"rlimit", result.rlimit_used},
+                                     {"shortened", result.shortened}, {"wiring", wiring}};
             std::ofstream out(report_path);
             out << report.dump(2) << "\n";
             if (!out) throw std::runtime_error("cannot write " + report_path);
@@ -83,9 +87,10 @@ int main(int argc, char **argv) {
         std::string least = result.proven ? "proven least"
                                            : "least not proven (" + std::to_string(result.low_sites) + " to " +
                                                  std::to_string(result.sites) + " sites)";
-        std::printf("%s: %d site%s, %.2f x %.2f um, %.2f um2, bound %d sites, %s, %d placement solves, %.0f rlimit units\n",
+        std::printf("%s: %d site%s, %.2f x %.2f um, %.2f um2, bound %d sites, %s, %d placement solves, %.0f rlimit units, %s, wiring %s\n",
                     cell.name.c_str(), result.sites, result.sites == 1 ? "" : "s", width, height, width * height,
-                    result.bound_sites, least.c_str(), result.solves, result.rlimit_used);
+                    result.bound_sites, least.c_str(), result.solves, result.rlimit_used,
+                    result.shortened ? "placement shortened" : "placement as found", wiring);
         return 0;
     } catch (const std::invalid_argument &error) {
         std::cerr << "ovgen: " << error.what() << "\n";

@@ -348,6 +348,13 @@ std::vector<NodeRef> keeper_neighbours(const RowTemplate &row, const NodeRef &no
     return beside;
 }
 
+std::vector<NodeRef> keeper_contact_neighbours(const RowTemplate &row, int column, int track) {
+    std::vector<NodeRef> beside;
+    for (auto &ref : keeper_neighbours(row, {false, column, track}, false))
+        if (ref.metal2) beside.push_back(ref);
+    return beside;
+}
+
 bool keeper_neighbour_allowed(const CellSpec &cell, const std::string &net) {
     return net == cell.keeper_bias || net == cell.power;
 }
@@ -372,7 +379,7 @@ namespace {
 
 // Routes on Metal1 and poly alone, or with Metal2 and Via1 as well.
 RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
-                         const SolverLimits &limits, bool with_metal2) {
+                         const SolverLimits &limits, bool with_metal2, const Routing *start) {
     seed_solvers(limits.seed);
     z3::context context;
     Model m(context, row, geometry);
@@ -776,7 +783,6 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
             }
 
     // VKEEP NEIGHBOURS
-    // Contacts on VKEEP are fixed by the placement and are left out.
     if (std::count(m.nets.begin(), m.nets.end(), cell.keeper_bias)) {
         const int keep = m.index(cell.keeper_bias);
         auto node_at = [&](const NodeRef &ref) -> Node * {
@@ -792,9 +798,12 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
         for (int c = 1; c < m.columns; ++c)
             for (int j = 1; j < tracks; ++j) {
                 for (bool metal2 : {false, true}) {
-                    if (!metal2 && contact_nodes.count({c, j})) continue;
                     z3::expr here = (metal2 ? m.metal2 : m.metal)[c][j].net[keep];
                     if (here.is_false()) continue;
+                    if (!metal2 && contact_nodes.count({c, j})) {
+                        for (auto &ref : keeper_contact_neighbours(row, c, j)) refuse(ref, here);
+                        continue;
+                    }
                     for (auto &ref : keeper_neighbours(row, {metal2, c, j}, false)) refuse(ref, here);
                     if (metal2) continue;
                     z3::expr vertical = (here && (m.metal[c][j - 1].net[keep] || m.metal[c][j + 1].net[keep])).simplify();
@@ -1061,15 +1070,70 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
     RouteResult result;
     z3::expr_vector kept_assumptions(context);
     for (auto literal : assumptions) kept_assumptions.push_back(literal);
-    kept_assumptions.push_back(spread);
+    if (start) {
+        // A routing in hand is taken as the first routing: every literal is
+        // held at its value there for one check, and the wiring phases then
+        // work from it as from a found one.
+        const size_t height = tracks + 1;
+        auto fits = [&](const auto &grid) {
+            return grid.size() == static_cast<size_t>(m.columns) &&
+                   std::all_of(grid.begin(), grid.end(), [&](const auto &column) { return column.size() == height; });
+        };
+        bool gates_fit = std::all_of(m.gate_columns.begin(), m.gate_columns.end(), [&](int g) {
+            auto poly = start->poly.find(g);
+            auto contacts = start->poly_contact.find(g);
+            return poly != start->poly.end() && contacts != start->poly_contact.end() &&
+                   poly->second.size() == height && contacts->second.size() == height;
+        });
+        if (!fits(start->metal) || !fits(start->metal2) || !fits(start->via) || !gates_fit || start->nets != m.nets)
+            throw SolveError("the routing in hand of " + cell.name + " does not fit its grid and nets");
+        z3::expr_vector held(context);
+        for (auto literal : assumptions) held.push_back(literal);
+        auto hold = [&](const z3::expr &literal, bool on) {
+            if (!literal.is_false() && !literal.is_true()) held.push_back(on ? literal : !literal);
+        };
+        auto hold_nodes = [&](const Node &node, int net) {
+            for (int k = 0; k < m.net_count; ++k) hold(node.net[k], k == net);
+        };
+        for (int c = 1; c < m.columns; ++c)
+            for (int j = 0; j <= tracks; ++j) {
+                hold_nodes(m.metal[c][j], start->metal[c][j]);
+                if (j == 0 || j == tracks) continue;
+                if (with_metal2) {
+                    hold_nodes(m.metal2[c][j], start->metal2[c][j]);
+                    hold(m.via[c][j], start->via[c][j]);
+                }
+                for (int k = 0; k < m.net_count; ++k) {
+                    auto pin = start->pins.find(m.nets[k]);
+                    hold(m.pin[c][j][k], pin != start->pins.end() && pin->second == std::make_pair(c, j));
+                }
+            }
+        for (int g : m.gate_columns)
+            for (int j = 0; j <= tracks; ++j) {
+                hold_nodes(m.poly[g][j], start->poly.at(g)[j]);
+                hold(m.contact[g][j], start->poly_contact.at(g)[j]);
+            }
+        phase_count = limits.rlimit;
+        auto verdict = solve_connected(held, limits.cut_rounds);
+        if (verdict == z3::unknown)
+            throw LimitReached("routing of " + cell.name + " in hand was not checked within its resource limit of " +
+                                   std::to_string(limits.rlimit) + " rlimit units (" + solver.reason_unknown() + ")",
+                               rlimit_count(solver.statistics()));
+        if (verdict == z3::unsat)
+            throw SolveError("the routing model of " + cell.name + " refuses the routing in hand that it gave");
+    }
     phase_count = limits.rlimit / 2.0;
-    auto verdict = solve_connected(kept_assumptions, limits.cut_rounds / 2);
+    auto verdict = start ? z3::sat : z3::unknown;
+    if (!start) {
+        kept_assumptions.push_back(spread);
+        verdict = solve_connected(kept_assumptions, limits.cut_rounds / 2);
+    }
     bool spread_core = false;
     if (verdict == z3::unsat) {
         auto core = solver.unsat_core();
         for (unsigned k = 0; k < core.size(); ++k) spread_core = spread_core || z3::eq(core[k], spread);
     }
-    if (verdict == z3::unknown || spread_core) {
+    if (!start && (verdict == z3::unknown || spread_core)) {
         kept_assumptions = z3::expr_vector(context);
         for (auto literal : assumptions) kept_assumptions.push_back(literal);
         phase_count = limits.rlimit;
@@ -1137,8 +1201,22 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
 
     phase_start = rlimit_count(solver.statistics());
     phase_count = std::min(static_cast<double>(limits.wiring_rlimit), limits.rlimit - phase_start);
+    // Reading a solution with the evaluator and adding a bound spend count
+    // too, so neither is done once the phase's count is spent, and a
+    // constant's value is looked up instead. A constant that the solution
+    // leaves out is false.
+    auto constant_value = [](const z3::model &model, const z3::expr &literal) {
+        if (!literal.is_app() || literal.num_args() != 0) return model.eval(literal, true).is_true();
+        if (literal.is_true() || literal.is_false()) return literal.is_true();
+        z3::func_decl decl = literal.decl();
+        if (!model.has_interp(decl)) return false;
+        return model.get_const_interp(decl).is_true();
+    };
+    auto phase_spent = [&]() { return phase_count - (rlimit_count(solver.statistics()) - phase_start) < 1; };
+
     // Descends on one net's share of a list, every other literal held.
     auto descend = [&](int net, const std::vector<Charged> &own_list, bool bisect) {
+        if (phase_spent()) return;
         z3::expr_vector terms(context), held(context);
         for (auto literal : kept_assumptions) held.push_back(literal);
         std::vector<int> weights;
@@ -1155,7 +1233,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
                 }
             }
         int least = 0;
-        while (cost > least) {
+        while (cost > least && !phase_spent()) {
             // The bound lives in its own scope so that spent bounds do not
             // pile up in the solver; the cuts found under it hold everywhere
             // and are added again after the pop.
@@ -1165,6 +1243,9 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
             scoped_cuts.clear();
             auto verdict = solve_connected(held, round_limit);
             if (verdict == z3::sat) solution = solver.get_model();
+            // Once the phase's count is spent no check follows, so the scope
+            // may stay: taking it out would spend count past the phase.
+            if (phase_spent()) break;
             solver.pop();
             for (auto &cut : scoped_cuts) solver.add(cut);
             if (verdict == z3::unsat && bisect) {
@@ -1174,7 +1255,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
             if (verdict != z3::sat) break;
             cost = 0;
             for (unsigned k = 0; k < terms.size(); ++k)
-                if (solution.eval(terms[k], true).is_true()) cost += weights[k];
+                if (constant_value(solution, terms[k])) cost += weights[k];
         }
     };
     auto metal2_count = [&](int net) {
@@ -1195,6 +1276,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
         return context.bool_val(true);
     };
     auto prune = [&](int net) {
+        if (phase_spent()) return;
         NetPieces pieces(m, geometry, graph, solution, net);
         const int count = static_cast<int>(graph.vertices.size());
         std::vector<bool> fixed(count, false);   // kept whatever the tree
@@ -1301,7 +1383,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
     if (limits.wiring_rlimit > 0)
         for (int net = 0; net < m.net_count; ++net) prune(net);
 
-    for (int pass = 0; pass < wiring_passes && limits.wiring_rlimit > 0; ++pass) {
+    for (int pass = 0; pass < wiring_passes && limits.wiring_rlimit > 0 && !phase_spent(); ++pass) {
         std::vector<int> order, counts;
         for (int net = 0; net < m.net_count; ++net) {
             order.push_back(net);
@@ -1314,6 +1396,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
         }
     }
     result.rlimit_used = rlimit_count(solver.statistics());
+    if (limits.wiring_rlimit > 0) result.wiring = phase_spent() ? WiringEnd::spent : WiringEnd::whole;
     auto net_of = [&](const Node &node) {
         for (int k = 0; k < m.net_count; ++k)
             if (solution.eval(node.net[k], true).is_true()) return k;
@@ -1346,7 +1429,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
             if (member[v] && graph.pin_vertex[v] && solution.eval(pin_literal(m, graph.vertices[v], net), true).is_true())
                 ends.push_back(static_cast<int>(v));
         if (ends.empty()) continue;
-        auto joined = [&]() {
+        auto reached = [&]() {
             std::vector<bool> seen(member.size(), false);
             std::vector<int> stack{ends.front()};
             seen[ends.front()] = true;
@@ -1359,6 +1442,10 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
                         stack.push_back(next);
                     }
             }
+            return seen;
+        };
+        auto joined = [&]() {
+            auto seen = reached();
             return std::all_of(ends.begin(), ends.end(), [&](int v) { return seen[v]; });
         };
         std::vector<std::vector<int>> runs;
@@ -1394,6 +1481,11 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
                 for (int v : run) member[v] = true;
             }
         }
+        // What a removed run leaves apart from the ends, such as the Metal1
+        // under its Via1, is a loose piece too.
+        auto seen = reached();
+        for (size_t v = 0; v < member.size(); ++v)
+            if (member[v] && !seen[v]) kept[v] = false;
     }
 
     result.status = RouteStatus::routed;
@@ -1421,6 +1513,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
             result.routing.metal2[c][j] = net_of(m.metal2[c][j]);
             result.routing.via[c][j] = solution.eval(m.via[c][j], true).is_true();
         }
+    result.found = result.routing;
     for (size_t v = 0; v < kept.size(); ++v) {
         auto &vertex = graph.vertices[v];
         if (kept[v] || vertex.gate >= 0) continue;
@@ -1447,7 +1540,7 @@ RouteResult route_layers(const RowTemplate &row, const CellSpec &cell, const Geo
 // Metal1 alone is proven unroutable, on what is left of the count.
 RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
                        const SolverLimits &limits) {
-    auto first = route_layers(row, cell, geometry, limits, false);
+    auto first = route_layers(row, cell, geometry, limits, false, nullptr);
     if (first.status == RouteStatus::routed) return first;
     SolverLimits second = limits;
     double left = limits.rlimit - first.rlimit_used;
@@ -1457,12 +1550,23 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
                            first.rlimit_used);
     second.rlimit = static_cast<unsigned>(left);
     try {
-        auto result = route_layers(row, cell, geometry, second, true);
+        auto result = route_layers(row, cell, geometry, second, true, nullptr);
         result.rlimit_used += first.rlimit_used;
         return result;
     } catch (const LimitReached &limit) {
         throw LimitReached(limit.what(), limit.spent + first.rlimit_used);
     }
+}
+
+// The routing in hand keeps its layers: Metal2 is modelled only where it
+// holds Metal2 or Via1.
+RouteResult polish_routing(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
+                           const SolverLimits &limits, const Routing &start) {
+    bool with_metal2 = false;
+    for (size_t c = 0; c < start.metal2.size(); ++c)
+        for (size_t j = 0; j < start.metal2[c].size(); ++j)
+            with_metal2 = with_metal2 || start.metal2[c][j] >= 0 || start.via[c][j];
+    return route_layers(row, cell, geometry, limits, with_metal2, &start);
 }
 
 }  // namespace ovs

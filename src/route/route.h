@@ -23,11 +23,17 @@ struct Routing {
 
 enum class RouteStatus { routed, unroutable };
 
+// How the wiring phase ended: not run, on its count, or with every net at
+// its least wiring or its round limit.
+enum class WiringEnd { none, spent, whole };
+
 struct RouteResult {
     RouteStatus status = RouteStatus::unroutable;
     Routing routing;
+    Routing found;            // the model's routing before loose pieces and redundant Metal2 are dropped
     std::vector<int> cause;   // items whose placement together admits no routing
     double rlimit_used = 0;
+    WiringEnd wiring = WiringEnd::none;
 };
 
 // Metal1 that the router draws at a node: the wire, the end caps of a
@@ -54,10 +60,20 @@ struct NodeRef {
 // and for a vertical Metal1 run the nearest columns that M1.b leaves to
 // another net.
 std::vector<NodeRef> keeper_neighbours(const RowTemplate &row, const NodeRef &node, bool vertical);
+// The Metal1 beside a diffusion contact is fixed by the placement, so
+// beside a contact of the keeper bias only the Metal2 nodes are held.
+std::vector<NodeRef> keeper_contact_neighbours(const RowTemplate &row, int column, int track);
 bool keeper_neighbour_allowed(const CellSpec &cell, const std::string &net);
 
 // Throws LimitReached when a check ends on its count.
 RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
                        const SolverLimits &limits);
+
+// Takes the found routing of a RouteResult for this geometry as the first
+// routing and spends limits.wiring_rlimit on its pruning and least wiring.
+// Throws LimitReached when a check ends on its count, and SolveError where
+// the model refuses the routing.
+RouteResult polish_routing(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
+                           const SolverLimits &limits, const Routing &start);
 
 }  // namespace ovs

@@ -1,6 +1,6 @@
 # Ovshift
 
-Ovshift is a small thick-oxide cell kit for IHP SG13G2 that moves fast logic from the 1.2 V core supply (VDDL) to 3.3 V circuits built from sg13_hv devices (VDDH) and back. Its centre will be the LC2 limited-contention level converter, re-sized for SG13G2, beside a plain DCVS baseline. Every cell is laid out by our own generator `ovgen`, which places and routes the devices with a z3 model whose constraints are rule values read from the kit's DRC deck.
+Ovshift is a small thick-oxide cell kit for IHP SG13G2 that moves fast logic from the 1.2 V core supply (VDDL) to 3.3 V circuits built from sg13_hv devices (VDDH) and back. Its centre will be the LC2 limited-contention level converter, re-sized for SG13G2, beside a plain DCVS baseline. Every cell is laid out by our own generator `ovgen`, which places and routes the devices with a z3 model whose constraints are rule values read from the kit's DRC deck. It routes in Metal1 and poly, and adds Metal2 and Via1 only where Metal1 alone is proven unroutable.
 
 ## Cells
 
@@ -30,7 +30,7 @@ make bench    # the generator benchmark of doc/generator.md, not part of CI
 
 The project needs the `signoff` tool on PATH. `make check` ends with `signoff run signoff/ovshift.toml`, which judges the cells in the kit's DRC and LVS, after extraction, in abutment and against their views. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing check is listed in signoff/pending with its reason, and that file also lists each cell, figure and fault of the plan that is not built yet.
 
-The thin region and the VDDL Metal2 pin are proven on two case cells from tests/cases, thin_input (the LC2 input stage) and island_pmos, before any converter is drawn. A second configuration, signoff/cases.toml, judges them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef`, alone and abutted with the library cells. ctest runs it (test signoff_cases), and `make cases` builds their GDS and LEF under build/cases/.
+The thin region, the VDDL Metal2 pin and Metal2 routing are proven on three case cells from tests/cases before any converter is drawn: thin_input (the LC2 input stage), island_pmos and dcvs_thin (a DCVS converter with a thin input inverter, routed on Metal2). A second configuration, signoff/cases.toml, judges them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef`, alone and abutted with the library cells. ctest runs it (test signoff_cases), and `make cases` builds their GDS and LEF under build/cases/.
 
 CI runs .ci/run, which installs what it uses, builds, runs `make check` and prints signoff/pending.
 

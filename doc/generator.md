@@ -12,7 +12,7 @@ For a chain of inverters the second count holds, since each nMOS and pMOS can sh
 
 The first layout is sought at a roomy width, with every item on its own Activ plus two sites of slack, and the cell is widened one site at a time until it routes. A descent then bisects between the widest width known to fail and the layout in hand. Only a width that has no legal placement at all, before any unroutable placement is excluded, is proven to fail and raises the lower end of the proof. The exclusions rest on unsat cores that need not name every item whose geometry a routing constraint depends on (the poly pad width of a shared gate column, the stub rule beside another item's terminal, the box of a net whose terminals lie on several items), so a width whose placements were all excluded, or that keeps failing to route, raises only the lower end of the search. The report gives the width written, the bound, and the narrowest width that is not ruled out, and the width is proven least only where the last two meet.
 
-At the final width the placement is shortened and the wiring after it, and the layout in hand is kept wherever either does not succeed.
+At the final width the placement is shortened and routed again, and its wiring is shortened. This is tried only where what is left of the count covers what the routing in hand spent, because a second routing of the same width costs about as much. Where it is not tried, or the shortened placement does not route, the routing in hand is taken as the first routing of a new routing model. Every literal is held at its value there for one check, and its wiring is then pruned and shortened on what is left. Where that check ends on its count too, the routing stays as the search found it. The report says whether the placement was shortened and whether the wiring reached its least, was cut on its count or was kept as found.
 
 ## Counts
 
@@ -24,7 +24,7 @@ At the final width the placement is shortened and the wiring after it, and the l
 | trial placement | 2,000,000 units | shortening each placement of the search |
 | final placement and wiring | 20,000,000 units each | shortening at the final width |
 
-Each call of the placer or router is given the smaller of its own count and what is left of the cell's, and every check inside the call, shortening and wiring included, draws on that one count.
+Each call of the placer or router is given the smaller of its own count and what is left of the cell's, and every check inside the call, shortening and wiring included, draws on that one count. Reading a solution through z3's evaluator and taking a bound out of the solver spend units too. The wiring therefore reads its own literals without the evaluator and stops before any such step once its count is spent, so the whole cell keeps to its total.
 
 ## Placement
 
@@ -61,31 +61,31 @@ The spread try has few routings to choose from and is fast where one exists. It 
 
 | case | devices | sites | bound | proven least | rlimit units | time (s) |
 |---|---|---|---|---|---|---|
-| chain_2 | 4 | 6 | 6 | yes | 7,710,969 | 2.1 |
-| chain_2_resized | 4 | 6 | 6 | yes | 7,282,254 | 2.5 |
-| chain_4 | 8 | 12 | 12 | yes | 31,302,341 | 12.4 |
-| chain_4_resized | 8 | 12 | 12 | yes | 18,902,629 | 8.5 |
-| chain_8 | 16 | 23 | 23 | yes | 80,678,649 | 45.3 |
-| chain_8_resized | 16 | 23 | 23 | yes | 74,927,987 | 40.2 |
-| chain_16 | 32 | 45 | 45 | yes | 138,959,175 | 84.0 |
-| chain_16_resized | 32 | 45 | 45 | yes | 125,346,553 | 77.7 |
-| dcvs | 8 | 12 | 12 | yes | 53,524,634 | 16.8 |
-| dcvs_resized | 8 | 12 | 12 | yes | 77,628,267 | 22.1 |
+| chain_2 | 4 | 6 | 6 | yes | 7,704,353 | 2.0 |
+| chain_2_resized | 4 | 6 | 6 | yes | 7,273,707 | 2.1 |
+| chain_4 | 8 | 12 | 12 | yes | 31,282,595 | 13.2 |
+| chain_4_resized | 8 | 12 | 12 | yes | 18,886,007 | 7.5 |
+| chain_8 | 16 | 23 | 23 | yes | 80,611,097 | 42.4 |
+| chain_8_resized | 16 | 23 | 23 | yes | 74,874,323 | 52.8 |
+| chain_16 | 32 | 45 | 45 | yes | 138,699,687 | 107.6 |
+| chain_16_resized | 32 | 45 | 45 | yes | 125,101,527 | 79.5 |
+| dcvs | 8 | 12 | 12 | yes | 53,508,824 | 20.5 |
+| dcvs_resized | 8 | 12 | 12 | yes | 77,624,357 | 26.0 |
 | lc2_nets |  | error |  |  |  | "ovgen: routing of lc2_nets ended without a verdict within its resource limit of 148153800 rlimit units and 4000 connectivity rounds (sat.canceled)" |
 | lc2_nets_resized |  | error |  |  |  | "ovgen: routing of lc2_nets_resized ended without a verdict within its resource limit of 161231526 rlimit units and 4000 connectivity rounds (sat.canceled)" |
 | lc2_mended |  | error |  |  |  | "ovgen: routing of lc2_mended ended without a verdict within its resource limit of 106951291 rlimit units and 4000 connectivity rounds (max. resource limit exceeded)" |
 | lc2_mended_resized |  | error |  |  |  | "ovgen: routing of lc2_mended_resized ended without a verdict within its resource limit of 38669818 rlimit units and 4000 connectivity rounds (max. resource limit exceeded)" |
-| island_pmos | 2 | 12 | 12 | yes | 11,872,457 | 5.3 |
-| thin_input | 4 | 21 | 16 | yes | 52,647,902 | 14.2 |
-| dcvs_thin | 8 | 26 | 21 | yes | 200,000,000 | 59.2 |
-| ovs_inv_1 | 2 | 4 | 4 | yes | 1,959,863 | 0.5 |
-| ovs_tap | 0 | 2 | 2 | yes | 313,804 | 0.1 |
-| ovs_tie | 4 | 6 | 6 | yes | 6,046,055 | 1.3 |
-| ovs_keepbias | 3 | 67 | 54 | yes | 95,501,440 | 40.9 |
+| island_pmos | 2 | 12 | 12 | yes | 11,866,340 | 4.7 |
+| thin_input | 4 | 21 | 16 | yes | 52,611,331 | 20.1 |
+| dcvs_thin | 8 | 26 | 21 | yes | 200,000,000 | 77.3 |
+| ovs_inv_1 | 2 | 4 | 4 | yes | 1,958,087 | 0.7 |
+| ovs_tap | 0 | 2 | 2 | yes | 313,804 | 0.2 |
+| ovs_tie | 4 | 6 | 6 | yes | 6,043,412 | 1.4 |
+| ovs_keepbias | 3 | 67 | 54 | yes | 95,462,034 | 45.0 |
 
-Run: `scripts/bench` with the default counts at commit b466aa7, z3 4.13.3, seed 1, on the 8-core development machine in three lists run side by side, each pinned to two cores with taskset and each running one ovgen at a time. The lc2 rows quote the first line of their errors.
+Run: `scripts/bench` with the default counts on the working tree of the commit that adds the polish of the routing in hand (parent b70d18e), z3 4.13.3, seed 1, on the 8-core development machine in three lists run side by side, each pinned to two cores with taskset and each running one ovgen at a time. The lc2 rows quote the first line of their errors.
 
-The targets of the generator are that every case lays out within its count of 200,000,000 rlimit units, with each width against its bound. Every chain and dcvs case lays out at its bound in both sizings. dcvs_resized, with pull-downs of 3.0 um and a cross-coupled pair of 0.5 um, did not lay out from 17 to 20 sites on Metal1 alone (measured at 5eedcd9). Metal1 alone is now proven unroutable at each width tried, and it lays out on Metal2 at its bound of 12 sites. dcvs_thin lays out on Metal2 at 26 sites, 5 over its bound, and that width is proven least, because no narrower width has a legal placement. It spends the whole count, most of it in the wiring at the final width. island_pmos, thin_input and every library cell route in Metal1 alone, at the widths they had before, but ovs_inv_1, ovs_tie and ovs_keepbias take other routings (doc/cells.md).
+The targets of the generator are that every case lays out within its count of 200,000,000 rlimit units, with each width against its bound. Every chain and dcvs case lays out at its bound in both sizings. dcvs_resized, with pull-downs of 3.0 um and a cross-coupled pair of 0.5 um, did not lay out from 17 to 20 sites on Metal1 alone (measured at 5eedcd9). Metal1 alone is now proven unroutable at each width tried, and it lays out on Metal2 at its bound of 12 sites. dcvs_thin lays out on Metal2 at 26 sites, 5 over its bound, and that width is proven least, because no narrower width has a legal placement. It spends 178 million units on the search, so what is left does not cover a second routing (38 million units at 26 sites). Its routing in hand is therefore polished: the check that holds it takes 8.4 million units and the pruning and descent the remaining 13.5 million (measured in a traced run of the same build), which leaves 28 Via1 and 13 Metal2 runs where the routing as found kept 34 and 15. Every other case shortened its placement at the final width. The wiring of chain_4, chain_8, chain_16 (both sizings), thin_input and ovs_keepbias ended on its count of 20,000,000 units, and the others reached their least wiring. island_pmos, thin_input and every library cell route in Metal1 alone, at the widths they had before, but ovs_inv_1, ovs_tie and ovs_keepbias take other routings (doc/cells.md).
 
 The four LC2-size cases do not lay out. In a traced run of lc2_nets, Metal1 alone was proven unroutable at the first placement, at 65 sites, after two rounds, and the first check of the Metal2 model, about 900,000 constraints, ended on its count before one round of connectivity. The mended shape (46 devices) starts at 87 sites, over the 80 of the default site limit, so its descriptions raise that limit to 120. These misses stand in signoff/pending with the values above.
 
@@ -94,5 +94,7 @@ ovs_keepbias lays out 13 sites over its bound, and that width is proven least. I
 island_pmos lays out at its bound. thin_input lays out 5 sites over its bound, and that width is proven least. The bound counts the lower half as a set of items that keep pair gaps, but not that a VDDL island keeps half of NW.b1 from both cell sides whichever item stands next to the side, nor that the hole takes every thin item into one interval.
 
 ## Earlier runs
+
+At commit b466aa7, before the polish of the routing in hand, every case gave the same width. dcvs_thin routed its shortened placement until the count ran out and kept the routing of the search as found, with 34 Via1. The other counts were at most 0.2% above those of the table, because reading a solution during the wiring was counted then.
 
 At commit 24517be, before Metal2, the same cases of the first sizing gave the same widths, and dcvs gave 51,842,681 units, chain_8 80,175,896 and chain_16 136,219,624, ovs_inv_1 2,166,693 and ovs_tie 7,205,239.

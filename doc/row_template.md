@@ -112,7 +112,7 @@ Where Metal1 has no room, the router adds horizontal Metal2 wires on the Metal1 
 | from the VDDL pin | Mn.b | the pin closes Metal2 on its own column and the columns beside it from one track under its pad to track 10 |
 | at a signal pad | Mn.b from a Via1 pad of 0.29 in either orientation, and from a wire 0.20 wide on the pad's column from two tracks under the pad to two tracks over it | so that a block router can land a Via1 on the pin and leave on Metal2 or by a Via2; no Via1 within V1.b of the pad |
 
-Metal2 carries signals only, never VSS, VDDH or VDDL. The tracks beside a VKEEP wire, on both metals, and the Metal2 over a VKEEP wire on Metal1, hold VDDH or nothing, and so do the nearest columns that M1.b leaves to another net beside a vertical VKEEP run (review item M2). A contact on VKEEP is fixed by the placement and is not held to this. Every internal Metal2 shape is an obstruction on Metal2 in the LEF.
+Metal2 carries signals only, never VSS, VDDH or VDDL. The tracks beside a VKEEP wire, on both metals, and the Metal2 over a VKEEP wire on Metal1, hold VDDH or nothing, and so do the nearest columns that M1.b leaves to another net beside a vertical VKEEP run (review item M2). Beside a contact on VKEEP the Metal1 is fixed by the placement, so only the Metal2 over it and on the next tracks is held. Every internal Metal2 shape is an obstruction on Metal2 in the LEF.
 
 The placer counts the Metal2 tracks of every column in its track capacity, 15 where no track is reserved, less those that a pin may close there. It gives the VDDL pin and each signal pin a column of its own, an even column over the island for VDDL and one within the router's box round the net's terminals for a signal, and takes the fewest tracks that the pin closes over the pad tracks it may use. At each column the most that one pin closes is taken off (review item M3).
 
