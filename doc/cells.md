@@ -1,6 +1,6 @@
 # Cells
 
-All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in the benchmark run of doc/generator.md (the working tree of the commit after b70d18e), with z3 4.13.3, seed 1 and the default count of 200,000,000 rlimit units for each cell. The rlimit count covers every placement and routing check of the cell, shortening and wiring included. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
+All cells are drawn by `ovgen` on the `ovs_hv` site (0.48 x 7.56 um) from the schematic and description in cells/NAME/. The figures below are those that `ovgen` printed in the benchmark run of doc/generator.md at commit 207475a, with z3 4.13.3, seed 1 and the default count of 200,000,000 rlimit units for each cell. The rlimit count covers every placement and routing check of the cell, shortening and wiring included. It is a count of z3's resource units, so the same z3 gives the same layout and the same count on every machine.
 
 | cell | function | devices | sites | width (um) | area (um2) | bound (sites) | least width | placement solves | rlimit used |
 |---|---|---|---|---|---|---|---|---|---|

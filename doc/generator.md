@@ -83,7 +83,7 @@ The spread try has few routings to choose from and is fast where one exists. It 
 | ovs_tie | 4 | 6 | 6 | yes | 6,043,412 | 1.4 |
 | ovs_keepbias | 3 | 67 | 54 | yes | 95,462,034 | 45.0 |
 
-Run: `scripts/bench` with the default counts on the working tree of the commit that adds the polish of the routing in hand (parent b70d18e), z3 4.13.3, seed 1, on the 8-core development machine in three lists run side by side, each pinned to two cores with taskset and each running one ovgen at a time. The lc2 rows quote the first line of their errors.
+Run: `scripts/bench` with the default counts at commit 207475a, z3 4.13.3, seed 1, on the 8-core development machine in three lists run side by side, each pinned to two cores with taskset and each running one ovgen at a time. The lc2 rows quote the first line of their errors.
 
 The targets of the generator are that every case lays out within its count of 200,000,000 rlimit units, with each width against its bound. Every chain and dcvs case lays out at its bound in both sizings. dcvs_resized, with pull-downs of 3.0 um and a cross-coupled pair of 0.5 um, did not lay out from 17 to 20 sites on Metal1 alone (measured at 5eedcd9). Metal1 alone is now proven unroutable at each width tried, and it lays out on Metal2 at its bound of 12 sites. dcvs_thin lays out on Metal2 at 26 sites, 5 over its bound, and that width is proven least, because no narrower width has a legal placement. It spends 178 million units on the search, so what is left does not cover a second routing (38 million units at 26 sites). Its routing in hand is therefore polished: the check that holds it takes 8.4 million units and the pruning and descent the remaining 13.5 million (measured in a traced run of the same build), which leaves 28 Via1 and 13 Metal2 runs where the routing as found kept 34 and 15. Every other case shortened its placement at the final width. The wiring of chain_4, chain_8, chain_16 (both sizings), thin_input and ovs_keepbias ended on its count of 20,000,000 units, and the others reached their least wiring. island_pmos, thin_input and every library cell route in Metal1 alone, at the widths they had before, but ovs_inv_1, ovs_tie and ovs_keepbias take other routings (doc/cells.md).
 
