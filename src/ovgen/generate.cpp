@@ -150,29 +150,29 @@ GenerateResult generate_cell(const RowTemplate &row, const CellSpec &description
     // routing in hand is pruned and its wiring shortened on what is left,
     // and where that ends on its count too, it stays as the search found it.
     std::optional<InHand> kept;
-    const bool room = limits.total_rlimit - result.rlimit_used >= hand->route_rlimit;
-    auto route_final = [&](const Placement &placement) {
-        auto geometry = realise(row, cell, placement);
-        auto routed = route_cell(row, cell, geometry, solver_limits(limits.total_rlimit, true));
-        result.rlimit_used += routed.rlimit_used;
-        if (routed.status != RouteStatus::routed) return;
-        kept = InHand{placement, geometry, routed.routing, routed.found, routed.rlimit_used};
-        result.shortened = true;
-        result.wiring = routed.wiring;
-    };
-    try {
-        if (!room) throw LimitReached("what is left of the count does not cover a second routing", 0);
-        ++result.solves;
-        auto shortest = place_cell(row, cell, 2 * sites, exclusions, solver_limits(limits.total_rlimit, true),
-                                   PlaceGoal::shortest);
-        result.rlimit_used += shortest.rlimit_used;
-        if (shortest.status == PlaceStatus::placed) {
-            trace_placement(sites, shortest.placement);
-            route_final(shortest.placement);
+    if (limits.total_rlimit - result.rlimit_used < hand->route_rlimit) {
+        if (limits.trace) std::cerr << cell.name << ": what is left of the count does not cover a second routing\n";
+    } else {
+        try {
+            ++result.solves;
+            auto shortest = place_cell(row, cell, 2 * sites, exclusions, solver_limits(limits.total_rlimit, true),
+                                       PlaceGoal::shortest);
+            result.rlimit_used += shortest.rlimit_used;
+            if (shortest.status == PlaceStatus::placed) {
+                trace_placement(sites, shortest.placement);
+                auto geometry = realise(row, cell, shortest.placement);
+                auto routed = route_cell(row, cell, geometry, solver_limits(limits.total_rlimit, true));
+                result.rlimit_used += routed.rlimit_used;
+                if (routed.status == RouteStatus::routed) {
+                    kept = InHand{shortest.placement, geometry, routed.routing, routed.found, routed.rlimit_used};
+                    result.shortened = true;
+                    result.wiring = routed.wiring;
+                }
+            }
+        } catch (const LimitReached &limit) {
+            result.rlimit_used += limit.spent;
+            if (limits.trace) std::cerr << cell.name << ": shortening stopped: " << limit.what() << "\n";
         }
-    } catch (const LimitReached &limit) {
-        result.rlimit_used += limit.spent;
-        if (limits.trace) std::cerr << cell.name << ": shortening stopped: " << limit.what() << "\n";
     }
     if (!kept) {
         kept = hand;
