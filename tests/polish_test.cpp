@@ -99,6 +99,10 @@ int main(int argc, char **argv) {
             narrow.metal.pop_back();
             EXPECT_ERROR(SolveError, std::string(name) + " with a column short", "does not fit",
                          polish_routing(row, cell, geometry, searching, narrow));
+            Routing viafew = routed.found;
+            viafew.via.back().pop_back();
+            EXPECT_ERROR(SolveError, std::string(name) + " with a Via1 column a track short", "does not fit",
+                         polish_routing(row, cell, geometry, searching, viafew));
             Routing renamed = routed.found;
             renamed.nets.front() += "_other";
             EXPECT_ERROR(SolveError, std::string(name) + " with a net renamed", "does not fit",

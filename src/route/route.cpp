@@ -1253,9 +1253,10 @@ RouteResult route_cell(const RowTemplate &row, const CellSpec &cell, const Geome
 RouteResult polish_routing(const RowTemplate &row, const CellSpec &cell, const Geometry &geometry,
                            const SolverLimits &limits, const Routing &start) {
     bool with_metal2 = false;
-    for (size_t c = 0; c < start.metal2.size(); ++c)
-        for (size_t j = 0; j < start.metal2[c].size(); ++j)
-            with_metal2 = with_metal2 || start.metal2[c][j] >= 0 || start.via[c][j];
+    for (auto &column : start.metal2)
+        with_metal2 = with_metal2 || std::any_of(column.begin(), column.end(), [](int net) { return net >= 0; });
+    for (auto &column : start.via)
+        with_metal2 = with_metal2 || std::any_of(column.begin(), column.end(), [](bool via) { return via; });
     return route_layers(row, cell, geometry, limits, with_metal2, &start);
 }
 
