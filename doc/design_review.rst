@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). The plan's review of the Metal2 router and the stranded-node mend added M1 to M5. The built router was read and run once by a reviewer who had no part in it, given the issue, the plan and the diff (W rows), and the built mend was read and simulated once in the same way (N rows). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
+The plan was reviewed once before design work began (items R1 to R8), and a second review of the plan and the specification added five cases (S1 to S5). Both were done by reading, with no simulation. The change of the generator to a width search from a counted bound was reviewed in the plan (G1 to G5), and the built change was read once more by a reviewer who had no part in it, given the issue, the plan and the diff (G6 to G14). That reviewer also ran one small z3 program to learn that a solver's rlimit applies to each check apart. The thin region and the VDDL pin were built with the case cells' own checks (C1 to C5) and then reviewed in the same way (V1 to V6). The LC2 and keeper-bias schematics, their benches and rows, and the keeper bias set by an off nMOS in place of the plan's diode chain, were read once by a reviewer who had no part in them, given the issue, the plan and the change, who ran ngspice on its own cases (L1 to L7). A later session's simulations, not run again, added L8. The plan's review of the Metal2 router and the stranded-node mend added M1 to M5. The built router was read and run once by a reviewer who had no part in it, given the issue, the plan and the diff (W rows), and the built mend was read and simulated once in the same way (N rows). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed once before design work began (items R1 to R8), and a seco
      - ``bias`` named only VDDL, so VDDH got no supply and VKEEP was driven as a logic input.
      - low
      - Every cell names all its supplies in ``bias``. The row cells have ``bias = {VDDH = "vdd"}``, and ovs_lc2_1 has ``bias = {VDDH = "vdd", VDDL = "vddl", VKEEP = "open"}`` with a fixture that places ovs_keepbias on VKEEP.
-     - ``signoff run`` logic check on ovs_inv_1 and ovs_tie (CI). The logic check of ovs_lc2_1 with its fixture needs its layout (pending row ovshift:logic:ovs_lc2_1/*). The LC2 spec benches place ovs_keepbias on VKEEP themselves (benches/lc2.py).
+     - ``signoff run`` logic check on ovs_inv_1 and ovs_tie (CI). The logic check of ovs_lc2_1 with its fixture needs its layout (pending row ``ovshift:logic:ovs_lc2_1/*``). The LC2 spec benches place ovs_keepbias on VKEEP themselves (benches/lc2.py).
    * - S1
      - LC2 can stick with n1 and n2 both low after VDDH ramps with A high, or after a short low pulse on A, because D2 is the inverse of D1 and not of n2. VDDH current then flows until A next falls while Y looks right.
      - high
@@ -269,6 +269,11 @@ One reviewer with no part in the change was given the issue, the plan and the co
      - low
      - Gear comes first in the fixed list of option sets, so the figures of current and energy are taken under it. Every value reported was simulated. The search still assumes that conversion is monotonic in VDDL.
      - ctest lc2_bench_selftest and lc2_compare_check.
+   * - L8
+     - Right after a VDDH ramp at ss, -40 C, and in some mismatch samples, conversion at VDDL 0.50 V fails. Slow A edges cause oscillation.
+     - medium
+     - Stated in doc/lc2.md and the README.
+     - Pending rows lc2_vkeep_startup, lc2_input_transition and next_release.
 
 Checked and found sound by the reviewer: the hole's height and its distance from every edge in mirrored rows (exactly TGO.f of oxide between two holes); the column counts of the thin region; abutment with every case and library cell in both flips and mirrored rows, where only LU.a and LU.b appear in cells without taps; NW.d, NW.d1, NW.e and NW.f to neighbours, and pSD round the island; the thin gates, their contact pads and Gat.b between them; the Metal2 pin, its Via1 and pad, its clearance in mirrored rows, a Via2 at mid-height in both orientations, and a block wire on the next track; the LEF pin and OBS; and the supply errors.
 

@@ -10,7 +10,7 @@ Ovshift is a small thick-oxide cell kit for IHP SG13G2 that moves fast logic fro
 | ovs_tap | NWell tie to VDDH, substrate tie to VSS | VDDH, VSS | drawn, drawn checks pass |
 | ovs_tie | hv tie-high (HI) and tie-low (LO) outputs | VDDH, VSS | drawn, drawn checks pass |
 | ovs_keepbias | keeper bias for LC2 converters, VKEEP follows VDDH | VDDH, VSS | drawn, drawn checks and its bench rows pass |
-| ovs_lc2_1 | LC2 level converter, VDDL to VDDH, Y = A | VDDL, VDDH, VSS, VKEEP | schematic with restore paths for stranded nodes, sized in doc/lc2.md and held to its rows on the schematic; layout not drawn yet |
+| ovs_lc2_1 | LC2 level converter, VDDL to VDDH, Y = A. A must be driven by a logic gate. The figures here are for A edges of 100 ps. A slow edge on A, or A resting near VDDL/2, makes the converter oscillate, so that Y toggles and VDDH current flows. The greatest transition time of A comes with the Liberty. | VDDL, VDDH, VSS, VKEEP | schematic with restore paths for stranded nodes, sized in doc/lc2.md and held to its rows on the schematic; layout not drawn yet |
 
 Widths, areas and the least width of each cell are in doc/cells.md, and the generator and its benchmark in doc/generator.md. The LC2 circuit, its keeper bias and the sizing study against the kit's sg13g2_LevelUp are in doc/lc2.md. The other cells of the plan, the Liberty views and the routed block are not built yet. Each has a row in signoff/pending.
 

@@ -27,6 +27,8 @@ Every device but the input inverter is an sg13_hv device. Each node has its own 
 
 The pull-downs set the lowest VDDL, because at ss, -40 C and VDDL 0.5 V an hv nMOS carries about 0.4 nA per um, and n1 (about 20 fF) must fall by one pMOS threshold before the n2 pull-up takes over. They are 2.0 um wide (section Sizing of the pull-downs).
 
+A must be driven by a logic gate. The figures here are for A edges of 100 ps. A slow edge on A, or A resting near VDDL/2, makes the converter oscillate, so that Y toggles and VDDH current flows. The greatest transition time of A comes with the Liberty.
+
 The schematic before the restore paths is kept as tests/cases/lc2_original/ovs_lc2_1.spice, and the settled-current tests run it to show that the bench fails it.
 
 ## Restore paths
@@ -129,7 +131,9 @@ The keeper must carry at least ten times the off current of the opposite pull-do
 
 The opposing current equals the keeper current at every point. With the inverter settled, the switch of the restore path is off at the edge, and the path adds only its leakage, which the keeper current already holds. The keeper margin rose over the original circuit (least 12.8 against 11.4) because the idle restore path feeds a little current into a node at 90% of VDDH, and the keeper current at VDDH/2 rose by up to 35% at -40 C for the same reason. The lowest VDDL is bisected to 2 mV, and no trial of this run stopped.
 
-We claim a lowest VDDL of 0.50 V, and the spec row lc2_lowest_vddl holds the converter to it at tt and ss. The claim will be taken on the extracted netlist, where 10 um of n1 beside n2 raises the result by about 12 mV, so the schematic must stay at 0.48 V or less at its worst point (M1). It gives 0.491 V at ss, -40 C, 3.0 V and 0.481 V at 3.6 V, which stay open in signoff/pending. The kit's sg13g2_LevelUp needs up to 0.924 V in the same bench.
+We claim a lowest VDDL of 0.50 V, and the spec row lc2_lowest_vddl holds the converter to it at tt and ss. The claim holds once VKEEP has settled. After VDDH is powered up, VKEEP settles on the femtoampere current of ovs_keepbias, and at ss and -40 C the converter fails to convert at VDDL 0.50 V right after the ramp. At the corner's own VDDL it converts. The claim is for the process corners without local mismatch. With mismatch, some samples at ss, -40 C and 3.0 V fail to convert at 0.50 V.
+
+The claim will be taken on the extracted netlist, where 10 um of n1 beside n2 raises the result by about 12 mV, so the schematic must stay at 0.48 V or less at its worst point (M1). It gives 0.491 V at ss, -40 C, 3.0 V and 0.481 V at 3.6 V, which stay open in signoff/pending. The kit's sg13g2_LevelUp needs up to 0.924 V in the same bench.
 
 The on current at 0.50 V is at least 13.9 times the opposing current at tt and ss, but only 9.49 and 8.22 times at ff and 125 C, which stays open. The converter still converts there down to 0.30 V.
 
